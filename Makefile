@@ -1,0 +1,74 @@
+# -----------------------------------------------------------------------------
+# Makefile    build, wake-up at typical, and the full test run
+# -----------------------------------------------------------------------------
+
+SHELL       := /bin/bash
+BUILD       := build
+COSIM_DIR   := $(BUILD)/cosim
+COSIM_LIB   := $(COSIM_DIR)/gamutbias_ctrl_cosim.so
+RTL         := rtl/gamutbias_ctrl.sv rtl/gamutbias_ctrl_cosim.sv
+CONFIGS     := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
+
+.PHONY: all cosim wake test unit signoff pending ramp20m clean
+
+# -----------------------------------------------------------------------------
+# Main job: wake-up at typical
+# -----------------------------------------------------------------------------
+all: wake
+
+wake: cosim
+	@mkdir -p $(BUILD)
+	signoff sim signoff/gamutbias.toml wake --corner tt --samples 0 | tee $(BUILD)/wake_tt.txt
+	@tclsh tests/show_wake.tcl $(BUILD)/wake_tt.txt
+
+# -----------------------------------------------------------------------------
+# Controller co-simulation library
+# -----------------------------------------------------------------------------
+cosim: $(COSIM_LIB)
+
+# vlnggen names the library after the first source ending in .v, so with .sv
+# sources it writes .so, renamed here. --x-initial-edge lets the asynchronous
+# reset act at time 0.
+$(COSIM_LIB): $(RTL)
+	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- --x-initial-edge \
+	    --top-module gamutbias_ctrl_cosim $(addprefix ../../,$(RTL)) \
+	    > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+	mv $(COSIM_DIR)/.so $(COSIM_LIB)
+
+# -----------------------------------------------------------------------------
+# Tests
+# -----------------------------------------------------------------------------
+test: unit signoff pending
+
+unit:
+	tclsh tests/run.tcl
+
+signoff: cosim
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "=== signoff run $$config"; \
+	    signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.txt 2>&1; \
+	    code=$$?; cat $(BUILD)/$$(basename $$config .toml).signoff.txt; \
+	    last=$$(tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.txt); \
+	    case "$$last" in \
+	        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	        *) echo "FAILED: $$config ($$last)"; status=1 ;; \
+	    esac; \
+	    [ $$code -eq 0 ] || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "=== signoff/pending (open items)"
+	@grep -vE '^\s*(#|$$)' signoff/pending || true
+
+# Start-up under a 20 ms supply ramp with en high, at the slow corner; too
+# long for CI, so its result is recorded by hand in the datasheet.
+ramp20m: cosim
+	@mkdir -p $(BUILD)
+	GAMUTBIAS_RAMP20M=1 signoff sim signoff/gamutbias.toml startup \
+	    --corner slow_cold --out $(BUILD)/ramp20m | tee $(BUILD)/ramp20m.txt
+
+clean:
+	rm -rf $(BUILD)

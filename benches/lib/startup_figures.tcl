@@ -1,0 +1,97 @@
+# -----------------------------------------------------------------------------
+# startup_figures.tcl    start-up time, ready order and code per case
+# -----------------------------------------------------------------------------
+
+namespace eval startup {
+    variable fail_time 1e6
+}
+
+proc startup::trim_code {times table at} {
+    set code 0
+    foreach bit {5 4 3 2 1 0} {
+        set level [measure::value_at $times [measure::column $table v(trim$bit)] $at]
+        set code [expr {2 * $code + ($level > 0.9 ? 1 : 0)}]
+    }
+    return $code
+}
+
+# One case: a dict with start (seconds from the reference to vptat within 1 %
+# of its settled value, or "" for a dead core), order_ok, and code. The
+# settled value is taken over the 5 us before the first TEST opens the loop,
+# because from then on the SAR's trial codes move the core current on purpose.
+proc startup::case_figures {table temp_c vdd reference} {
+    set times [measure::column $table time]
+    set half  [expr {$vdd / 2.0}]
+    set t_end [lindex $times end]
+    if {$reference eq "en"} {
+        set reference [measure::crossing $times [measure::column $table v(en)] $half rise]
+    }
+
+    set vptat   [measure::column $table v(vptat)]
+    set t_done  [measure::crossing $times [measure::column $table v(done)] $half rise]
+    set t_ready [measure::crossing $times [measure::column $table v(x1.ready)] $half rise]
+    set t_open ""
+    if {$t_ready ne ""} {
+        set t_open [measure::crossing $times [measure::column $table v(x1.loop_en)] $half fall $t_ready]
+    }
+
+    set start ""
+    if {$reference ne "" && $t_open ne "" && $t_open - 5e-6 > $reference} {
+        set settled [measure::mean_between $times $vptat [expr {$t_open - 5e-6}] $t_open]
+        if {[measure::core_alive $settled $temp_c]} {
+            set start [startup::entry_time $times $vptat $settled 0.01 $reference $t_open]
+        }
+    }
+    set order_ok [expr {$t_done ne "" && $t_ready ne "" && $t_ready < $t_done}]
+    set code [expr {$t_done eq "" ? -1 : [trim_code $times $table $t_end]}]
+    return [dict create start $start order_ok $order_ok code $code]
+}
+
+# Time from reference to the first sample from which values stay within
+# tolerance (relative) of target up to stop; "" when they never settle.
+proc startup::entry_time {times values target tolerance reference stop} {
+    set band [expr {abs($target) * $tolerance}]
+    set entry ""
+    foreach time $times value $values {
+        if {$time < $reference} {
+            continue
+        }
+        if {$time > $stop} {
+            break
+        }
+        if {abs($value - $target) > $band} {
+            set entry ""
+        } elseif {$entry eq ""} {
+            set entry $time
+        }
+    }
+    if {$entry eq ""} {
+        return ""
+    }
+    return [expr {$entry - $reference}]
+}
+
+# All cases: the worst start time, or the failing time when any core is dead,
+# done rises before ready, or a code is more than 1 LSB from the step case.
+proc startup::figures {runs} {
+    variable fail_time
+    set reference_code [dict get [dict get $runs step] code]
+    set worst 0.0
+    set failed 0
+    set result {}
+    dict for {name case} $runs {
+        set start [dict get $case start]
+        set code [dict get $case code]
+        if {$start eq "" || ![dict get $case order_ok] || $code < 0
+                || abs($code - $reference_code) > 1} {
+            set failed 1
+        }
+        if {$start ne ""} {
+            lappend result start_${name}_us [expr {1e6 * $start}]
+            set worst [expr {max($worst, $start)}]
+        }
+        lappend result code_$name $code
+    }
+    lappend result start_us [expr {$failed ? $fail_time : 1e6 * $worst}]
+    return $result
+}

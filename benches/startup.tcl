@@ -1,0 +1,34 @@
+# -----------------------------------------------------------------------------
+# startup.tcl    core start-up after enable and after supply ramps
+# -----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib measure.tcl]
+source [file join $here lib macro_run.tcl]
+source [file join $here lib startup_figures.tcl]
+
+set folder [measure::env SIGNOFF_DIR]
+set temp_c [measure::env SIGNOFF_TEMP]
+set vdd    [measure::env SIGNOFF_VDD]
+
+# case: name, .param overrides, stop time, reference time (or "en")
+set cases {
+    step     {}                                          1.4m  en
+    ramp10u  {vdd_start 0 t_en 0 t_ramp 10u}             1.4m  11e-6
+    ramp1m   {vdd_start 0 t_en 0 t_ramp 1m}              2.4m  1.001e-3
+}
+
+# The 20 ms ramp with en high takes ten times a wake-up, so it runs from
+# `make ramp20m` and its result is recorded in the datasheet.
+if {[info exists ::env(GAMUTBIAS_RAMP20M)] && $::env(GAMUTBIAS_RAMP20M) eq "1"} {
+    lappend cases ramp20m {vdd_start 0 t_en 0 t_ramp 20m} 21.4m 20.001e-3
+}
+
+set runs {}
+foreach {name params stop reference} $cases {
+    set table [measure::read_table [macro::run $folder startup_$name $params $stop]]
+    lappend runs $name [startup::case_figures $table $temp_c $vdd $reference]
+}
+foreach {name value} [startup::figures $runs] {
+    measure::figure $name $value
+}

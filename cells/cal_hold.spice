@@ -1,0 +1,69 @@
+* -----------------------------------------------------------------------------
+* cal_hold.spice    hold capacitor, hold switch, clocked comparator
+* -----------------------------------------------------------------------------
+
+.subckt cal_hold vdd vss loop_en cmp_clk ota_out pg cmp
+
+* -----------------------------------------------------------------------------
+* Hold
+* -----------------------------------------------------------------------------
+
+xc_hold pg vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF
+
+xil_n  loop_b loop_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xil_p  loop_b loop_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* pg sits 0.2 to 0.7 V above vss, so the nfet alone is well on. At 4 um the
+* switch adds no pole near crossover and injects less than a wider one.
+xsw_n  ota_out loop_en pg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw_p  ota_out loop_b  pg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* -----------------------------------------------------------------------------
+* Comparator
+* -----------------------------------------------------------------------------
+
+* pg sits 0.25 to 0.7 V above vss, so the latch has a pfet input pair
+xic_n  clk_b cmp_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xic_p  clk_b cmp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* A weak tail slows the decision to tens of ns. ctail rests one threshold
+* above pg between strobes, so its step and the kick on ota_out stay small.
+xct    ctail clk_b vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcin_o xo    ota_out ctail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcin_g xg    pg    ctail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* outb rises first when ota_out is above pg
+xclp_a outa  outb  xo    vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclp_b outb  outa  xg    vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcln_a outa  outb  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcln_b outb  outa  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reset to vss while cmp_clk is low
+xcr_a  outa  clk_b vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcr_b  outb  clk_b vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcr_o  xo    clk_b vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcr_g  xg    clk_b vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* -----------------------------------------------------------------------------
+* Output latch
+* -----------------------------------------------------------------------------
+
+* NOR set-reset latch, both inputs low between strobes
+xl1_na cmp   outa  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1_nb cmp   cmp_b vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1_pa l1m   outa  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl1_pb cmp   cmp_b l1m   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl2_na cmp_b outb  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2_nb cmp_b cmp   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2_pa l2m   outb  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl2_pb cmp_b cmp   l2m   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+
+cw_pg  pg      vss 20f $ wire load estimate
+cw_out ota_out vss 10f $ wire load estimate
+cw_cmp cmp     vss 5f  $ wire load estimate
+
+.ends cal_hold

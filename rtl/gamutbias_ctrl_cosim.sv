@@ -1,0 +1,76 @@
+// -----------------------------------------------------------------------------
+// gamutbias_ctrl_cosim.sv    controller wrapper for ngspice d_cosim
+// -----------------------------------------------------------------------------
+
+// vlnggen reorders scalar ports, so every signal travels in one of two
+// vectors. d_cosim maps its first port to the most significant bit.
+module gamutbias_ctrl_cosim (
+    input  logic [7:0]  ins,
+    output logic [26:0] outs
+);
+
+    logic        clk, en, ready, cmp, lam_sign;
+    logic [2:0]  lam_mag;
+    logic        loop_en, cal, cc_en, cmp_clk, done;
+    logic [5:0]  sar_trim, trim;
+    logic [15:0] steer;
+
+    assign {clk, en, ready, cmp, lam_sign, lam_mag} = ins;
+
+    gamutbias_ctrl ctrl (
+        .clk      (clk),
+        .en       (en),
+        .ready    (ready),
+        .cmp      (cmp),
+        .lam_sign (lam_sign),
+        .lam_mag  (lam_mag),
+        .loop_en  (loop_en),
+        .cal      (cal),
+        .cc_en    (cc_en),
+        .cmp_clk  (cmp_clk),
+        .trim     (sar_trim),
+        .steer    (steer),
+        .done     (done)
+    );
+
+    // -------------------------------------------------------------------------
+    // Held code for temperature runs
+    // -------------------------------------------------------------------------
+
+    // A file named hold_trim in the working folder replaces the SAR result
+    // with its decimal code for the whole run. The shell reads the file and
+    // ends the simulator on a file that does not hold a code from 0 to 63,
+    // because the d_cosim shim frees the Verilator context that $fopen and
+    // $fatal need. Exit status 254 means no file.
+    localparam string READ_HOLD =
+        {"test -f hold_trim || exit 254; ",
+         "v=$(tr -d ' \\n\\r' < hold_trim); ",
+         "case \"$v\" in ''|*[!0-9]*) v=64;; esac; ",
+         "[ \"$v\" -le 63 ] && exit \"$v\"; ",
+         "echo 'hold_trim does not hold a code from 0 to 63' >&2; ",
+         "kill -TERM $PPID; exit 255"};
+
+    logic       hold;
+    logic [5:0] hold_code;
+
+    initial begin
+        integer status;
+        hold      = 1'b0;
+        hold_code = 6'd0;
+        status    = $system(READ_HOLD);
+        if (status >= 0 && status <= 63) begin
+            hold      = 1'b1;
+            hold_code = status[5:0];
+            $display("gamutbias_ctrl_cosim: trim held at %0d", status);
+        end
+    end
+
+    assign trim = hold ? hold_code : sar_trim;
+
+    // -------------------------------------------------------------------------
+    // Output vector
+    // -------------------------------------------------------------------------
+
+    assign outs = {loop_en, cal, cc_en, cmp_clk, trim, steer, done};
+
+endmodule

@@ -1,0 +1,172 @@
+# -----------------------------------------------------------------------------
+# test_figures.tcl    known-answer tests of the bench figures
+# -----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib measure.tcl]
+source [file join $root benches lib startup_figures.tcl]
+source [file join $root benches lib ratio_figures.tcl]
+source [file join $root benches lib wake_figures.tcl]
+
+proc near {a b {tolerance 1e-6}} {
+    expr {abs($a - $b) <= $tolerance * max(1.0, abs($b))}
+}
+
+# -----------------------------------------------------------------------------
+# Start-up entry time
+# -----------------------------------------------------------------------------
+
+set times  {0 10 20 30 40 50 60 70 80}
+set rising {0 50 90 98.5 99.5 100.5 99.2 100 100}
+
+test entry-rising {enters the 1 % band after the sample at 30} {
+    startup::entry_time $times $rising 100.0 0.01 0 80
+} 40
+test entry-reference {time counts from the reference} {
+    startup::entry_time $times $rising 100.0 0.01 10 80
+} 30
+test entry-tolerance {a 2 % band is entered at 30} {
+    startup::entry_time $times $rising 100.0 0.02 0 80
+} 30
+test entry-leaves {a value leaving the band later moves the entry} {
+    startup::entry_time $times {0 50 99.5 100 100 97 100 100 100} 100.0 0.01 0 80
+} 60
+test entry-never {a value still out of band at the stop never settles} {
+    startup::entry_time $times {0 50 90 95 96 97 97 98 98} 100.0 0.01 0 80
+} {}
+
+test startup-worst-last {the worst case is taken whatever its order} {
+    set runs [dict create \
+        step    {start 5e-5 order_ok 1 code 31} \
+        ramp10u {start 9e-5 order_ok 1 code 32}]
+    dict get [startup::figures $runs] start_us
+} 90.0
+test startup-worst-first {the worst case is taken whatever its order} {
+    set runs [dict create \
+        step    {start 9e-5 order_ok 1 code 31} \
+        ramp10u {start 5e-5 order_ok 1 code 30}]
+    dict get [startup::figures $runs] start_us
+} 90.0
+test startup-code-off {a code 2 LSB from the step case fails} {
+    set runs [dict create \
+        step    {start 5e-5 order_ok 1 code 31} \
+        ramp10u {start 5e-5 order_ok 1 code 33}]
+    dict get [startup::figures $runs] start_us
+} 1000000.0
+test startup-order {done before ready fails} {
+    set runs [dict create step {start 5e-5 order_ok 0 code 31}]
+    dict get [startup::figures $runs] start_us
+} 1000000.0
+test startup-dead {a dead core fails} {
+    set runs [dict create step {start {} order_ok 1 code 31}]
+    dict get [startup::figures $runs] start_us
+} 1000000.0
+
+# -----------------------------------------------------------------------------
+# V_PTAT ratio
+# -----------------------------------------------------------------------------
+
+proc ideal_readings {scale_85} {
+    set readings {}
+    foreach temp_c {-40 27 85} {
+        set vptat [expr {0.1076 * ($temp_c + 273.15) / 300.15}]
+        if {$temp_c == 85} {
+            set vptat [expr {$vptat * $scale_85}]
+        }
+        lappend readings $temp_c [dict create vptat $vptat code 32]
+    }
+    return $readings
+}
+
+test ratio-ideal {an exactly PTAT vptat has no error} {
+    near [ratio::error_pct [ideal_readings 1.0]] 0.0 1e-9
+} 1
+test ratio-high {0.2 % high at 85 C reads 0.2 %} {
+    near [ratio::error_pct [ideal_readings 1.002]] 0.2 1e-6
+} 1
+test ratio-low {0.2 % low at 85 C reads 0.2 % in magnitude} {
+    near [ratio::error_pct [ideal_readings 0.998]] 0.2 1e-6
+} 1
+test ratio-flat {a flat vptat is far off} {
+    set readings [dict create -40 {vptat 0.1076 code 32} 27 {vptat 0.1076 code 32} 85 {vptat 0.1076 code 32}]
+    near [ratio::error_pct $readings] [expr {100.0 * (300.15 / 233.15 - 1.0)}] 1e-6
+} 1
+test ratio-missing {a missing reading fails at 100 %} {
+    set readings [dict create 27 {vptat 0.1076 code 32} 85 {vptat {} code -1}]
+    ratio::error_pct $readings
+} 100
+
+# -----------------------------------------------------------------------------
+# Wake-up figures from a synthetic record
+# -----------------------------------------------------------------------------
+
+# A record of 1.2 ms at 1 us: en at 10 us, ready at 60 us, the loop opens at
+# 300 us, done at 800 us; V_REF steps from 100 to 112 mV at 500 us; sampling
+# phase falls every 30 us; supply 2.5 uA with 0.4 and 0.2 uA delivered.
+proc synthetic_wake {vptat {done_at 800e-6}} {
+    set names {time v(en) v(done) v(x1.ready) v(x1.loop_en) v(phs) v(capp) v(capn)
+        v(vptat) i(vsupply) i(vccia) i(vint) v(x1.xanalog.xcore.inp) v(x1.xanalog.xcore.inn)
+        v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
+    foreach name $names {
+        set column($name) {}
+    }
+    for {set step 0} {$step <= 1200} {incr step} {
+        set t [expr {$step * 1e-6}]
+        lappend column(time) $t
+        lappend column(v(en)) [expr {$t >= 10e-6 ? 1.8 : 0.0}]
+        lappend column(v(done)) [expr {$t >= $done_at ? 1.8 : 0.0}]
+        lappend column(v(x1.ready)) [expr {$t >= 60e-6 ? 1.8 : 0.0}]
+        lappend column(v(x1.loop_en)) [expr {$t >= 300e-6 && $t < 310e-6 ? 0.0 : 1.8}]
+        lappend column(v(phs)) [expr {($step % 30) < 15 ? 1.8 : 0.0}]
+        lappend column(v(capp)) [expr {$t >= 500e-6 ? 0.146 : 0.134}]
+        lappend column(v(capn)) 0.034
+        lappend column(v(vptat)) $vptat
+        lappend column(i(vsupply)) -2.5e-6
+        lappend column(i(vccia)) 0.4e-6
+        lappend column(i(vint)) 0.2e-6
+        lappend column(v(x1.xanalog.xcore.inp)) [expr {$t < 400e-6 ? 1.0003 : 1.00001}]
+        lappend column(v(x1.xanalog.xcore.inn)) 1.0
+        foreach bit {5 4 3 2 1 0} level {1 0 1 0 0 1} {
+            lappend column(v(trim$bit)) [expr {1.8 * $level}]
+        }
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name $column($name)
+    }
+    return $table
+}
+
+set wake_alive [wake::figures [synthetic_wake [measure::vptat_expected 27]] 27 1.8]
+
+test wake-ready {ready_us counts from en to done} {
+    near [dict get $wake_alive ready_us] 790.0 1e-3
+} 1
+test wake-idd {idd_ua excludes the delivered currents} {
+    near [dict get $wake_alive idd_ua] 1.9 1e-6
+} 1
+test wake-vref {V_REF is the last sample, 112 mV} {
+    near [dict get $wake_alive vref_mv] 112.0 1e-6
+} 1
+test wake-function {112 mV at 27 C is no function error} {
+    near [dict get $wake_alive function_error_pct] 0.0 1e-6
+} 1
+test wake-offsets {offsets before and after, in uV} {
+    list [expr {round([dict get $wake_alive offset_before_uv])}] \
+         [expr {round([dict get $wake_alive offset_after_uv])}]
+} {300 10}
+test wake-code {the code is read MSB first} {
+    dict get $wake_alive trim_code
+} 41
+test wake-late-settle {V_REF settling after done sets ready_us} {
+    set figures [wake::figures [synthetic_wake [measure::vptat_expected 27] 400e-6] 27 1.8]
+    expr {round([dict get $figures ready_us])}
+} 514
+test wake-dead {a dead core fails every figure} {
+    set figures [wake::figures [synthetic_wake 0.0] 27 1.8]
+    list [expr {[dict get $figures ready_us] == 1e6}] [dict get $figures function_error_pct]
+} {1 100}
+
+cleanupTests
