@@ -48,15 +48,25 @@ xcr_g  xg    clk_b vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * Output latch
 * -----------------------------------------------------------------------------
 
-* NOR set-reset latch, both inputs low between strobes
+* NOR set-reset latch, both inputs low between strobes. clear holds cmp at 0
+* while the loop is closed, so the latch has one DC state and draws no
+* crowbar current before the first strobe. clear rises about 0.2 us after
+* loop_en, long after the clock edge that ends TEST has sampled cmp.
 xl1_na cmp   outa  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl1_nb cmp   cmp_b vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1_nc cmp   clear vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl1_pa l1m   outa  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xl1_pb cmp   cmp_b l1m   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl1_pc l1c   clear l1m   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl1_pb cmp   cmp_b l1c   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xl2_na cmp_b outb  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl2_nb cmp_b cmp   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl2_pa l2m   outb  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xl2_pb cmp_b cmp   l2m   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* slow clear, fast release
+xcl_p  clear loop_b vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcl_n  clear loop_b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_cl  clear vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -162,39 +162,42 @@ xcc     nc    ota_out sky130_fd_pr__cap_mim_m3_1 w=77 l=77 $ 12 pF, 70 deg at tt
 
 * The ladder runs in weak inversion with its output devices saturated, so
 * o1 and d1 keep their high impedance. Bit k takes 2^k/64 of the root
-* current and the terminator 1/64, into d1.
+* current and the terminator 1/64, into d1. The two-unit legs and the
+* terminator are 3 % wider because one series unit passes slightly more than
+* half of two in series, which had shrunk the step at the major carry to
+* 0.4 LSB.
 xm_dac  n5    nbias  vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=10 ad=0.3364 as=0.3364 pd=2.9 ps=2.9
 xm_h4   n4    ng n5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_h3   n3    ng n4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_h2   n2    ng n3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_h1   n1    ng n2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_h0   n0    ng n1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_t1   t0    ng n0  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_t2   t1    ng t0  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_t1   t0    ng n0  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+xm_t2   t1    ng t0  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 xm_t3   d1    vdd t1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the bit switches
 
-xm_va5  va5   ng n5  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_vb5  vb5   ng va5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_va5  va5   ng n5  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+xm_vb5  vb5   ng va5 vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 xm_o5   o1    trim5   vb5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_d5   d1    trim5_b vb5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_va4  va4   ng n4  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_vb4  vb4   ng va4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_va4  va4   ng n4  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+xm_vb4  vb4   ng va4 vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 xm_o4   o1    trim4   vb4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_d4   d1    trim4_b vb4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_va3  va3   ng n3  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_vb3  vb3   ng va3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_va3  va3   ng n3  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+xm_vb3  vb3   ng va3 vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 xm_o3   o1    trim3   vb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_d3   d1    trim3_b vb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_va2  va2   ng n2  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_vb2  vb2   ng va2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_va2  va2   ng n2  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+xm_vb2  vb2   ng va2 vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 xm_o2   o1    trim2   vb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_d2   d1    trim2_b vb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_va1  va1   ng n1  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_vb1  vb1   ng va1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_va1  va1   ng n1  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+xm_vb1  vb1   ng va1 vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 xm_o1   o1    trim1   vb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_d1   d1    trim1_b vb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_va0  va0   ng n0  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_vb0  vb0   ng va0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_va0  va0   ng n0  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+xm_vb0  vb0   ng va0 vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 xm_o0   o1    trim0   vb0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_d0   d1    trim0_b vb0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -203,39 +206,42 @@ xm_d0   d1    trim0_b vb0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 * Start-up and power-down
 * -----------------------------------------------------------------------------
 
-* det is precharged while en is low and follows vdd on a ramp. It feeds the
-* OTA bias until vstr shows core current, then the kick leaves no standing
-* current. Kicking nbias rather than pg avoids an overshoot that the
-* self-biased OTA cannot recover from.
-xm_sup  det   en     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc_su   det   vdd    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xm_sdn  det   vstr   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_sk1  vdd   det    nsk vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_sk2  nsk   det    nse vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* det is an inverter on vstr. Its pull-up is a long pfet that is fully on in a
+* dead core and sits below threshold once vstr shows core current, so the kick
+* holds from any state (en step or supply ramp) until the core passes about
+* half its current, and it then draws only leakage.
+xm_sen  su    en_b   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_sup1 su2   vstr   su  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_sup2 det   vstr   su2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_sdn  det   vstr   vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips at 0.5 V at slow_cold
+xm_soff det   en_b   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_su   det   vdd    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ det follows a supply ramp before the pfet can
+
+* kick: OTA bias up and pg down. No nfet here is 0.42 um wide and long,
+* because the kit's ss card for nfet_01v8 at W 0.42, L 16 to 20 has a negative
+* pclm and turns every node of the deck into NaN.
+xm_sk1  vdd   det    nsk vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_sk2  nsk   det    nse vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_se   nse   en     nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_kp1  pg    det    kp1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_kp2  kp1   det    kp2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_kp3  kp2   det    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 xm_pg   pg    en     vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_po1  o1    en     vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_pnb  nbias en_b   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-
 * -----------------------------------------------------------------------------
 * Ready detector
 * -----------------------------------------------------------------------------
 
-xm_pb   pb    pb     vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_pbn  pb    nbias  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* q1 falls once vstr, 0.9 V at nominal current, turns its nfet on
-xm_q1p  q1    pb     vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_q1n  q1    vstr   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * q2 rises while the second stage conducts, i.e. the OTA is off its low rail
 xm_q2p  q2    o1     vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm_q2n  q2    nbias  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_q2n  q2    nbias  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-xiq1_n  ok1   q1     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xiq1_p  ok1   q1     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ok1 rises once det has ended the kick, i.e. vstr shows half the core current
+xiq1_n  ok1   det    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xiq1_p  ok1   det    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xna_n1  rdy_b ok1    na1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xna_n2  na1   q2     na2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xna_n3  na2   en     vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
