@@ -26,11 +26,17 @@ xsw_p  ota_out loop_b  pg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 xic_n  clk_b cmp_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xic_p  clk_b cmp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* A weak tail slows the decision to tens of ns. ctail rests one threshold
-* above pg between strobes, so its step and the kick on ota_out stay small.
+* ctail rests one threshold above pg between strobes and reaches vdd within
+* 10 ns of the strobe, the time the latch takes to decide.
 xct    ctail clk_b vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcin_o xo    ota_out ctail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcin_g xg    pg    ctail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcin_o xo    cin_o ctail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcin_g xg    cin_g ctail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Both gates sit behind equal 2 Mohm resistors, so the strobe's kick through
+* Cgs lands on both alike within the 10 ns decision. Wired straight to the
+* light ota_out and the heavy pg, the kick skewed the threshold by 25 mV.
+xrin_o ota_out cin_o vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xrin_g pg      cin_g vss sky130_fd_pr__res_high_po w=0.35 l=2000
 
 * outb rises first when ota_out is above pg
 xclp_a outa  outb  xo    vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

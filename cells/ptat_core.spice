@@ -227,8 +227,11 @@ xm_kp1  pg    det    kp1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.14
 xm_kp2  kp1   det    kp2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_kp3  kp2   det    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-xm_pg   pg    en     vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_po1  o1    en     vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pull-ups on pg and o1 are 2 um long. At 0.15 um they leaked tens of nA
+* at fast_hot, which added 0.8 mV to the OTA's offset and lifted the held pg
+* by 47 mV during TEST, so the search settled about 10 codes off the null.
+xm_pg   pg    en     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_po1  o1    en     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_pnb  nbias en_b   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------

@@ -26,3 +26,120 @@ sky130_fd_pr__res_generic_po with an R prefix. In the kit's combined models
 it is a two-terminal subcircuit, so every deck that used the driver stopped
 with "unknown parameter". Fix: every kit resistor is instantiated with an X
 prefix.
+
+## 4. Co-simulation library path not expanded
+
+The d_cosim model line inside cells/ctrl_cosim.spice named the library as
+`$ROOT/build/cosim/...`. The sign-off tool expands `$ROOT` in a deck but not in
+a listed cell, so the library failed to load. Fix: the model `ctrl_logic` is
+defined by each deck that uses the controller, and the command testbenches
+write it with the absolute path.
+
+## 5. Held code read by `$fopen` crashed the simulator
+
+The co-simulation wrapper read the held trim code with `$fopen`, which gave a
+double free, and `$fatal` hung ngspice. The ngspice shim frees the Verilator
+context at the end of its set-up, and both calls use it. Fix: `$system` runs a
+shell that reads `hold_trim` and returns the code as its exit status; a bad
+file stops ngspice.
+
+## 6. Co-simulation library built as `.so`
+
+With `.sv` sources vlnggen names the library after a source ending in `.v`,
+finds none and writes `.so`. Its missing `--` separator also passed the
+sources to the wrong program. Fix: the Makefile passes `--` before the
+Verilator arguments and renames the library after the build.
+
+## 7. Controller outputs before the first clock edge
+
+Verilator starts every flop at 0, so trim was 000000 until the first clock
+edge instead of the reset value 100000. Fix: `--x-initial-edge`, so the
+asynchronous reset acts at time 0.
+
+## 8. Output buffers leaking 1.5 uA
+
+With 0.15 um devices the idle controller buffers leaked 1.5 uA at fast_hot
+(9.3 nA at tt). Fix: every buffer device is 0.35 um long, giving 0.4 nA at
+fast_hot with edges still within 20 ns.
+
+## 9. Reset test blind to some flops
+
+Clocking from the unknown state let the state machine's default branch turn
+unknown flops into known but wrong values, so four registers went unseen.
+Fix: reset is asserted before the first clock edge, done is decoded from the
+state, and a wake-up after release that misses its done or code counts those
+outputs as unknown. Removing the reset of any register group in a scratch
+copy now gives a nonzero count.
+
+## 10. Trim DAC shorted the first stage
+
+The M-2M trim ladder with its gates at vdd joined the two first-stage outputs
+through a low resistance, which collapsed the stage's gain and left a 7 mV
+loop error. Fix: the ladder gates go to a bias 0.3 V above the tail bias, so
+the ladder runs in weak inversion with saturated output devices.
+
+## 11. DAC step at the major carry
+
+The step from 100000 to 011111 was 20.6 uV against an LSB of 48 uV, because
+one series unit of W/L 1/2 passes slightly more than half of two in series,
+so each ladder stage split at about 1.978. Fix: the two-unit legs and the
+terminator are 3 % wider. The carry step is now 48.8 uV and the LSB 46.0 uV.
+
+## 12. Start-up overshoot killed the core
+
+A kick that pulled pg to vss made the current overshoot, the self-biased
+amplifier then drove pg up and the core decayed to zero. Fix: the kick feeds
+the amplifier's bias and pulls pg through a weak path, and stops once the
+core shows about half its current.
+
+## 13. Loop oscillated at 25 kHz
+
+With a 4 pF Miller capacitor the phase margin was -8 degrees. Fix: 12 pF with
+a 1 Mohm nulling resistor, 79.5 degrees at tt. A nulling resistor of
+1.5 Mohm or more gave a second crossing near 47 kHz.
+
+## 14. Slew asymmetry starved the core
+
+The 600 nA tail slews the first stage through the Miller capacitor faster than
+the 200 nA sink can pull ota_out down, so a large error pushed pg up and the
+core died at fast_hot. Fix: the sink's gate is coupled to the first stage
+through 1 pF with 3 Mohm back to its bias, a class-AB boost.
+
+## 15. Comparator decision set by the time step
+
+The comparator gave the wrong answer with a 0.1 us maximum step, and resetting
+its tail node to vss kicked 1.8 V into the inputs. Fix: a weak tail device and
+a tail node that rests one threshold above pg between strobes.
+
+## 16. Slow start from a supply ramp with en high
+
+With en rising together with vdd, the start-up capacitor was never
+precharged, the kick was weak and latched off after one trip, and the core
+crept up for 380 us while ready had already risen at 68 us. Fix: the kick is a
+continuous inverter on the core's current sense, on from any state until the
+core passes half its current, and ready waits for the kick to end. Start-up
+is now 95 us at tt and 131 us at slow_cold.
+
+## 17. No operating point at the slow corner
+
+Every deck failed its operating point at ss with NaN in every node, at any
+temperature. The kit's ss card for nfet_01v8 at W 0.42 um and L 16 to 20 um
+has a negative pclm, which BSIM4's parameter check takes as fatal. Removing
+any single device never helped because three such devices were used. Fix:
+those devices are 0.5 um wide, and every geometry of the netlist is now
+checked at each corner at all four terminals, not only as a diode.
+
+## 18. Comparator latch metastable at the operating point
+
+The NOR latch behind the comparator has no defined state at a DC operating
+point and drew 25 uA at fast_hot until the first strobe. Fix: a clear input
+holds cmp at 0 while the loop is closed. It follows loop_en through a slow
+inverter, so it acts long after the clock edge that ends TEST has sampled cmp.
+
+## 19. Start-up time read against the calibrated current
+
+The first start-up measurement took the core current at the end of the run
+as its target. The SAR's trial codes move the current by more than 1 % on
+purpose, so every case read about 580 us. Fix: the target is the current over
+the 5 us before the first TEST opens the loop, with the trim still at
+mid-scale.
