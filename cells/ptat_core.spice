@@ -44,8 +44,10 @@ xq_sw vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
 xq_w  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
 
 * base resistors
-xrb_u bu vbase vss sky130_fd_pr__res_high_po w=0.35 l=259 $ R1/ln 8, cancels the unit's base current
-xrb_8 b8 vbase vss sky130_fd_pr__res_high_po w=0.35 l=259 $ R1/ln 8, separate net for the eight
+* R1/ln 8 over-corrects the base-current term (-0.18 % at -40 C, tt) and
+* none leaves +0.21 %, so 0.6 R1/ln 8 is used.
+xrb_u bu vbase vss sky130_fd_pr__res_high_po w=0.35 l=155.4 $ 0.6 R1/ln 8, simulated best at tt and slow_cold
+xrb_8 b8 vbase vss sky130_fd_pr__res_high_po w=0.35 l=155.4 $ same, separate net for the eight
 
 * -----------------------------------------------------------------------------
 * R1 and R2, 134.5 kohm unit segments
