@@ -240,18 +240,39 @@ xm_pnb  nbias en_b   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * Ready detector
 * -----------------------------------------------------------------------------
 
-* q2 rises while the second stage conducts, i.e. the OTA is off its low rail
-xm_q2p  q2    o1     vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=20 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xm_q2n  q2    nbias  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The second stage's sink conducts its full current with ota_out only a few
+* tens of mV above vss, so it cannot tell a regulating loop from a railed one.
+* pg is compared with vbase instead (0.19 V at slow_cold, where pg settles at
+* 0.28 V), which puts the sink well into saturation before ready is allowed.
+
+* comparator bias, 3 nA reference and 6 nA tail from nbias
+xm_cr   cref  nbias  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_cm   cref  cref   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_ct   ctail cref   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pg against vbase, pfet pair for the low common mode
+xm_cg   cout  pg     ctail vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_cb   cdio  vbase  ctail vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_cd   cdio  cdio   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_co   cout  cdio   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cout is set high in power-down. The comparator has no bias for the first
+* microseconds after en, while det still sits low from power-down, and a
+* floating cout let ready pulse.
+xm_pco  cout  en     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* regulating rises once pg is above vbase
+xm_rgn  regulating cout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_rgp  regulating cref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ok1 rises once det has ended the kick, i.e. vstr shows half the core current
 xiq1_n  ok1   det    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xiq1_p  ok1   det    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xna_n1  rdy_b ok1    na1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna_n2  na1   q2     na2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xna_n2  na1   regulating na2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xna_n3  na2   en     vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xna_p1  rdy_b ok1    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna_p2  rdy_b q2     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xna_p2  rdy_b regulating vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xna_p3  rdy_b en     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xird_n  ready rdy_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xird_p  ready rdy_b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

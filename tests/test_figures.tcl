@@ -169,4 +169,50 @@ test wake-dead {a dead core fails every figure} {
     list [expr {[dict get $figures ready_us] == 1e6}] [dict get $figures function_error_pct]
 } {1 100}
 
+# -----------------------------------------------------------------------------
+# Start-up case from a record
+# -----------------------------------------------------------------------------
+
+# vptat rises linearly from 0 at 20 us to its settled value at 70 us; the loop
+# opens at t_open; en rises at 10 us.
+proc synthetic_start {t_open} {
+    set settled [measure::vptat_expected 27]
+    set names {time v(en) v(done) v(x1.ready) v(x1.loop_en) v(vptat)
+        v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
+    foreach name $names {
+        set column($name) {}
+    }
+    for {set step 0} {$step <= 1000} {incr step} {
+        set t [expr {$step * 1e-6}]
+        lappend column(time) $t
+        lappend column(v(en)) [expr {$t >= 10e-6 ? 1.8 : 0.0}]
+        lappend column(v(x1.ready)) [expr {$t >= 60e-6 ? 1.8 : 0.0}]
+        lappend column(v(x1.loop_en)) [expr {$t >= $t_open && $t < $t_open + 10e-6 ? 0.0 : 1.8}]
+        lappend column(v(done)) [expr {$t >= 900e-6 ? 1.8 : 0.0}]
+        set ramp [expr {min(1.0, max(0.0, ($t - 20e-6) / 50e-6))}]
+        lappend column(v(vptat)) [expr {$settled * $ramp}]
+        foreach bit {5 4 3 2 1 0} level {0 1 1 1 1 1} {
+            lappend column(v(trim$bit)) [expr {1.8 * $level}]
+        }
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name $column($name)
+    }
+    return $table
+}
+
+test start-case {1 % band entered at 70 us, about 60 us after en} {
+    set case [startup::case_figures [synthetic_start 300e-6] 27 1.8 en]
+    list [expr {abs(1e6 * [dict get $case start] - 60.0) <= 1.0}] [dict get $case order_ok] [dict get $case code]
+} {1 1 31}
+test start-case-reference {a later reference shortens the start time} {
+    set case [startup::case_figures [synthetic_start 300e-6] 27 1.8 40e-6]
+    expr {round(1e6 * [dict get $case start])}
+} 30
+test start-open-before-reference {a loop that opened before the ramp ended started at zero} {
+    set case [startup::case_figures [synthetic_start 300e-6] 27 1.8 500e-6]
+    dict get $case start
+} 0.0
+
 cleanupTests

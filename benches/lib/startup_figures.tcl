@@ -35,11 +35,17 @@ proc startup::case_figures {table temp_c vdd reference} {
         set t_open [measure::crossing $times [measure::column $table v(x1.loop_en)] $half fall $t_ready]
     }
 
+    # When the loop opened before the supply finished its ramp, the core was
+    # already regulating at the reference, so its start-up time is zero.
     set start ""
-    if {$reference ne "" && $t_open ne "" && $t_open - 5e-6 > $reference} {
+    if {$reference ne "" && $t_open ne "" && $t_open - 5e-6 > [lindex $times 0]} {
         set settled [measure::mean_between $times $vptat [expr {$t_open - 5e-6}] $t_open]
         if {[measure::core_alive $settled $temp_c]} {
-            set start [startup::entry_time $times $vptat $settled 0.01 $reference $t_open]
+            if {$t_open - 5e-6 > $reference} {
+                set start [startup::entry_time $times $vptat $settled 0.01 $reference $t_open]
+            } else {
+                set start 0.0
+            }
         }
     }
     set order_ok [expr {$t_done ne "" && $t_ready ne "" && $t_ready < $t_done}]

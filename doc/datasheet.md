@@ -37,9 +37,10 @@ The macro's pins are listed below.
 
 ## 3. Wake-up sequence
 
-The controller is reset while en or ready is low; ready rises when the core
-current passes half its nominal value and the loop amplifier's output has left
-its low rail. The release is synchronised by two flip-flops. The states
+The controller is reset while en or ready is low. ready rises when the core
+current passes half its nominal value and the loop regulates, which is
+detected as pg standing above the base-lift node (I_core times 2 Mohm, about
+0.23 V at tt). The release is synchronised by two flip-flops. The states
 follow, one clock cycle each unless counted.
 
 | State | Cycles | Loop | Amplifier inputs | Miller capacitor | Action |
@@ -60,9 +61,30 @@ The taps are placed from the loaded equation of the summing network and the
 simulated V_CT(T) of the DTMOST under its R_top load (`model/code_table.tcl`,
 which writes `model/code_table.txt`). The TC is the slope of the best straight
 line of V_REF from −40 to 85 °C, divided by V_REF at 27 °C, from the network
-equation at tt.
+equation at tt. The transistor-level TCs of the first table, simulated at tt,
+agreed with the equation within 0.0005 %/°C; codes 6 and 7 were moved later
+and their transistor-level TCs have not been simulated.
 
-CODE_TABLE
+The table below gives each code with its tap and its TC.
+
+| lam_sign | lam_mag | Side | Tap (kohm above vss) | TC (%/°C) | V_REF at 27 °C (mV) |
+|---|---|---|---|---|---|
+| 0 | 0 | P | 31.2 | 0.3225 | 108.8 |
+| 0 | 1 | P | 53.7 | 0.3150 | 109.9 |
+| 0 | 2 | P | 76.8 | 0.3075 | 110.9 |
+| 0 | 3 | P | 100.5 | 0.3000 | 112.0 |
+| 0 | 4 | P | 124.8 | 0.2925 | 113.1 |
+| 0 | 5 | P | 149.7 | 0.2850 | 114.1 |
+| 0 | 6 | P | 210.1 | 0.2675 | 116.6 |
+| 0 | 7 | P | 273.9 | 0.2500 | 119.1 |
+| 1 | 0 | N | 8.1 | 0.3360 | 107.0 |
+| 1 | 1 | N | 36.4 | 0.3460 | 105.6 |
+| 1 | 2 | N | 64.2 | 0.3560 | 104.4 |
+| 1 | 3 | N | 91.6 | 0.3660 | 103.1 |
+| 1 | 4 | N | 118.5 | 0.3760 | 101.9 |
+| 1 | 5 | N | 144.9 | 0.3860 | 100.8 |
+| 1 | 6 | N | 171.0 | 0.3960 | 99.7 |
+| 1 | 7 | N | 196.8 | 0.4060 | 98.6 |
 
 Eight codes on the P side cannot reach 0.250 %/°C with steps of 0.015 %/°C
 below 0.28 %/°C, because that side starts below the pure PTAT coefficient of
@@ -72,17 +94,67 @@ take steps of 0.0175 %/°C so that the table spans the specified 0.25 to
 
 ## 5. Electrical characteristics
 
-CHARACTERISTICS
+The figures below come from one `signoff run signoff/gamutbias.toml` on the
+schematic netlist, with estimated wire loads and no extracted layout. The
+corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.7 V, −40 °C, resistors and
+capacitors high) and fast_hot (ff, 1.9 V, 85 °C, low). Where a row is held
+with mismatch, six fixed-seed samples were run at each corner besides the
+nominal run. doc/figures.md lists every run's figures.
+
+| Parameter | Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| V_REF, 0.30 %/°C code | 27 °C, tt | | 111.4 | | mV |
+| V_REF error against 112 mV (1 + 0.003 (T − 27)) | every corner and sample | | | 1.33 | % |
+| V_PTAT ratio error against T/300.15 K, −40 to 85 °C | recalibrated, 6 samples a corner | | | 0.265 | % |
+| V_PTAT ratio error, code held from 27 °C | at −40 and 85 °C, 6 samples a corner | | | 0.282 | % |
+| Loop offset before calibration | 6 samples a corner | | | 219 | µV |
+| Loop offset after calibration | 6 samples a corner | | | 81.7 | µV |
+| Trim LSB, input-referred | 27 °C, tt | | 46 | | µV |
+| Calibration decision noise, estimate from .noise | tt | | 19.7 | | µV rms |
+| Enable to done, V_REF within 0.1 % | every corner | | 760.6 | | µs |
+| Core start-up to 1 % | en step, 10 µs and 1 ms ramps | | | 130.5 | µs |
+| ibias_ccia | 27 °C, tt | | 413.6 | | nA |
+| ibias_int | 27 °C, tt | | 206.8 | | nA |
+| Bias current change, 0.3 to 1.3 V | slow_cold | | | 0.14 | % |
+| Supply current, less delivered currents | tt, 1.8 V, 27 °C | | 1.84 | | µA |
+| Supply rejection of V_REF | 1 kHz, every corner | 53.8 | | | dB |
+| Supply rejection of V_REF | 10 kHz, every corner | 24.0 | | | dB |
+| Loop phase margin | every corner | 76.3 | | | deg |
+
+The offsets are the closed-loop difference between the amplifier's inputs.
+Before calibration the trim is at mid-scale; after calibration it holds the
+code found. The supply rejection at 10 kHz misses its 30 dB stretch goal. The
+decision noise is an estimate from .noise of the closed loop at tt, because
+ngspice has no periodic noise analysis: half the first stage's contribution
+to the vptat noise density at 1 kHz, taken as flat over the 32.8 kHz noise
+bandwidth of a 15.26 us decision.
 
 ## 6. Calibration over temperature
 
 The trim step is a ratio of the core current and scales with absolute
 temperature, while the amplifier's offset is a threshold mismatch and barely
 moves. A code found at one temperature therefore leaves a residue at another.
-HELD_TEXT
-Toggle en to recalibrate after the die temperature has moved by more than
-RECAL_STEP, which removes V_REF and both bias currents for about 0.8 ms.
+At −40 and 85 °C with the 27 °C code held, the V_PTAT ratio error of the
+six mismatch samples stayed within 0.282 %, against 0.265 % when the macro
+recalibrates at each temperature (`ptat_ratio`, error_held_pct). The trim
+DAC is fed a PTAT current, so its step grows by 15 % from 27 to 85 °C.
+Toggling en recalibrates, but it removes V_REF and both bias currents for
+about 0.8 ms, so a converting ADC must pause.
 
 ## 7. Verification status
 
-STATUS
+Every binding row measured on transistors is met on the schematic at the
+three corners, with six mismatch samples where the row asks for them. The
+items below are open and stand in `signoff/pending`.
+
+| Item | State |
+|---|---|
+| Verilog-A model, λ fit and its three tests | not built, so shunt_ratio_error and model_agreement are not measured |
+| PTAT core layout, DRC, LVS and extraction | not drawn; every figure is from the schematic |
+| Planted faults in the model and the layout | not planted, because those parts are not built |
+| 20 ms supply ramp with en high | run outside CI by `make ramp20m` at slow_cold: code 30 against 31 for the en step, ready at 1.61 V |
+| Supply rejection at 10 kHz | 24.0 dB against the 30 dB stretch goal |
+
+The controller passes its self-checking testbench (6533 checks), the reset
+test in Icarus and the stock OpenROAD flow on sky130hd with no violation and
+positive setup and hold slack at the slow and fast corners.

@@ -143,3 +143,54 @@ as its target. The SAR's trial codes move the current by more than 1 % on
 purpose, so every case read about 580 us. Fix: the target is the current over
 the 5 us before the first TEST opens the loop, with the trim still at
 mid-scale.
+
+## 20. Power-down pull-ups leaked at fast_hot
+
+The 1/0.15 um pull-ups on pg and on the first-stage output leaked tens of nA
+at ff, 1.9 V and 85 C. That added about 0.8 mV of closed-loop offset and
+lifted the held pg by 47 mV during TEST, so the search ended at code 54
+against a null near 46, 530 uV from zero after calibration. Fix: both devices
+are 0.42/2 um; the offset after calibration is 38 uV at fast_hot.
+
+## 21. Comparator kickback skewed its threshold
+
+The strobe's tail step coupled through the comparator's input devices onto
+the light ota_out node (about 50 mV) but not onto the heavy pg, which moved
+the threshold by about -25 mV, and the search landed one code low at
+slow_cold. Fix: equal 2 Mohm res_high_po resistors in series with both
+comparator gates; the threshold is within 2.3 mV and the offset after
+calibration 7.7 uV at slow_cold.
+
+## 22. Base resistors over-corrected the V_PTAT ratio
+
+With R_B = R1/ln 8 in both base nets, the recalibrated V_PTAT ratio at tt
+read -0.18 % at -40 C; without R_B it read +0.21 %. The base-current term of
+this kit's pnp at these densities is about half of what R1/ln 8 cancels. Fix:
+R_B = 0.6 R1/ln 8, which gives 0.075 % worst at tt and 0.068 % at slow_cold
+with no mismatch.
+
+## 23. Start-up read as failed when calibration began during the ramp
+
+At fast_hot under the 1 ms supply ramp, ready rose while vdd was still
+between 1.7 and 1.9 V, so the loop opened for the first TEST before the ramp
+ended and the start-up measurement found no window to settle in, printing
+1e6. Fix: when the loop opens before the ramp ends, the core was already
+regulating at the reference time and its start-up time is zero.
+
+## 24. ready rose before the loop regulated on a slow supply ramp
+
+Under a 20 ms supply ramp with en high at slow_cold, ready rose at 1.32 V
+with pg at its low rail, because its regulation test compared the second
+stage's current with a copy of its sink, and a sink in weak inversion reaches
+nearly full current with 3 to 4 UT across it. The controller calibrated an
+unregulated core and kept code 0 instead of 31. Fix: a small pfet-pair
+comparator holds ready low until pg is above the base-lift node (I_core times
+2 Mohm), so the sink has real headroom. The same ramp now gives code 30 with
+ready at 1.61 V.
+
+## 25. ready pulsed after the en step
+
+With the new comparator, ready pulsed high for 2 us after en rose, because
+the comparator has no bias until the core's bias rises and its output floated
+high. Fix: a pfet gated by en holds the comparator's output in the safe state
+while the macro is off.
