@@ -9,7 +9,7 @@ COSIM_LIB   := $(COSIM_DIR)/gamutbias_ctrl_cosim.so
 RTL         := rtl/gamutbias_ctrl.sv rtl/gamutbias_ctrl_cosim.sv
 CONFIGS     := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim wake test unit signoff pending ramp20m clean
+.PHONY: all cosim wake test unit signoff pending clean
 
 # -----------------------------------------------------------------------------
 # Main job: wake-up at typical
@@ -62,13 +62,6 @@ signoff: cosim
 pending:
 	@echo "=== signoff/pending (open items)"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
-
-# Start-up under a 20 ms supply ramp with en high, at the slow corner; too
-# long for CI, so its result is recorded by hand in the datasheet.
-ramp20m: cosim
-	@mkdir -p $(BUILD)
-	GAMUTBIAS_RAMP20M=1 signoff sim signoff/gamutbias.toml startup \
-	    --corner slow_cold --out $(BUILD)/ramp20m | tee $(BUILD)/ramp20m.txt
 
 clean:
 	rm -rf $(BUILD)

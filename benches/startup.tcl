@@ -18,12 +18,6 @@ set cases {
     ramp1m   {vdd_start 0 t_en 0 t_ramp 1m}              2.4m  1.001e-3
 }
 
-# The 20 ms ramp with en high takes ten times a wake-up, so it runs from
-# `make ramp20m` and its result is recorded in the datasheet.
-if {[info exists ::env(GAMUTBIAS_RAMP20M)] && $::env(GAMUTBIAS_RAMP20M) eq "1"} {
-    lappend cases ramp20m {vdd_start 0 t_en 0 t_ramp 20m} 21.4m 20.001e-3
-}
-
 set runs {}
 foreach {name params stop reference} $cases {
     set table [measure::read_table [macro::run $folder startup_$name $params $stop]]

@@ -88,6 +88,7 @@ table $spec ptat_ratio {error_pct error_held_pct code_m40 code_m10 code_27 code_
 puts "## Start-up (bench startup)"
 puts ""
 table $spec startup {start_us start_step_us start_ramp10u_us start_ramp1m_us code_step code_ramp10u code_ramp1m}
+table $spec slow_ramp {code_error_lsb code_step code_ramp20m}
 puts "## Loop, supply rejection, noise and compliance"
 puts ""
 table $spec loop_stability {phase_margin_deg crossover_hz loop_gain_dc_db}

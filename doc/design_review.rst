@@ -104,8 +104,8 @@ run that produced it and says whether the netlist was the schematic.
      - A 20 ms supply ramp with en high lets ready rise while the amplifier is railed, so the code is found on an unregulated core and kept.
      - serious
      - ready also requires pg above the base-lift node (a pfet-pair comparator), so the second stage's sink has headroom, and the start-up kick to have ended.
-     - startup with a 20 ms ramp at slow_cold (`make ramp20m`, outside CI).
-     - startup with the 20 ms ramp at slow_cold: code 30 against 31 for the en step (code 0 before the fix), ready at vdd = 1.61 V. Schematic, outside CI.
+     - The project's row slow_ramp_code (bench slow_ramp) at slow_cold.
+     - slow_ramp at slow_cold: code 30 against 31 for the en step (code 0 before the fix), ready at vdd = 1.61 V. Schematic.
    * - S2
      - The V_PTAT row recalibrates at every temperature and hides the drift of a running macro.
      - serious

@@ -1,0 +1,35 @@
+# -----------------------------------------------------------------------------
+# slow_ramp.tcl    calibration under a 20 ms supply ramp with en high
+# -----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib measure.tcl]
+source [file join $here lib macro_run.tcl]
+source [file join $here lib startup_figures.tcl]
+
+set folder [measure::env SIGNOFF_DIR]
+set temp_c [measure::env SIGNOFF_TEMP]
+set vdd    [measure::env SIGNOFF_VDD]
+
+# The code found while the supply creeps up must equal the en-step code
+# within 1 LSB, which fails when ready rises before the loop regulates.
+set cases {
+    step     {}                                   1.4m   en
+    ramp20m  {vdd_start 0 t_en 0 t_ramp 20m}      21.4m  20.001e-3
+}
+
+set runs {}
+foreach {name params stop reference} $cases {
+    set table [measure::read_table [macro::run $folder slow_$name $params $stop]]
+    lappend runs $name [startup::case_figures $table $temp_c $vdd $reference]
+}
+
+set step [dict get $runs step]
+set ramp [dict get $runs ramp20m]
+measure::figure code_step [dict get $step code]
+measure::figure code_ramp20m [dict get $ramp code]
+if {[dict get $step code] < 0 || [dict get $ramp code] < 0 || ![dict get $ramp order_ok]} {
+    measure::figure code_error_lsb 64
+} else {
+    measure::figure code_error_lsb [expr {abs([dict get $ramp code] - [dict get $step code])}]
+}

@@ -53,7 +53,12 @@ follow, one clock cycle each unless counted.
 | DONE | | closed | A, B | in | done = 1 |
 
 Enable to done is therefore the start-up time to ready, two synchroniser
-cycles and 23 clock cycles, about 0.79 ms at 32.768 kHz.
+cycles and 23 clock cycles, about 0.76 ms at 32.768 kHz. The figure below
+shows a wake-up at tt from the wake testbench (schematic, no mismatch): the
+loop opens for each TEST, the trial codes move vptat, and done rises after
+FINAL. It is drawn by `doc/plots.tcl` from the run's recorded waveforms.
+
+![Wake-up at tt](wake_tt.png)
 
 ## 4. λ codes
 
@@ -85,6 +90,8 @@ The table below gives each code with its tap and its TC.
 | 1 | 5 | N | 144.9 | 0.3860 | 100.8 |
 | 1 | 6 | N | 171.0 | 0.3960 | 99.7 |
 | 1 | 7 | N | 196.8 | 0.4060 | 98.6 |
+
+![TC of each code](code_table.png)
 
 Eight codes on the P side cannot reach 0.250 %/°C with steps of 0.015 %/°C
 below 0.28 %/°C, because that side starts below the pure PTAT coefficient of
@@ -120,6 +127,7 @@ nominal run. doc/figures.md lists every run's figures.
 | Supply rejection of V_REF | 1 kHz, every corner | 53.8 | | | dB |
 | Supply rejection of V_REF | 10 kHz, every corner | 24.0 | | | dB |
 | Loop phase margin | every corner | 76.3 | | | deg |
+| Trim code under a 20 ms supply ramp, against the en step | slow_cold | | | 1 | LSB |
 
 The offsets are the closed-loop difference between the amplifier's inputs.
 Before calibration the trim is at mid-scale; after calibration it holds the
@@ -152,7 +160,6 @@ items below are open and stand in `signoff/pending`.
 | Verilog-A model, λ fit and its three tests | not built, so shunt_ratio_error and model_agreement are not measured |
 | PTAT core layout, DRC, LVS and extraction | not drawn; every figure is from the schematic |
 | Planted faults in the model and the layout | not planted, because those parts are not built |
-| 20 ms supply ramp with en high | run outside CI by `make ramp20m` at slow_cold: code 30 against 31 for the en step, ready at 1.61 V |
 | Supply rejection at 10 kHz | 24.0 dB against the 30 dB stretch goal |
 
 The controller passes its self-checking testbench (6533 checks), the reset
