@@ -45,7 +45,7 @@ run that produced it and says whether the netlist was the schematic.
      - serious
      - nfet_01v8 input pair W/L 40/20 with lifted pnp bases; LSB 46 uV at 27 C; two cycles for the last two decisions.
      - offset_after_cal and offset_before_cal with mismatch at every corner, trim code printed.
-     - wake, nominal and 6 samples at each corner: offset before calibration 11 to 219 uV, after 5 to 82 uV against 400 uV; codes 22 to 34. Schematic.
+     - wake, nominal and 6 samples at each corner: offset before calibration 11 to 217 uV, after 5 to 82 uV against 400 uV; codes 22 to 34. Schematic.
    * - R4
      - A code held from 27 C leaves a residue at other temperatures, because the trim step scales with T and the offset does not.
      - serious, documented
@@ -57,19 +57,19 @@ run that produced it and says whether the netlist was the schematic.
      - serious
      - ptat_core gives ready; the controller is reset while en or ready is low.
      - startup's en step, 10 us and 1 ms ramps with the controller; the logic bench's reset cases.
-     - startup: worst 130.5 us (slow_cold, 10 us ramp); the ramp codes equal the en-step code at every corner, and ready precedes done. Schematic.
+     - startup: worst 130.0 us (slow_cold, 10 us ramp); the ramp codes equal the en-step code at every corner, and ready precedes done. Schematic.
    * - R6
      - Benches pass on a dead core.
      - serious
      - Every analog bench checks vptat against 2 (kT/q) ln 8 within 30 % and prints a failing figure otherwise; startup measures against the settled current.
      - The planted fault that disables the start-up branch, against the startup row.
-     - The planted fault no_startup_kick gives start_us = 1e6 at tt (the step and 10 us ramp cores stay dead); signoff's faults check runs it at every corner.
+     - The planted fault no_startup_kick gives start_us = 1e6 at tt (the cores of the step and 10 us ramp cases stay dead); signoff's faults check passed, with the startup row failing under the fault and met without it.
    * - R7
      - A Miller OTA behind an undegenerated loop cannot be stable, and PSRR caps near 31 dB.
      - serious
      - Degenerated mirror (loop gain about 0.16 A_OTA); PMOS common-source second stage with a 1 Mohm nulling resistor and a 12 pF MIM; C_hold from pg to vdd; B on the non-inverting input.
      - loop_phase_margin and psrr_1k at every corner.
-     - loop_stability: 79.7 deg at tt, 76.3 deg worst (fast_hot); psrr_1k 55.9 dB at tt, 53.8 dB worst (slow_cold). Schematic.
+     - loop_stability: 80.0 deg at tt, 76.7 deg worst (fast_hot); psrr_1k 55.9 dB at tt, 53.8 dB worst (slow_cold). Schematic.
    * - R8
      - The summing equation ignored the tap voltage.
      - moderate
@@ -117,4 +117,4 @@ run that produced it and says whether the netlist was the schematic.
      - moderate
      - The input-stage tail is 600 nA, which halves the decision noise of a 300 nA tail. The noise is not yet in the budget or the reported error.
      - A .noise estimate, not yet run.
-     - noise bench at tt (estimate from .noise): 109 nV/sqrt(Hz) input-referred at 1 kHz, about 19.7 uV rms a decision, 0.43 LSB. Not yet in the budget.
+     - noise bench at tt (estimate from .noise, run by signoff sim): 109 nV/sqrt(Hz) input-referred at 1 kHz, about 19.7 uV rms a decision (0.43 LSB), 17.6 to 21.2 uV over the corners. Not yet in the budget.

@@ -111,22 +111,22 @@ nominal run. doc/figures.md lists every run's figures.
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
 | V_REF, 0.30 %/°C code | 27 °C, tt | | 111.4 | | mV |
-| V_REF error against 112 mV (1 + 0.003 (T − 27)) | every corner and sample | | | 1.33 | % |
+| V_REF error against 112 mV (1 + 0.003 (T − 27)) | every corner and sample | | | 1.45 | % |
 | V_PTAT ratio error against T/300.15 K, −40 to 85 °C | recalibrated, 6 samples a corner | | | 0.265 | % |
 | V_PTAT ratio error, code held from 27 °C | at −40 and 85 °C, 6 samples a corner | | | 0.282 | % |
-| Loop offset before calibration | 6 samples a corner | | | 219 | µV |
+| Loop offset before calibration | 6 samples a corner | | | 217 | µV |
 | Loop offset after calibration | 6 samples a corner | | | 81.7 | µV |
 | Trim LSB, input-referred | 27 °C, tt | | 46 | | µV |
-| Calibration decision noise, estimate from .noise | tt | | 19.7 | | µV rms |
-| Enable to done, V_REF within 0.1 % | every corner | | 760.6 | | µs |
-| Core start-up to 1 % | en step, 10 µs and 1 ms ramps | | | 130.5 | µs |
+| Calibration decision noise, estimate from .noise | tt (17.6 to 21.2 over the corners) | | 19.7 | | µV rms |
+| Enable to done, V_REF within 0.1 % | every corner | 760.6 | | 791.1 | µs |
+| Core start-up to 1 % | en step, 10 µs and 1 ms ramps | | | 130.0 | µs |
 | ibias_ccia | 27 °C, tt | | 413.6 | | nA |
 | ibias_int | 27 °C, tt | | 206.8 | | nA |
 | Bias current change, 0.3 to 1.3 V | slow_cold | | | 0.14 | % |
-| Supply current, less delivered currents | tt, 1.8 V, 27 °C | | 1.84 | | µA |
+| Supply current, less delivered currents | tt, 1.8 V, 27 °C | | 1.85 | | µA |
 | Supply rejection of V_REF | 1 kHz, every corner | 53.8 | | | dB |
-| Supply rejection of V_REF | 10 kHz, every corner | 24.0 | | | dB |
-| Loop phase margin | every corner | 76.3 | | | deg |
+| Supply rejection of V_REF | 10 kHz, every corner | 24.1 | | | dB |
+| Loop phase margin | every corner | 76.7 | | | deg |
 | Trim code under a 20 ms supply ramp, against the en step | slow_cold | | | 1 | LSB |
 
 The offsets are the closed-loop difference between the amplifier's inputs.
@@ -135,7 +135,9 @@ code found. The supply rejection at 10 kHz misses its 30 dB stretch goal. The
 decision noise is an estimate from .noise of the closed loop at tt, because
 ngspice has no periodic noise analysis: half the first stage's contribution
 to the vptat noise density at 1 kHz, taken as flat over the 32.8 kHz noise
-bandwidth of a 15.26 us decision.
+bandwidth of a 15.26 us decision. No row uses it, so `signoff run` skips the
+noise bench; its figures come from `signoff sim signoff/gamutbias.toml noise`
+at each corner.
 
 ## 6. Calibration over temperature
 
@@ -160,7 +162,7 @@ items below are open and stand in `signoff/pending`.
 | Verilog-A model, λ fit and its three tests | not built, so shunt_ratio_error and model_agreement are not measured |
 | PTAT core layout, DRC, LVS and extraction | not drawn; every figure is from the schematic |
 | Planted faults in the model and the layout | not planted, because those parts are not built |
-| Supply rejection at 10 kHz | 24.0 dB against the 30 dB stretch goal |
+| Supply rejection at 10 kHz | 24.1 dB against the 30 dB stretch goal |
 
 The controller passes its self-checking testbench (6533 checks), the reset
 test in Icarus and the stock OpenROAD flow on sky130hd with no violation and
