@@ -18,11 +18,7 @@ set cases {
     ramp20m  {vdd_start 0 t_en 0 t_ramp 20m}      21.4m  20.001e-3
 }
 
-set runs {}
-foreach {name params stop reference} $cases {
-    set table [measure::read_table [macro::run $folder slow_$name $params $stop]]
-    lappend runs $name [startup::case_figures $table $temp_c $vdd $reference]
-}
+set runs [startup::run_cases $folder slow_ $cases $temp_c $vdd]
 
 set step [dict get $runs step]
 set ramp [dict get $runs ramp20m]

@@ -18,11 +18,7 @@ set cases {
     ramp1m   {vdd_start 0 t_en 0 t_ramp 1m}              2.4m  1.001e-3
 }
 
-set runs {}
-foreach {name params stop reference} $cases {
-    set table [measure::read_table [macro::run $folder startup_$name $params $stop]]
-    lappend runs $name [startup::case_figures $table $temp_c $vdd $reference]
-}
+set runs [startup::run_cases $folder startup_ $cases $temp_c $vdd]
 foreach {name value} [startup::figures $runs] {
     measure::figure $name $value
 }

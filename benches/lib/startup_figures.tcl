@@ -15,6 +15,17 @@ proc startup::trim_code {times table at} {
     return $code
 }
 
+# Runs each case (name, .param overrides, stop time, reference time or "en")
+# of the whole macro and returns a dict of name -> case figures.
+proc startup::run_cases {folder prefix cases temp_c vdd} {
+    set runs {}
+    foreach {name params stop reference} $cases {
+        set table [measure::read_table [macro::run $folder $prefix$name $params $stop]]
+        lappend runs $name [case_figures $table $temp_c $vdd $reference]
+    }
+    return $runs
+}
+
 # One case: a dict with start (seconds from the reference to vptat within 1 %
 # of its settled value, or "" for a dead core), order_ok, and code. The
 # settled value is taken over the 5 us before the first TEST opens the loop,

@@ -70,7 +70,9 @@ named under Where. Model rows are not measured because the model is not built.
 The run ends in SIGNOFF OPEN. Every row measured on transistors is met, and
 the open items in `signoff/pending` are the Verilog-A model (so the two model
 rows are not measured), the drawn PTAT core, the faults planted in those two
-parts, and the 10 kHz supply rejection, which misses its stretch goal.
+parts, the 10 kHz supply rejection, which misses its stretch goal, and two
+cases of the design review (a temperature-flat trim reference, and the
+calibration decision noise in the V_PTAT budget).
 
 The wake-up at tt (1.4 ms of simulated time, controller through d_cosim)
 takes 27.3 s of CPU in ngspice, timed on the deck of the tt run. The whole of `.ci/run` took 20.7 minutes (1244 s in `make test`) on the

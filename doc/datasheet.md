@@ -163,6 +163,8 @@ items below are open and stand in `signoff/pending`.
 | PTAT core layout, DRC, LVS and extraction | not drawn; every figure is from the schematic |
 | Planted faults in the model and the layout | not planted, because those parts are not built |
 | Supply rejection at 10 kHz | 24.1 dB against the 30 dB stretch goal |
+| Temperature-flat trim reference | not built; the held-code error is printed but gates nothing |
+| Decision noise in the V_PTAT budget | estimated (section 5) but not yet in the budget or the reported error |
 
 The controller passes its self-checking testbench (6533 checks), the reset
 test in Icarus and the stock OpenROAD flow on sky130hd with no violation and
