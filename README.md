@@ -75,8 +75,8 @@ cases of the design review (a temperature-flat trim reference, and the
 calibration decision noise in the V_PTAT budget).
 
 The wake-up at tt (1.4 ms of simulated time, controller through d_cosim)
-takes 27.3 s of CPU in ngspice, timed on the deck of the tt run. The whole of `.ci/run` took 20.7 minutes (1244 s in `make test`) on the
-8-core machine, most of it in `signoff run`: 18.6 minutes for the rows, of which
+takes 27.3 s of CPU in ngspice, timed on the deck of the tt run. The whole of `.ci/run` took 19.3 minutes (1161 s in `make test`) on the
+8-core machine, most of it in `signoff run`: 16.8 minutes for the rows, of which
 the 20 ms supply ramp at slow_cold is the longest single run, and 2 minutes
 for the planted faults. The datasheet
 (doc/datasheet.md) gives every figure with its condition, and doc/figures.md
