@@ -11,12 +11,23 @@ set folder [measure::env SIGNOFF_DIR]
 set vdd    [measure::env SIGNOFF_VDD]
 set temperatures {-40 -10 27 55 85}
 
-# Each temperature wakes the macro afresh, so the loop calibrates there.
+# Decision noise
+# The amplifier's input noise, sized from .noise at each temperature, is
+# added at its input while cal is high, one Gaussian sample a microsecond.
+# Each temperature takes the sequence from another point, so the five
+# calibrations see unlike noise.
+set noise_step 1e-6
 set recalibrated {}
+set index 0
 foreach temp_c $temperatures {
-    set name ratio_[string map {- m} $temp_c]
-    set table [measure::read_table [macro::run $folder $name {} 1.0m $temp_c]]
+    set tag [string map {- m} $temp_c]
+    set density [macro::noise_density $folder noise_$tag $temp_c]
+    set sigma [expr {$density / sqrt(2.0 * $noise_step)}]
+    measure::figure noise_nv_rthz_$tag [expr {1e9 * $density}]
+    set noise [list $sigma $noise_step [expr {$index * 37e-6}]]
+    set table [measure::read_table [macro::run $folder ratio_$tag {} 1.1m $temp_c $noise]]
     lappend recalibrated $temp_c [ratio::reading $table $vdd $temp_c]
+    incr index
 }
 
 # Held: the code found at 27 C is forced at both ends of the range, where the
@@ -28,7 +39,7 @@ macro::write_text [file join $held_folder hold_trim] "$code\n"
 set held [list 27 [dict get $recalibrated 27]]
 foreach temp_c {-40 85} {
     set name held_[string map {- m} $temp_c]
-    set table [measure::read_table [macro::run $held_folder $name {} 1.0m $temp_c]]
+    set table [measure::read_table [macro::run $held_folder $name {} 1.1m $temp_c]]
     lappend held $temp_c [ratio::reading $table $vdd $temp_c]
 }
 

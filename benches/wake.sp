@@ -19,7 +19,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 0.5u 1.4m
+* The step probe reads the closed-loop step from code 31 to 32 after done.
+shell echo 31 > probe_trim
+tran 0.5u 1.5m
 wrdata wake.dat v(en) v(done) v(x1.ready) v(x1.loop_en) v(phs)
 + v(capp) v(capn) v(vptat) i(vsupply) i(vccia) i(vint)
 + v(x1.xanalog.xcore.inp) v(x1.xanalog.xcore.inn)

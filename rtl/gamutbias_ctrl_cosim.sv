@@ -65,7 +65,51 @@ module gamutbias_ctrl_cosim (
         end
     end
 
-    assign trim = hold ? hold_code : sar_trim;
+    // -------------------------------------------------------------------------
+    // Closed-loop step probe
+    // -------------------------------------------------------------------------
+
+    // A file named probe_trim holding a code c from 0 to 62 forces c for four
+    // cycles from the eighth cycle after done, then c + 1 for four cycles,
+    // then returns the SAR result, so a bench can read the closed-loop offset
+    // at both codes of one step.
+    localparam string READ_PROBE =
+        {"test -f probe_trim || exit 254; ",
+         "v=$(tr -d ' \\n\\r' < probe_trim); ",
+         "case \"$v\" in ''|*[!0-9]*) v=64;; esac; ",
+         "[ \"$v\" -le 62 ] && exit \"$v\"; ",
+         "echo 'probe_trim does not hold a code from 0 to 62' >&2; ",
+         "kill -TERM $PPID; exit 255"};
+
+    logic       probe;
+    logic [5:0] probe_code;
+    logic [4:0] after_done;
+
+    initial begin
+        integer status;
+        probe      = 1'b0;
+        probe_code = 6'd0;
+        status     = $system(READ_PROBE);
+        if (status >= 0 && status <= 62) begin
+            probe      = 1'b1;
+            probe_code = status[5:0];
+            $display("gamutbias_ctrl_cosim: step probe at %0d", status);
+        end
+    end
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en)                            after_done <= 5'd0;
+        else if (done && after_done != 5'd31) after_done <= after_done + 5'd1;
+    end
+
+    logic probe_low, probe_high;
+    assign probe_low  = probe && after_done >= 5'd8  && after_done < 5'd12;
+    assign probe_high = probe && after_done >= 5'd12 && after_done < 5'd16;
+
+    assign trim = hold       ? hold_code :
+                  probe_low  ? probe_code :
+                  probe_high ? probe_code + 6'd1 :
+                  sar_trim;
 
     // -------------------------------------------------------------------------
     // Output vector

@@ -93,6 +93,14 @@ test ratio-flat {a flat vptat is far off} {
     set readings [dict create -40 {vptat 0.1076 code 32} 27 {vptat 0.1076 code 32} 85 {vptat 0.1076 code 32}]
     near [ratio::error_pct $readings] [expr {100.0 * (300.15 / 233.15 - 1.0)}] 1e-6
 } 1
+test ratio-worse-held {error_pct takes the held case when it is worse} {
+    set figures [ratio::figures [ideal_readings 1.001] [ideal_readings 1.003]]
+    list [near [dict get $figures error_pct] 0.3] [near [dict get $figures error_recal_pct] 0.1]
+} {1 1}
+test ratio-worse-recal {and the recalibrated case when that is worse} {
+    set figures [ratio::figures [ideal_readings 0.997] [ideal_readings 1.001]]
+    list [near [dict get $figures error_pct] 0.3] [near [dict get $figures error_held_pct] 0.1]
+} {1 1}
 test ratio-missing {a missing reading fails at 100 %} {
     set readings [dict create 27 {vptat 0.1076 code 32} 85 {vptat {} code -1}]
     ratio::error_pct $readings
@@ -105,28 +113,48 @@ test ratio-missing {a missing reading fails at 100 %} {
 # A record of 1.2 ms at 1 us: en at 10 us, ready at 60 us, the loop opens at
 # 300 us, done at 800 us; V_REF steps from 100 to 112 mV at 500 us; sampling
 # phase falls every 30 us; supply 2.5 uA with 0.4 and 0.2 uA delivered.
-proc synthetic_wake {vptat {done_at 800e-6}} {
+# ready drops for 5 us at each time in glitches. With probe set, the record
+# runs to 1.6 ms and the step probe holds inp - inn at 40 uV for four periods
+# from eight periods after done, then at -5 uV, while V_REF moves by 10 mV.
+proc synthetic_wake {vptat {done_at 800e-6} {glitches {}} {probe 0}} {
+    set period 30.517578e-6
+    set probe_from [expr {$done_at + 8 * $period}]
+    set probe_mid [expr {$done_at + 12 * $period}]
+    set probe_to [expr {$done_at + 16 * $period}]
+    set last [expr {$probe ? 1600 : 1200}]
     set names {time v(en) v(done) v(x1.ready) v(x1.loop_en) v(phs) v(capp) v(capn)
         v(vptat) i(vsupply) i(vccia) i(vint) v(x1.xanalog.xcore.inp) v(x1.xanalog.xcore.inn)
         v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
     foreach name $names {
         set column($name) {}
     }
-    for {set step 0} {$step <= 1200} {incr step} {
+    for {set step 0} {$step <= $last} {incr step} {
         set t [expr {$step * 1e-6}]
+        set probing [expr {$probe && $t >= $probe_from && $t < $probe_to}]
         lappend column(time) $t
         lappend column(v(en)) [expr {$t >= 10e-6 ? 1.8 : 0.0}]
         lappend column(v(done)) [expr {$t >= $done_at ? 1.8 : 0.0}]
-        lappend column(v(x1.ready)) [expr {$t >= 60e-6 ? 1.8 : 0.0}]
+        set ready [expr {$t >= 60e-6 ? 1.8 : 0.0}]
+        foreach glitch $glitches {
+            if {$t >= $glitch && $t < $glitch + 5e-6} {
+                set ready 0.0
+            }
+        }
+        lappend column(v(x1.ready)) $ready
         lappend column(v(x1.loop_en)) [expr {$t >= 300e-6 && $t < 310e-6 ? 0.0 : 1.8}]
         lappend column(v(phs)) [expr {($step % 30) < 15 ? 1.8 : 0.0}]
-        lappend column(v(capp)) [expr {$t >= 500e-6 ? 0.146 : 0.134}]
+        lappend column(v(capp)) [expr {$probing ? 0.156 : ($t >= 500e-6 ? 0.146 : 0.134)}]
         lappend column(v(capn)) 0.034
         lappend column(v(vptat)) $vptat
         lappend column(i(vsupply)) -2.5e-6
         lappend column(i(vccia)) 0.4e-6
         lappend column(i(vint)) 0.2e-6
-        lappend column(v(x1.xanalog.xcore.inp)) [expr {$t < 400e-6 ? 1.0003 : 1.00001}]
+        if {$probing} {
+            set plus [expr {$t < $probe_mid ? 1.00004 : 0.999995}]
+        } else {
+            set plus [expr {$t < 400e-6 ? 1.0003 : 1.00001}]
+        }
+        lappend column(v(x1.xanalog.xcore.inp)) $plus
         lappend column(v(x1.xanalog.xcore.inn)) 1.0
         foreach bit {5 4 3 2 1 0} level {1 0 1 0 0 1} {
             lappend column(v(trim$bit)) [expr {1.8 * $level}]
@@ -164,6 +192,32 @@ test wake-late-settle {V_REF settling after done sets ready_us} {
     set figures [wake::figures [synthetic_wake [measure::vptat_expected 27] 400e-6] 27 1.8]
     expr {round([dict get $figures ready_us])}
 } 514
+test wake-no-falls {a clean wake-up has no fall of ready} {
+    dict get $wake_alive ready_falls
+} 0
+test wake-one-fall {one fall of ready during the search fails the run} {
+    set figures [wake::figures [synthetic_wake [measure::vptat_expected 27] 800e-6 {450e-6}] 27 1.8]
+    list [dict get $figures ready_falls] [expr {[dict get $figures ready_us] == 1e6}] \
+        [dict get $figures function_error_pct]
+} {1 1 100}
+test wake-two-falls {two falls are counted as two} {
+    set figures [wake::figures [synthetic_wake [measure::vptat_expected 27] 800e-6 {200e-6 900e-6}] 27 1.8]
+    dict get $figures ready_falls
+} 2
+set wake_probe [wake::figures [synthetic_wake [measure::vptat_expected 27] 800e-6 {} 1] 27 1.8]
+test wake-probe-step {the 31 to 32 step is 45 uV, low minus high} {
+    near [dict get $wake_probe step_31_32_uv] 45.0 1e-6
+} 1
+test wake-probe-residue {a 10 uV residue is 0.222 of that step} {
+    list [near [dict get $wake_probe residue_uv] 10.0 1e-6] [near [dict get $wake_probe residue_lsb] [expr {10.0 / 45.0}] 1e-6]
+} {1 1}
+test wake-probe-vref {V_REF and the code are read before the probe} {
+    list [near [dict get $wake_probe vref_mv] 112.0 1e-6] [dict get $wake_probe trim_code] \
+        [near [dict get $wake_probe ready_us] 790.0 1e-3]
+} {1 41 1}
+test wake-no-probe {a record too short for the probe prints no step} {
+    dict exists $wake_alive step_31_32_uv
+} 0
 test wake-dead {a dead core fails every figure} {
     set figures [wake::figures [synthetic_wake 0.0] 27 1.8]
     list [expr {[dict get $figures ready_us] == 1e6}] [dict get $figures function_error_pct]

@@ -32,6 +32,22 @@ test crossing-bad-direction {an unknown direction is an error} {
     catch {measure::crossing $ramp_t $ramp_v 2.5 up}
 } 1
 
+test count-three {a square wave of three periods falls three times} {
+    measure::count_crossings {0 1 2 3 4 5 6 7 8 9 10 11} {0 1 1 0 1 1 0 1 1 0 1 1} 0.5 fall
+} 3
+test count-rises {and rises four times} {
+    measure::count_crossings {0 1 2 3 4 5 6 7 8 9 10 11} {0 1 1 0 1 1 0 1 1 0 1 1} 0.5 rise
+} 4
+test count-start {falls before the start are not counted} {
+    measure::count_crossings {0 1 2 3 4 5 6 7 8 9 10 11} {0 1 1 0 1 1 0 1 1 0 1 1} 0.5 fall 4
+} 2
+test count-none {a steady signal has no crossing} {
+    measure::count_crossings {0 1 2 3} {1 1 1 1} 0.5 fall
+} 0
+test count-bad-direction {an unknown direction is an error} {
+    catch {measure::count_crossings {0 1 2} {0 1 0} 0.5 both}
+} 1
+
 # samples and averages
 test value-at {interpolates between points} {
     near [measure::value_at $ramp_t $fall_v 2.25] 7.75

@@ -23,10 +23,96 @@ proc macro::write_text {path text} {
     close $handle
 }
 
+# -----------------------------------------------------------------------------
+# The core's loop amplifier in the bench's copy of the netlist
+# -----------------------------------------------------------------------------
+
+# Lines of the ptat_core subcircuit, joined where a line continues.
+proc macro::core_lines {netlist} {
+    set inside 0
+    set lines {}
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+ptat_core\s} $line]} {
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            return $lines
+        }
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    error "macro: the netlist has no complete ptat_core subcircuit"
+}
+
+# Instance names of the amplifier's first stage, found by their nets so
+# that schematic and extracted netlists alike serve: the input devices have
+# their gate on inp or inn, the loads are pfets with their gate on d1 and
+# their drain on d1 or o1.
+proc macro::first_stage {netlist} {
+    set inputs {}
+    set loads {}
+    foreach line [core_lines $netlist] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 6 || ![string match -nocase x* [lindex $fields 0]]} {
+            continue
+        }
+        lassign $fields name drain gate source body model
+        if {[string match -nocase *nfet_01v8 $model] && $gate in {inp inn}} {
+            lappend inputs [list $name $gate]
+        } elseif {[string match -nocase *pfet_01v8 $model] && $gate eq "d1" && $drain in {d1 o1}} {
+            lappend loads $name
+        }
+    }
+    if {[llength $inputs] < 2 || [llength $loads] < 2} {
+        error "macro: no first stage found in ptat_core (inputs: $inputs, loads: $loads)"
+    }
+    return [list inputs $inputs loads $loads]
+}
+
+# The netlist with a noise source in series with the amplifier's inp side,
+# live only while cal is high (the TEST cycles): sigma in volts, one Gaussian
+# sample each step seconds, offset by delay.
+proc macro::with_input_noise {netlist sigma step delay} {
+    set stage [first_stage $netlist]
+    set names {}
+    foreach input [dict get $stage inputs] {
+        lassign $input name gate
+        if {$gate eq "inp"} {
+            lappend names [string tolower $name]
+        }
+    }
+    set out {}
+    set inside 0
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+ptat_core\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            lappend out "vdecision_noise decision_noise vss trrandom(2 $step $delay $sigma 0)"
+            lappend out "bdecision_noise inp_noise inp v = v(decision_noise) * u(v(cal) - v(vdd) / 2)"
+            set inside 0
+        } elseif {$inside} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] >= 3 && [string tolower [lindex $fields 0]] in $names} {
+                set line [join [lreplace $fields 2 2 inp_noise] " "]
+            }
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
 # Writes and runs one deck in folder. params is a dict of .param overrides,
-# temp_c replaces the header's temperature when given. Returns the path of the
-# recorded table; any simulator failure is an error.
-proc macro::run {folder name params stop {temp_c ""}} {
+# temp_c replaces the header's temperature when given, and noise, when given,
+# is {sigma step delay} for with_input_noise. Returns the path of the recorded
+# table; any simulator failure is an error.
+proc macro::run {folder name params stop {temp_c ""} {noise ""}} {
     variable root
     variable saved
 
@@ -37,6 +123,9 @@ proc macro::run {folder name params stop {temp_c ""}} {
         }
     }
     set netlist [read_text [measure::env SIGNOFF_NETLIST]]
+    if {$noise ne ""} {
+        set netlist [with_input_noise $netlist {*}$noise]
+    }
 
     set deck "* $name\n$header\n$netlist\n"
     append deck ".include [file join $root cells gamutbias.spice]\n"
@@ -73,4 +162,65 @@ proc macro::run {folder name params stop {temp_c ""}} {
         error "macro: ngspice wrote no table for $name"
     }
     return $table
+}
+
+# -----------------------------------------------------------------------------
+# Input-referred noise density of the loop amplifier
+# -----------------------------------------------------------------------------
+
+# .noise of the whole analog in its closed-loop state at temp_c. The first
+# stage's own contributions at 1 kHz, halved because an input offset moves
+# vptat by R2/R1 = 2 inside the loop, give the density in V/sqrt(Hz). The
+# 1 kHz density includes some flicker noise and is taken as flat over the
+# decisions' bandwidth.
+proc macro::noise_density {folder name temp_c} {
+    variable root
+
+    set header [read_text [measure::env SIGNOFF_HEADER]]
+    if {![regsub -line {^\.temp\s+.*$} $header ".temp $temp_c" header]} {
+        error "macro: the header sets no temperature"
+    }
+    set netlist [read_text [measure::env SIGNOFF_NETLIST]]
+    set stage [first_stage $netlist]
+    set devices {}
+    foreach input [dict get $stage inputs] {
+        lappend devices "[string tolower [lindex $input 0]].msky130_fd_pr__nfet_01v8"
+    }
+    foreach load [dict get $stage loads] {
+        lappend devices "[string tolower $load].msky130_fd_pr__pfet_01v8"
+    }
+
+    set deck "* $name\n$header\n$netlist\n"
+    append deck ".include [file join $root cells gamutbias.spice]\n"
+    append deck ".include [file join $root benches lib fixture.spice]\n"
+    append deck "vsupply vdd 0 dc {vdd} ac 1\n"
+    append deck ".include [file join $root benches lib static.spice]\n"
+    append deck "ben en_src 0 v = v(vdd)\n"
+    append deck "vtail ota_vg_src 0 0.5\nxvg ota_vg ota_vg_src drive\n"
+    append deck "xtailc 0 ibias_ccia ota_vg ota_tail\nxtaili 0 ibias_int ota_vg ota_tail\n"
+    append deck ".control\nop\n"
+    append deck "noise v(vptat) vsupply dec 20 10 100k 1\nsetplot noise1\n"
+    append deck "let first = 0 * onoise_spectrum\n"
+    foreach device $devices {
+        append deck "let first = first + (onoise.m.xa.xcore.$device)^2\n"
+    }
+    append deck "let density = sqrt(first\[40\]) / 2\nlet f_check = frequency\[40\]\n"
+    append deck "echo \"noise_density = \$&density at \$&f_check\"\n.endc\n.end\n"
+
+    file mkdir $folder
+    write_text [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+    write_text [file join $folder $name.sp] $deck
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    cd $here
+    set log [read_text [file join $folder $name.log]]
+    if {$status || [regexp -line {^\s*Error} $log]
+        || ![regexp -line {^noise_density = (\S+) at (\S+)} $log -> density frequency]} {
+        error "macro: no noise density from $name, see [file join $folder $name.log]"
+    }
+    if {abs($frequency / 1000.0 - 1.0) > 1e-3 || !($density > 1e-9 && $density < 1e-5)} {
+        error "macro: noise density $density at $frequency Hz from $name is not believable"
+    }
+    return $density
 }

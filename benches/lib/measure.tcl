@@ -90,6 +90,30 @@ proc measure::crossing {times values level direction {start -1e99}} {
     return ""
 }
 
+# Number of crossings of level in one direction at or after start.
+proc measure::count_crossings {times values level direction {start -1e99}} {
+    set count 0
+    set from $start
+    while 1 {
+        set at [crossing $times $values $level $direction $from]
+        if {$at eq ""} {
+            return $count
+        }
+        incr count
+        set next ""
+        foreach time $times {
+            if {$time > $at} {
+                set next $time
+                break
+            }
+        }
+        if {$next eq ""} {
+            return $count
+        }
+        set from $next
+    }
+}
+
 # Value at a time, linearly interpolated; an error outside the record.
 proc measure::value_at {times values at} {
     set first [lindex $times 0]

@@ -47,8 +47,12 @@ proc ratio::error_pct {readings} {
     return [lindex [measure::worst_abs $errors] 0]
 }
 
+# error_pct is the worse of a recalibration at every temperature and the
+# 27 C code held over the range.
 proc ratio::figures {recalibrated held} {
-    set result [list error_pct [error_pct $recalibrated] error_held_pct [error_pct $held]]
+    set recal [error_pct $recalibrated]
+    set hold [error_pct $held]
+    set result [list error_pct [expr {max($recal, $hold)}] error_recal_pct $recal error_held_pct $hold]
     dict for {temp_c reading} $recalibrated {
         lappend result code_[string map {- m} $temp_c] [dict get $reading code]
     }

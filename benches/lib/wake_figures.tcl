@@ -40,6 +40,14 @@ proc wake::trim_code {table at} {
 
 # Returns a flat list of figure names and values. Every failure of the run
 # turns into failing figures rather than an error, except an unreadable table.
+# Closed-loop offset, inp - inn, averaged over the 10 us before at.
+proc wake::loop_offset {table at} {
+    set times [measure::column $table time]
+    set plus [measure::mean_between $times [measure::column $table v(x1.xanalog.xcore.inp)] [expr {$at - 10e-6}] $at]
+    set minus [measure::mean_between $times [measure::column $table v(x1.xanalog.xcore.inn)] [expr {$at - 10e-6}] $at]
+    return [expr {$plus - $minus}]
+}
+
 proc wake::figures {table temp_c vdd} {
     variable fail_time
     variable period
@@ -57,19 +65,45 @@ proc wake::figures {table temp_c vdd} {
     set vptat  [measure::value_at $times [measure::column $table v(vptat)] $t_end]
     set alive  [measure::core_alive $vptat $temp_c]
 
+    # The step probe forces codes 31 and 32 for four periods each from eight
+    # periods after done. What the ADC sees is judged before it starts.
+    set t_probe ""
+    if {$t_done ne ""} {
+        set t_probe [expr {$t_done + 8 * $period}]
+        if {$t_probe + 8 * $period <= $t_end} {
+            set vptat [measure::value_at $times [measure::column $table v(vptat)] [expr {$t_probe - 1e-6}]]
+            set alive [measure::core_alive $vptat $temp_c]
+        } else {
+            set t_probe ""
+        }
+    }
+
     # V_REF as sampled at the end of each sampling phase
     set sample_times {}
     set samples {}
     set capp [measure::column $table v(capp)]
     set capn [measure::column $table v(capn)]
     foreach edge [sample_times $table $vdd] {
+        if {$t_probe ne "" && $edge > $t_probe} {
+            break
+        }
         set at [expr {$edge - 50e-9}]
         lappend sample_times $at
         lappend samples [expr {[measure::value_at $times $capp $at] - [measure::value_at $times $capn $at]}]
     }
 
+    # A fall of ready with en high restarts the calibration. Any such fall
+    # fails the run, whatever the code it ends on.
+    set ready_falls ""
+    if {$t_en ne ""} {
+        set ready_falls [measure::count_crossings $times [measure::column $table v(x1.ready)] $half fall $t_en]
+    }
+
     set result [list vptat_mv [expr {1e3 * $vptat}]]
-    if {!$alive || $t_en eq "" || $t_done eq "" || [llength $samples] < 4} {
+    if {$ready_falls ne ""} {
+        lappend result ready_falls $ready_falls
+    }
+    if {!$alive || $t_en eq "" || $t_done eq "" || [llength $samples] < 4 || $ready_falls != 0} {
         lappend result ready_us $fail_time function_error_pct 100 idd_ua $fail_time \
             offset_before_uv $fail_time offset_after_uv $fail_time
         return $result
@@ -98,6 +132,7 @@ proc wake::figures {table temp_c vdd} {
         lappend result idd_ua [expr {1e6 * ($idd - $ccia - $int)}]
         lappend result ccia_na [expr {1e9 * $ccia}] int_na [expr {1e9 * $int}]
         lappend result offset_after_uv [expr {1e6 * abs($plus - $minus)}]
+        set residue [expr {$plus - $minus}]
     } else {
         lappend result idd_ua $fail_time offset_after_uv $fail_time
         set ccia 0.0
@@ -128,6 +163,15 @@ proc wake::figures {table temp_c vdd} {
     }
     lappend result function_error_pct $error_pct
     lappend result vref_mv [expr {1e3 * $vref_final}]
-    lappend result trim_code [trim_code $table $t_end]
+    lappend result trim_code [trim_code $table [expr {$t_probe ne "" ? $t_probe - 1e-6 : $t_end}]]
+
+    # closed-loop step from code 31 to 32, and the residue in that step
+    if {$t_probe ne "" && $window_ok} {
+        set low [loop_offset $table [expr {$t_probe + 4 * $period - 1e-6}]]
+        set high [loop_offset $table [expr {$t_probe + 8 * $period - 1e-6}]]
+        set step [expr {$low - $high}]
+        lappend result step_31_32_uv [expr {1e6 * $step}] residue_uv [expr {1e6 * $residue}]
+        lappend result residue_lsb [expr {abs($step) > 1e-7 ? $residue / $step : $fail_time}]
+    }
     return $result
 }

@@ -1,0 +1,53 @@
+# -----------------------------------------------------------------------------
+# test_netlist.tcl    first-stage search and noise insertion
+# -----------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib measure.tcl]
+source [file join $root benches lib macro_run.tcl]
+
+proc case_text {name} {
+    macro::read_text [file join $::root tests cases $name]
+}
+set core [case_text core_first_stage.spice]
+
+# first stage
+test stage-inputs {the four input devices, with their gates} {
+    dict get [macro::first_stage $core] inputs
+} {{X7 inp} {X8 inp} {X9 inn} {X10 inn}}
+test stage-loads {the two loads, not the feed copy on d1} {
+    dict get [macro::first_stage $core] loads
+} {X11 X12}
+test stage-no-pair {a core without its input pair is an error} {
+    catch {macro::first_stage [case_text core_no_pair.spice]}
+} 1
+test stage-no-core {a netlist without ptat_core is an error} {
+    catch {macro::first_stage ".subckt other a b\n.ends other\n"}
+} 1
+test stage-open-core {a ptat_core without its .ends is an error} {
+    catch {macro::first_stage ".subckt ptat_core a b\nX1 a b a a sky130_fd_pr__nfet_01v8\n"}
+} 1
+
+# noise insertion
+set noisy [macro::with_input_noise $core 5e-5 1e-6 0]
+test noise-gates {both inp devices now take inp_noise as gate} {
+    list [regexp -line {^X8 sb_i inp_noise tail vss} $noisy] [regexp -line {^X7 o1 inp_noise sb_i vss} $noisy]
+} {1 1}
+test noise-inn-kept {the inn side and the input switch are untouched} {
+    list [regexp -line {^X9\s+d1\s+inn\s} $noisy] [regexp -line {^xsb_n\s+inp\s+cal_b} $noisy]
+} {1 1}
+test noise-other-subckt {a device on inp in another subcircuit is untouched} {
+    regexp -line {^xm_ib a inp b b} $noisy
+} 1
+test noise-source {the source sits inside ptat_core and follows cal} {
+    set at [string first "bdecision_noise inp_noise inp v = v(decision_noise) * u(v(cal) - v(vdd) / 2)" $noisy]
+    set ends [string first ".ends ptat_core" $noisy]
+    list [expr {$at > 0 && $at < $ends}] [regexp {trrandom\(2 1e-6 0 5e-5 0\)} $noisy]
+} {1 1}
+test noise-no-core {insertion into a netlist without ptat_core is an error} {
+    catch {macro::with_input_noise ".subckt other a b\n.ends other\n" 5e-5 1e-6 0}
+} 1
+
+cleanupTests
