@@ -13,10 +13,11 @@ set temperatures {-40 -10 27 55 85}
 
 # Decision noise
 # The amplifier's input noise, sized from .noise at each temperature, is
-# added at its input while cal is high, one Gaussian sample a microsecond.
+# added at its input while cal is high, one Gaussian sample every 5 us, the
+# largest time step.
 # Each temperature takes the sequence from another point, so the five
 # calibrations see unlike noise.
-set noise_step 1e-6
+set noise_step 5e-6
 set recalibrated {}
 set index 0
 foreach temp_c $temperatures {

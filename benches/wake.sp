@@ -20,8 +20,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 * The step probe reads the closed-loop step from code 31 to 32 after done.
-shell echo 31 > probe_trim
-tran 0.5u 1.5m
+echo 31 > probe_trim
+* Steps are capped at 5 us, a sixth of the clock period, and every clock and
+* sampler edge is a breakpoint that sets its own small steps.
+tran 0.5u 1.5m 0 5u
 wrdata wake.dat v(en) v(done) v(x1.ready) v(x1.loop_en) v(phs)
 + v(capp) v(capn) v(vptat) i(vsupply) i(vccia) i(vint)
 + v(x1.xanalog.xcore.inp) v(x1.xanalog.xcore.inn)

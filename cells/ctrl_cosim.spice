@@ -6,19 +6,17 @@
 * Output buffers
 * -----------------------------------------------------------------------------
 * Every device is 0.35 um long because at 0.15 um the idle buffers leaked
-* 1.5 uA at fast_hot, against 0.4 nA now.
-.subckt ctrl_buf_strong vdd vss in out
-Xn1   mid  in   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, loads only the second stage
-Xp1   mid  in   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
-Xn2   out  mid  vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 pF edge within 20 ns at slow_cold
-Xp2   out  mid  vdd vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.35 ad=1.31  as=1.31  pd=9.58 ps=9.58 $ three times the nfet for equal edges
+* 1.5 uA at fast_hot, against 0.4 nA now. Each buffer is one inverter fed
+* with the complement from the bridge, because a second stage doubled the
+* transistors that every time step evaluates.
+.subckt ctrl_buf_strong vdd vss in_b out
+Xn    out  in_b vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 pF edge within 20 ns at slow_cold
+Xp    out  in_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.35 ad=1.31  as=1.31  pd=9.58 ps=9.58 $ three times the nfet for equal edges
 .ends ctrl_buf_strong
 
-.subckt ctrl_buf_small vdd vss in out
-Xn1   mid  in   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
-Xp1   mid  in   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xn2   out  mid  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static code lines, 0.5 pF edge within 16 ns at slow_cold
-Xp2   out  mid  vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1  ps=3.1
+.subckt ctrl_buf_small vdd vss in_b out
+Xn    out  in_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static code lines, 0.5 pF edge within 16 ns at slow_cold
+Xp    out  in_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1  ps=3.1
 .ends ctrl_buf_small
 
 * -----------------------------------------------------------------------------
@@ -45,12 +43,12 @@ Alogic [d_clk d_en d_ready d_cmp d_lam_sign d_lam_mag2 d_lam_mag1 d_lam_mag0]
 + [d_loop_en d_cal d_cc_en d_cmp_clk d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 + d_steer15 d_steer14 d_steer13 d_steer12 d_steer11 d_steer10 d_steer9 d_steer8 d_steer7 d_steer6 d_steer5 d_steer4 d_steer3 d_steer2 d_steer1 d_steer0 d_done] ctrl_logic
 
-* output bridges
+* output bridges, inverting
 Aout [d_loop_en d_cal d_cc_en d_cmp_clk d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 + d_steer15 d_steer14 d_steer13 d_steer12 d_steer11 d_steer10 d_steer9 d_steer8 d_steer7 d_steer6 d_steer5 d_steer4 d_steer3 d_steer2 d_steer1 d_steer0 d_done]
 + [b_loop_en b_cal b_cc_en b_cmp_clk b_trim5 b_trim4 b_trim3 b_trim2 b_trim1 b_trim0
 + b_steer15 b_steer14 b_steer13 b_steer12 b_steer11 b_steer10 b_steer9 b_steer8 b_steer7 b_steer6 b_steer5 b_steer4 b_steer3 b_steer2 b_steer1 b_steer0 b_done] ctrl_dac
-.model ctrl_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
+.model ctrl_dac dac_bridge(out_low={vdd} out_high=0 out_undef={vdd/2}
 + t_rise=3e-9 t_fall=3e-9)
 
 * buffers

@@ -81,21 +81,23 @@ xrs_b1  vdd   sb_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_b2  sb_m  sb    vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xm_b    nb    pg    sb  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* cascodes with the gate at vss hold the drain near V_A
+* lvt cascodes with the gate on vbase hold each drain within 70 mV of V_A from
+* -40 to 85 C, as vbase and V_EB fall together; with the gate at vss the gap
+* moved by 0.26 V and put 0.14 % into the V_PTAT ratio at -40 C
 xrs_v1  vdd   sv_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_v2  sv_m  sv    vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xm_v    dv    pg    sv  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmc_v   vptat vss   dv  vdd sky130_fd_pr__pfet_01v8 w=20 l=2  ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmc_v   vptat vbase dv  vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 xrs_p1  vdd   sp_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_p2  sp_m  sp    vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xm_p    dp    pg    sp  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmc_p   ichain_p vss dp vdd sky130_fd_pr__pfet_01v8 w=20 l=2  ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmc_p   ichain_p vbase dp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 xrs_n1  vdd   sn_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_n2  sn_m  sn    vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xm_n    dn    pg    sn  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmc_n   ichain_n vss dn vdd sky130_fd_pr__pfet_01v8 w=20 l=2  ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmc_n   ichain_n vbase dn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * OTA bias reference, a quarter of a copy
 xrs_r1  vdd    sr_1   vss sky130_fd_pr__res_high_po w=0.35 l=1507
@@ -237,12 +239,21 @@ xm_kp1  pg    det    kp1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.14
 xm_kp2  kp1   det    kp2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_kp3  kp2   det    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* o1 is held high while the kick lasts. A dead core gives the amplifier no
+* input it can trust, and its second stage, far stronger than the kick,
+* held pg at 1 V after a 10 us supply ramp or with the trim at code 63.
+xm_ko1  o1    ok1    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * vbase charge. The root diode and the DAC units hold about 50 pF on vbase,
-* which the 36 nA of base and feed current would take about 400 us to lift,
-* and the pnp emitters ride on it. A limited pull-up lifts vbase while the
-* kick lasts.
-xm_vbc1 vbc1  ok1    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_vbc2 vbase vss    vbc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* which the 30 nA of base and feed current would take hundreds of
+* microseconds to lift, and the pnp emitters ride on it. A limited pull-up
+* lifts vbase while the kick lasts and for about 15 us after it, because
+* after a fast supply ramp the kick alone ends before vbase is up.
+xm_pcn  pcg   det    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_pcp  pcg   vss    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_pc   pcg   vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xm_vbc1 vbc1  pcg    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_vbc2 vbase vss    vbc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * The pull-ups on pg and o1 are 2 um long. At 0.15 um they leaked tens of nA
 * at fast_hot, which added 0.8 mV to the OTA's offset and lifted the held pg

@@ -138,13 +138,13 @@ proc macro::run {folder name params stop {temp_c ""} {noise ""}} {
     append deck ".save [join $saved { }]\n"
     append deck ".control\n"
     append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-    append deck "tran 0.5u $stop\n"
+    append deck "tran 0.5u $stop 0 5u\n"
     append deck "wrdata $name.dat [join $saved { }]\n"
     append deck ".endc\n.end\n"
 
     file mkdir $folder
     write_text [file join $folder .spiceinit] \
-        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+        "set num_threads=1\nset xtrtol=7\nset norefvalue\nset ng_nomodcheck\nset ngbehavior=hsa\n"
     write_text [file join $folder $name.sp] $deck
     file delete -force [file join $folder $name.dat]
 

@@ -194,3 +194,85 @@ With the new comparator, ready pulsed high for 2 us after en rose, because
 the comparator has no bias until the core's bias rises and its output floated
 high. Fix: a pfet gated by en holds the comparator's output in the safe state
 while the macro is off.
+
+## 26. The base-current lift left the OTA no headroom at slow_cold
+
+With the trim root on the pnp bases, the base lift became a diode voltage,
+0.39 V at -40 C against 0.19 V from the old resistor lift. At slow_cold the
+input pair's drains then sat 77 mV above the tail, the first stage lost its
+gain, and V_REF supply rejection at 1 kHz fell to 35.9 dB. Fix: the input
+pair is W/L 20/40 (two 20/20 devices in series) and the loads and the second
+stage are W/L 16 and 10.8 at the same gate areas, which gives 0.19 V across
+the pair at slow_cold and 53.4 dB of rejection, with the same offset spread.
+
+## 27. The OTA's bias rose through the core-current sense resistor
+
+The first arrangement fed nbias from the OTA-bias copy through the 9 Mohm
+sense resistor, so nbias charged the 4 pF of the tail gate with a 45 us time
+constant and was even pulled below ground by the boost capacitor as o1 fell.
+The loop lost regulation after the kick, vptat fell to 60 mV, and ready came
+114 us after en at tt. The kick on nbias could not be kept, because it also
+raised the sense node and ended itself. Fix: the OTA-bias copy feeds nbias
+directly, a separate third-current copy drives the sense resistor to vss, and
+the kick on nbias is back. ready now comes 17 us after en at tt.
+
+## 28. The sense copy lagged the core by 10 us
+
+A sense copy of the core's own unit (W/L 20/10) behind 9 Mohm had a 10 us
+time constant at its source, so the kick went on until vptat overshot to
+140 % and the loop then collapsed once before it regulated. Fix: the sense
+and OTA-bias copies are W/L 4/2, the same ratio at an eighth of the area,
+whose sources follow pg within 1 us.
+
+## 29. 50 pF on the base lift
+
+The DAC's unit sources need 20 um2 each for 0.2 LSB of DNL at the carry, and
+at 0.16 nA a unit the root diode holds as much gate area again, about 50 pF on
+vbase in all. The 30 nA of base and feed current would take hundreds of
+microseconds to lift it, and the pnp emitters ride on it. Fix: a pull-up of
+0.42/20 um, on only while the kick lasts, lifts vbase within the start-up;
+vbase is then within 1 mV of final 100 us after en at every corner.
+
+## 30. The OTA bias copy drew 30 % more than intended
+
+The small OTA-bias copy (W/L 4/2) runs at another threshold than the 20/10
+unit, so at the same degeneration it gave 41 nA where 36 nA were meant, and
+the tail drew 804 nA. The supply current read 1.95 uA. Fix: the copy has
+12 Mohm of degeneration (31 nA) and the nbias diode is W/L 3/10, which sets
+the tail at 600 nA; the supply current is 1.67 uA at tt in the operating
+point.
+
+## 31. The LSB tilted once the first stage left weak inversion
+
+After the first stage was resized for headroom, its transconductance no
+longer followed I/UT, and the mix of base and feed current that had held the
+LSB flat gave 8 % more LSB at -40 C than at 85 C. Fix: the feed copy was
+raised from 1/46 to 1/27 of a load and the root widened to keep the LSB near
+43 uV; the LSB now stays within 1.5 % at tt.
+
+## 32. The core did not start with the trim held at the end of its range
+
+An operating point taken with the trim forced to code 63 from power-up found
+a dead core at tt and 85 C and at fast_hot: the DAC's full imbalance held
+ota_out, and with it pg, above what the 0.5/20 um kick transistors could
+pull down. The cause is the one of entry 33, and so is the fix.
+
+## 33. The amplifier held a dead core off against the kick
+
+After a 10 us supply ramp, and with the trim forced to code 63, the second
+stage (W/L 108/10 since the headroom change, four times the old drive) held
+ota_out, and with it pg, near 1 V against the 0.5/20 um kick transistors, and
+the core stayed dead for up to 200 us. Fix: o1 is pulled to vdd while the
+kick lasts, which turns the second stage's pull-up off; the start-up after
+the ramp falls to about 100 us at tt and 75 us at slow_cold, and after an en
+step to about 25 us.
+
+## 34. The copies' drains drifted apart with the new base lift
+
+The vptat and chain copies' cascodes had their gates at vss, which put their
+drains about 1.1 V up whatever the temperature, while V_A now follows the
+base lift and falls by 0.45 V from -40 to 85 C. The copies' output
+conductance turned the 0.26 V change of the gap into 0.14 % of V_PTAT ratio
+error at -40 C, with no mismatch. Fix: lvt cascodes with their gates on
+vbase, which keep the drains within 70 mV of V_A; the error without
+calibration is 0.09 % or less at every corner.
