@@ -9,7 +9,13 @@ COSIM_LIB   := $(COSIM_DIR)/gamutbias_ctrl_cosim.so
 RTL         := rtl/gamutbias_ctrl.sv rtl/gamutbias_ctrl_cosim.sv
 CONFIGS     := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim wake test unit signoff pending clean
+CROSSED_CONFIG  := tests/crossed/crossed.toml
+CROSSED_DIR     := $(BUILD)/crossed
+CROSSED_BENCHES := loop_stability startup compliance psrr wake
+CROSSED_CORNERS := $(shell awk '/^\[/ { in_corner = ($$1 == "[[corner]]") } \
+                       in_corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(CROSSED_CONFIG))
+
+.PHONY: all cosim wake test unit signoff pending crossed clean
 
 # -----------------------------------------------------------------------------
 # Main job: wake-up at typical
@@ -62,6 +68,29 @@ signoff: cosim
 pending:
 	@echo "=== signoff/pending (open items)"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
+
+# -----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# -----------------------------------------------------------------------------
+
+# Two corners run at once, each on one core, so that two simulations at most
+# share the machine whatever -j the caller gave.
+crossed: cosim
+	rm -rf $(CROSSED_DIR) && mkdir -p $(CROSSED_DIR)
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j2 $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_DIR)/$(corner)/sim.log); \
+	echo "$$(( $$(date +%s) - start ))" > $(CROSSED_DIR)/wall_seconds.txt
+	tclsh tests/crossed/summary.tcl $(CROSSED_CONFIG) $(CROSSED_DIR) > $(CROSSED_DIR)/summary.md
+	@cat $(CROSSED_DIR)/summary.md
+	@echo "wall time: $$(cat $(CROSSED_DIR)/wall_seconds.txt) s"
+
+# A corner whose rows miss still leaves its log, so that the summary can show
+# every corner.
+$(CROSSED_DIR)/%/sim.log:
+	@mkdir -p $(@D)
+	-/usr/bin/time -f '%U %S' -o $(@D)/cpu.txt \
+	    signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $* --samples 0 -j 1 \
+	    --out $(@D)/runs > $@ 2>&1
 
 clean:
 	rm -rf $(BUILD)

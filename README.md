@@ -92,6 +92,7 @@ PDK under `$PDK_ROOT`) and `signoff`, the sign-off tool this project needs.
 |---|---|
 | `make` | builds the controller's co-simulation library and runs the wake-up at tt, printing V_REF, the bias currents, the trim code and the time to done |
 | `make test` | runs the unit tests of the project's measurements, then `signoff run` on every configuration in `signoff/`, and prints the open items of `signoff/pending` |
+| `make crossed` | runs the start-up, loop, compliance, supply rejection and wake-up benches once at nine crossed corners of the supply, temperature, process and passive ranges, outside CI, and writes `build/crossed/summary.md` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. A last
 line of `SIGNOFF OPEN` means that every failing item is listed in
@@ -108,8 +109,11 @@ calls `make test`.
 | `model/` | the λ code table generator |
 | `flow/` | the controller through the stock OpenROAD flow on sky130hd |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, the logic testbenches, planted faults |
+| `tests/` | unit tests, the logic testbenches, planted faults, and the crossed-corner configuration |
 | `doc/` | datasheet, design review, design failures, plots and their generators |
+
+doc/crossed_corners.md records a run of `make crossed` with its misses and
+their causes.
 
 The plots in `doc/` are drawn by `tclsh doc/plots.tcl`, which needs gnuplot;
 `doc/collect_figures.tcl` and `doc/update_results.tcl` renew `doc/figures.md`
