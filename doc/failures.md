@@ -262,10 +262,8 @@ pull down. The cause is the one of entry 33, and so is the fix.
 After a 10 us supply ramp, and with the trim forced to code 63, the second
 stage (W/L 108/10 since the headroom change, four times the old drive) held
 ota_out, and with it pg, near 1 V against the 0.5/20 um kick transistors, and
-the core stayed dead for up to 200 us. Fix: o1 is pulled to vdd while the
-kick lasts, which turns the second stage's pull-up off; the start-up after
-the ramp falls to about 100 us at tt and 75 us at slow_cold, and after an en
-step to about 25 us.
+the core stayed dead for up to 200 us. Fix: o1 is held away from the second
+stage's turn-on while the kick lasts (entry 35 gives the final form).
 
 ## 34. The copies' drains drifted apart with the new base lift
 
@@ -276,3 +274,16 @@ conductance turned the 0.26 V change of the gap into 0.14 % of V_PTAT ratio
 error at -40 C, with no mismatch. Fix: lvt cascodes with their gates on
 vbase, which keep the drains within 70 mV of V_A; the error without
 calibration is 0.09 % or less at every corner.
+
+## 35. The kick's release overshot, and a latch flipped in a 5 us step
+
+Holding o1 at vdd during the kick turned the second stage off, but at the
+kick's end the first stage had to slew o1 down by 0.9 V through the 12 pF
+Miller capacitor, and vptat overshot to 180 % of final. pg then fell below
+vptat, the ready comparator's output fell, and in two of six mismatch samples
+the ready latch was found in its reset state one 5 us time step later, with
+its clear input inactive. With 0.5 us steps the latch held, so the flip was
+the solver's, but the overshoot was the circuit's. Fix: o1 is tied to d1
+during the kick, where the second stage carries its own bias, so the loop
+takes over from its balance point. vptat peaks at 120 % after an en step,
+and no sample shows a fall of ready.
