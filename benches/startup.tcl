@@ -7,6 +7,10 @@ source [file join $here lib measure.tcl]
 source [file join $here lib macro_run.tcl]
 source [file join $here lib startup_figures.tcl]
 
+# A start-up time is read on the simulator's own time points, so the step
+# stays at 0.5 us here to keep that grid.
+set macro::max_step 0.5u
+
 set folder [measure::env SIGNOFF_DIR]
 set temp_c [measure::env SIGNOFF_TEMP]
 set vdd    [measure::env SIGNOFF_VDD]

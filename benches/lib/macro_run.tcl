@@ -4,6 +4,7 @@
 
 namespace eval macro {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable max_step 5u
     variable saved {v(en) v(done) v(x1.ready) v(x1.loop_en) v(phs) v(vdd)
         v(capp) v(capn) v(vptat) i(vsupply) i(vccia) i(vint)
         v(x1.xanalog.xcore.inp) v(x1.xanalog.xcore.inn)
@@ -115,6 +116,7 @@ proc macro::with_input_noise {netlist sigma step delay} {
 proc macro::run {folder name params stop {temp_c ""} {noise ""}} {
     variable root
     variable saved
+    variable max_step
 
     set header [read_text [measure::env SIGNOFF_HEADER]]
     if {$temp_c ne ""} {
@@ -138,7 +140,7 @@ proc macro::run {folder name params stop {temp_c ""} {noise ""}} {
     append deck ".save [join $saved { }]\n"
     append deck ".control\n"
     append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-    append deck "tran 0.5u $stop 0 5u\n"
+    append deck "tran 0.5u $stop 0 $max_step\n"
     append deck "wrdata $name.dat [join $saved { }]\n"
     append deck ".endc\n.end\n"
 
@@ -198,7 +200,12 @@ proc macro::noise_density {folder name temp_c} {
     append deck "ben en_src 0 v = v(vdd)\n"
     append deck "vtail ota_vg_src 0 0.5\nxvg ota_vg ota_vg_src drive\n"
     append deck "xtailc 0 ibias_ccia ota_vg ota_tail\nxtaili 0 ibias_int ota_vg ota_tail\n"
-    append deck ".control\nop\n"
+    # Starting values near the closed-loop point, because a failed operating
+    # point falls back to a transient one that can leave the core dead.
+    append deck ".nodeset v(xa.pg)=0.42 v(xa.xcore.na)=0.9 v(xa.xcore.nb)=0.9 v(xa.xcore.vbase)=0.28\n"
+    append deck "+ v(xa.xcore.nbias)=0.5 v(xa.xcore.vstr)=0.85 v(xa.xcore.det)=0 v(xa.xcore.o1)=0.85\n"
+    append deck "+ v(xa.xcore.d1)=0.85 v(vptat)=0.108\n"
+    append deck ".control\nop\nlet vptat_op = v(vptat)\necho \"vptat_op = \$&vptat_op\"\n"
     append deck "noise v(vptat) vsupply dec 20 10 100k 1\nsetplot noise1\n"
     append deck "let first = 0 * onoise_spectrum\n"
     foreach device $devices {
@@ -218,6 +225,9 @@ proc macro::noise_density {folder name temp_c} {
     if {$status || [regexp -line {^\s*Error} $log]
         || ![regexp -line {^noise_density = (\S+) at (\S+)} $log -> density frequency]} {
         error "macro: no noise density from $name, see [file join $folder $name.log]"
+    }
+    if {![regexp -line {^vptat_op = (\S+)} $log -> vptat] || ![measure::core_alive $vptat $temp_c]} {
+        error "macro: the core is not at its operating point in $name, see [file join $folder $name.log]"
     }
     if {abs($frequency / 1000.0 - 1.0) > 1e-3 || !($density > 1e-9 && $density < 1e-5)} {
         error "macro: noise density $density at $frequency Hz from $name is not believable"

@@ -287,3 +287,32 @@ the solver's, but the overshoot was the circuit's. Fix: o1 is tied to d1
 during the kick, where the second stage carries its own bias, so the loop
 takes over from its balance point. vptat peaks at 120 % after an en step,
 and no sample shows a fall of ready.
+
+## 36. The A-to-B mismatch tilted the V_PTAT ratio
+
+Two mismatch samples in six read 0.32 % and 0.33 % (tt and slow_cold,
+sample 1), with the same code at every temperature and a residue under
+21 uV. A 1 mV threshold step on the B copy alone moved the uncalibrated ratio
+by +0.12 % at -40 C and -0.07 % at 85 C, because the degenerated copies run
+in moderate inversion and their current error changes with temperature. The
+calibration cannot see it, since TEST shorts only the amplifier's inputs.
+Fix: every precision copy is W/L 80/10 (four times the area, closer to weak
+inversion), which halves the threshold spread and lowers the sensitivity to
+0.15 % a millivolt over the range; R_B was retuned to 0.8 R1/ln 8 for the
+new copies.
+
+## 37. The loop bench settled on a wrong operating point at slow_cold
+
+With the new circuit, the operating point of the loop-gain deck at slow_cold
+came out with vptat at 74.6 mV against 84.4 mV, inside the 30 % live-core
+window, and the phase margin read -206 degrees. Fix: the deck's node set
+was moved to the new circuit's voltages between the corners; the margin
+reads 85 degrees there, with vptat at 84.4 mV.
+
+## 38. A strong base-lift charge locked the core off
+
+With the vbase charge raised to about 2 uA, vbase overshot to 0.52 V, the DAC
+units carried ten times their current into o1 and d1, d1 fell, and the feed
+copy on d1 held vbase up: at codes 16 and 48 the core never started. Fix: the
+charge is limited to about 0.3 uA (0.42/20 um), and the feed copy is 1/67 of
+a load; every code from 16 to 63 starts at the three corners.
