@@ -316,3 +316,12 @@ units carried ten times their current into o1 and d1, d1 fell, and the feed
 copy on d1 held vbase up: at codes 16 and 48 the core never started. Fix: the
 charge is limited to about 0.3 uA (0.42/20 um), and the feed copy is 1/67 of
 a load; every code from 16 to 63 starts at the three corners.
+
+## 39. The calibration truncated instead of rounding
+
+The residue after calibration was positive in every run, 12 to 50 uV, up to
+one step. The search keeps the highest code whose TEST reads low, so it
+leaves the residue between zero and one step, and the spare unit into d1 put
+the nulls on the codes themselves. Fix: the spare unit is gone, the 63 units
+span -63 to +63 unit currents, every null lies half a step between two codes,
+and the residue is centred on zero.
