@@ -9,7 +9,7 @@ COSIM_LIB   := $(COSIM_DIR)/gamutbias_ctrl_cosim.so
 RTL         := rtl/gamutbias_ctrl.sv rtl/gamutbias_ctrl_cosim.sv
 CONFIGS     := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim wake test unit signoff pending clean
+.PHONY: all cosim wake layout test unit signoff pending clean
 
 # -----------------------------------------------------------------------------
 # Main job: wake-up at typical
@@ -20,6 +20,19 @@ wake: cosim
 	@mkdir -p $(BUILD)
 	signoff sim signoff/gamutbias.toml wake --corner tt --samples 0 | tee $(BUILD)/wake_tt.txt
 	@tclsh tests/show_wake.tcl $(BUILD)/wake_tt.txt
+
+# -----------------------------------------------------------------------------
+# Drawn PTAT core
+# -----------------------------------------------------------------------------
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/ptat_core.gds
+
+$(BUILD)/layout/ptat_core.gds: layout/ptat_core.tcl
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ptat_core.tcl \
+	    > $(BUILD)/layout/magic.log 2>&1 < /dev/null || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+	test -f $@ || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Controller co-simulation library

@@ -1,0 +1,733 @@
+# -----------------------------------------------------------------------------
+# ptat_core.tcl    PTAT core drawn from the kit's device generators
+# -----------------------------------------------------------------------------
+
+# Run from the project's root. Everything written goes to build/layout.
+set out_dir [file normalize build/layout]
+file mkdir $out_dir
+cd $out_dir
+
+drc off
+snap internal
+load ptat_core -silent
+box values 0 0 0 0
+
+# -----------------------------------------------------------------------------
+# Drawing rules of the wiring
+# -----------------------------------------------------------------------------
+
+set track_pitch   0.8     ;# met3 channel tracks
+set track_width   0.4
+set stub_width    0.26    ;# met2 stubs, the width of a via1 pad
+set spine_pitch   1.0     ;# met4 spines
+set spine_width   0.5
+set channel_gap   0.8     ;# device edge to the first track
+set device_gap    1.5     ;# between device outlines in a row
+
+set ports {vdd vss en cal cc_en trim5 trim4 trim3 trim2 trim1 trim0
+           ota_out pg vptat ichain_p ichain_n ready}
+
+# -----------------------------------------------------------------------------
+# Geometry helpers, all in um
+# -----------------------------------------------------------------------------
+
+proc iu {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc um {value} {
+    return [expr {$value / 200.0}]
+}
+
+proc set_box {x1 y1 x2 y2} {
+    box values [iu $x1]i [iu $y1]i [iu $x2]i [iu $y2]i
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc centred_box {x y width height} {
+    set_box [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+            [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+proc mcon_at {x y} {
+    centred_box $x $y 0.17 0.17
+    sky130::mcon_draw
+}
+
+proc via1_at {x y} {
+    centred_box $x $y 0.26 0.26
+    sky130::via1_draw
+}
+
+proc via2_at {x y} {
+    centred_box $x $y 0.28 0.28
+    sky130::via2_draw
+}
+
+proc via3_at {x y} {
+    centred_box $x $y 0.32 0.32
+    sky130::via3_draw
+}
+
+proc instance_bbox {instance} {
+    select clear
+    select cell $instance
+    set bbox [select bbox]
+    select clear
+    return [lmap value $bbox {um $value}]
+}
+
+# Bounding box of one layer inside a cell, in the cell's own coordinates.
+# Generated cells are drawn about their origin.
+proc layer_bbox {cell layer} {
+    global layer_cache
+    if {[info exists layer_cache($cell,$layer)]} {
+        return $layer_cache($cell,$layer)
+    }
+    load $cell
+    box values -1000000i -1000000i 1000000i 1000000i
+    select clear
+    select area $layer
+    set bbox [lmap value [select bbox] {um $value}]
+    select clear
+    load ptat_core
+    set layer_cache($cell,$layer) $bbox
+    return $bbox
+}
+
+# -----------------------------------------------------------------------------
+# Rows and channels
+# -----------------------------------------------------------------------------
+
+# A row holds devices between two channels of horizontal met3 tracks. Every
+# device terminal gets a via1 and a met2 stub, up into the channel above or
+# down into the one below, so no two terminals of a row going the same way
+# may share an x.
+
+set row_name ""
+set pins {}
+set extent_right 0.0
+
+proc row_begin {name y tracks_below} {
+    global row_name row_base row_top row_left channel track_pitch channel_gap
+    set row_name $name
+    set height [expr {$tracks_below * $track_pitch + $channel_gap}]
+    set channel($name.below) [list $y $tracks_below]
+    set row_base [expr {$y + $height + 0.4}]
+    set row_top  $row_base
+    set row_left 0.0
+}
+
+proc row_end {tracks_above} {
+    global row_name row_top channel track_pitch channel_gap
+    set y [expr {$row_top + $channel_gap - 0.4}]
+    set channel($row_name.above) [list $y $tracks_above]
+    return [expr {$y + $tracks_above * $track_pitch + 1.5}]
+}
+
+proc grow_row {bbox} {
+    global row_top row_left extent_right
+    lassign $bbox x1 y1 x2 y2
+    if {$y2 > $row_top} {set row_top $y2}
+    if {$x2 > $row_left} {set row_left $x2}
+    if {$x2 > $extent_right} {set extent_right $x2}
+}
+
+proc channel_of {direction} {
+    global row_name
+    if {$direction eq "up"} {
+        return $row_name.above
+    }
+    return $row_name.below
+}
+
+# Terminal on met1: via1 here, stub later
+proc pin {net x y direction} {
+    global pins
+    via1_at $x $y
+    lappend pins [list $net $x $y [channel_of $direction] m1]
+}
+
+# Terminal on local interconnect
+proc pin_li {net x y direction} {
+    mcon_at $x $y
+    pin $net $x $y $direction
+}
+
+# Terminal on met3: the stub starts at a via2
+proc pin_m3 {net x y direction} {
+    global pins
+    via2_at $x $y
+    lappend pins [list $net $x $y [channel_of $direction] m3]
+}
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+
+proc generate {instance device parameters x y} {
+    set_box $x $y $x $y
+    magic::gencell sky130::$device $instance {*}$parameters
+    set bbox [instance_bbox $instance]
+    grow_row $bbox
+    return $bbox
+}
+
+# One-finger MOS with its own guard ring, bottom on the row's base. Drain
+# goes up, source, gate and body go down. A short gate takes its bottom
+# contact over to the drain's x, clear of the source stub.
+proc mos {instance type w l x drain gate source} {
+    global row_base device_gap
+    set parameters [list w $w l $l nf 1 m 1 viagr 100]
+    set bbox [generate $instance sky130_fd_pr__$type $parameters $x $row_base]
+    lassign $bbox x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set cell [instance list celldef $instance]
+    set ring_x [expr {$cx + [lindex [layer_bbox $cell li] 2] - 0.085}]
+
+    set offset [expr {$l / 2.0 + 0.145}]
+    set x_drain  [expr {$cx - $offset}]
+    set x_source [expr {$cx + $offset}]
+    set lift [expr {max(0.03, $w / 2.0 - 0.2)}]
+    set y_gate [expr {$cy - $w / 2.0 - 0.275}]
+
+    pin $drain  $x_drain  [expr {$cy + $lift}] up
+    pin $source $x_source [expr {$cy - $lift}] down
+    if {$l < 0.6} {
+        rect m1 [expr {$x_drain - 0.18}] [expr {$y_gate - 0.13}] \
+                [expr {$cx + 0.1}] [expr {$y_gate + 0.13}]
+        pin $gate $x_drain $y_gate down
+    } else {
+        pin $gate $cx $y_gate down
+    }
+    if {[string match p* $type]} {
+        pin vdd $ring_x $cy down
+    } else {
+        pin vss $ring_x $cy down
+    }
+    return [expr {$x2 + $device_gap}]
+}
+
+# A row of MOS from a list of {instance type w l drain gate source}
+proc mos_list {x devices} {
+    foreach device $devices {
+        lassign $device instance type w l drain gate source
+        set x [mos $instance $type $w $l $x $drain $gate $source]
+    }
+    return $x
+}
+
+# Array of nx straight res_high_po segments of one length. Segment i is
+# counted from the left.
+proc res_array {instance length count x} {
+    global row_base resistor
+    set parameters [list l $length nx $count viagr 100]
+    set bbox [generate $instance sky130_fd_pr__res_high_po_0p35 $parameters \
+                  $x $row_base]
+    lassign $bbox x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set cell [instance list celldef $instance]
+    set resistor($instance,x0)   [expr {$cx - ($count - 1) * 0.83 / 2.0}]
+    set resistor($instance,top)  [expr {$cy + $length / 2.0 + 1.905}]
+    set resistor($instance,bottom) [expr {$cy - $length / 2.0 - 1.905}]
+    set ring_x [expr {$cx + [lindex [layer_bbox $cell li] 2] - 0.085}]
+    pin vss $ring_x $cy down
+    return $bbox
+}
+
+proc segment_x {instance index} {
+    global resistor
+    return [expr {$resistor($instance,x0) + $index * 0.83}]
+}
+
+proc segment_pin {instance index end net} {
+    global resistor
+    set direction [expr {$end eq "top" ? "up" : "down"}]
+    pin $net [segment_x $instance $index] $resistor($instance,$end) $direction
+}
+
+# Join the heads of two neighbouring segments on met1
+proc segment_join {instance index end} {
+    global resistor
+    set y $resistor($instance,$end)
+    rect m1 [expr {[segment_x $instance $index] - 0.125}] [expr {$y - 0.145}] \
+            [expr {[segment_x $instance [expr {$index + 1}]] + 0.125}] \
+            [expr {$y + 0.145}]
+}
+
+# A resistor made of the segments first .. first+count-1 in series. The
+# chain ends at the bottom for an even count and at the top for an odd one.
+proc segment_chain {instance first count start_net end_net} {
+    segment_pin $instance $first bottom $start_net
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set end [expr {$k % 2 == 0 ? "top" : "bottom"}]
+        segment_join $instance [expr {$first + $k}] $end
+    }
+    set last [expr {$first + $count - 1}]
+    set end [expr {$count % 2 == 0 ? "bottom" : "top"}]
+    if {$count == 1} {set end top}
+    segment_pin $instance $last $end $end_net
+}
+
+proc segment_dummy {instance index} {
+    segment_pin $instance $index top vss
+    segment_pin $instance $index bottom vss
+}
+
+# pnp unit, fixed cell of the kit. Offsets are in the cell's own frame, whose
+# origin is its lower left corner.
+proc pnp {instance x y emitter base emitter_x base_x} {
+    set_box $x $y $x $y
+    getcell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
+    identify $instance
+    set bbox [instance_bbox $instance]
+    grow_row $bbox
+    lassign $bbox x1 y1
+    pin $emitter [expr {$x1 + $emitter_x}] [expr {$y1 + 3.35}] up
+    pin_li $base [expr {$x1 + $base_x}] [expr {$y1 + 1.125}] down
+    return $bbox
+}
+
+# MIM capacitor. The bottom plate leaves on a met3 tab and the top plate on
+# a met4 tab down to a met3 island, both below the capacitor.
+proc mim {instance w l x top bottom} {
+    global row_base device_gap
+    set parameters [list w $w l $l wmax 100 lmax 100]
+    set bbox [generate $instance sky130_fd_pr__cap_mim_m3_1 $parameters \
+                  $x [expr {$row_base + 3.0}]]
+    lassign $bbox x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set cell [instance list celldef $instance]
+    lassign [layer_bbox $cell m3]     m3_x1 m3_y1 m3_x2 m3_y2
+    lassign [layer_bbox $cell mimcap] cap_x1 cap_y1 cap_x2 cap_y2
+    set y_low [expr {$cy + $m3_y1}]
+
+    set x_tab [expr {$cx + $m3_x2 - 0.3}]
+    rect m3 [expr {$x_tab - 0.3}] [expr {$y_low - 1.2}] \
+            [expr {$x_tab + 0.3}] [expr {$y_low + 0.2}]
+    pin_m3 $bottom $x_tab [expr {$y_low - 0.9}] down
+
+    set x_tab [expr {$cx + $cap_x1 + 1.0}]
+    rect m4 [expr {$x_tab - 0.3}] [expr {$y_low - 2.4}] \
+            [expr {$x_tab + 0.3}] [expr {$cy + $cap_y1 + 1.0}]
+    rect m3 [expr {$x_tab - 0.3}] [expr {$y_low - 2.9}] \
+            [expr {$x_tab + 0.3}] [expr {$y_low - 1.9}]
+    via3_at $x_tab [expr {$y_low - 2.15}]
+    pin_m3 $top $x_tab [expr {$y_low - 2.65}] down
+    return [expr {$x2 + $device_gap + 1.0}]
+}
+
+# -----------------------------------------------------------------------------
+# Regions
+# -----------------------------------------------------------------------------
+
+# Control inverters, one per digital input
+proc draw_control {x} {
+    set devices {}
+    foreach signal {en cal cc_en trim5 trim4 trim3 trim2 trim1 trim0} {
+        lappend devices [list xi${signal}_n nfet_01v8 0.42 0.15 ${signal}_b $signal vss]
+        lappend devices [list xi${signal}_p pfet_01v8 0.84 0.15 ${signal}_b $signal vdd]
+    }
+    return [mos_list $x $devices]
+}
+
+# Start-up kick, power-down pull-ups and the ready detector
+proc draw_startup {x} {
+    set devices {
+        {xm_sen  pfet_01v8 0.42 1    su    en_b  vdd}
+        {xm_sup1 pfet_01v8 0.42 20   su2   vstr  su}
+        {xm_sup2 pfet_01v8 0.42 20   det   vstr  su2}
+        {xm_sdn  nfet_01v8 2    1    det   vstr  vss}
+        {xm_soff nfet_01v8 0.42 1    det   en_b  vss}
+        {xm_sk1  nfet_01v8 0.5  20   vdd   det   nsk}
+        {xm_sk2  nfet_01v8 0.5  20   nsk   det   nse}
+        {xm_se   nfet_01v8 0.42 1    nse   en    nbias}
+        {xm_kp1  nfet_01v8 0.5  20   pg    det   kp1}
+        {xm_kp2  nfet_01v8 0.5  20   kp1   det   kp2}
+        {xm_kp3  nfet_01v8 0.5  20   kp2   det   vss}
+        {xm_pg   pfet_01v8 0.42 2    pg    en    vdd}
+        {xm_po1  pfet_01v8 0.42 2    o1    en    vdd}
+        {xm_pnb  nfet_01v8 1    0.15 nbias en_b  vss}
+    }
+    return [mos_list $x $devices]
+}
+
+proc draw_ready {x} {
+    set devices {
+        {xm_cr   nfet_01v8 0.5  20   cref  nbias vss}
+        {xm_cm   pfet_01v8 1    20   cref  cref  vdd}
+        {xm_ct   pfet_01v8 2    20   ctail cref  vdd}
+        {xm_cg   pfet_01v8 2    4    cout  pg    ctail}
+        {xm_cb   pfet_01v8 2    4    cdio  vbase ctail}
+        {xm_cd   nfet_01v8 1    10   cdio  cdio  vss}
+        {xm_co   nfet_01v8 1    10   cout  cdio  vss}
+        {xm_pco  pfet_01v8 0.42 2    cout  en    vdd}
+        {xm_rgn  nfet_01v8 1    1    regulating cout vss}
+        {xm_rgp  pfet_01v8 1    20   regulating cref vdd}
+        {xiq1_n  nfet_01v8 0.42 0.15 ok1   det   vss}
+        {xiq1_p  pfet_01v8 0.84 0.15 ok1   det   vdd}
+        {xna_n1  nfet_01v8 0.84 0.15 rdy_b ok1   na1}
+        {xna_n2  nfet_01v8 0.84 0.15 na1   regulating na2}
+        {xna_n3  nfet_01v8 0.84 0.15 na2   en    vss}
+        {xna_p1  pfet_01v8 0.84 0.15 rdy_b ok1   vdd}
+        {xna_p2  pfet_01v8 0.84 0.15 rdy_b regulating vdd}
+        {xna_p3  pfet_01v8 0.84 0.15 rdy_b en    vdd}
+        {xird_n  nfet_01v8 0.42 0.15 ready rdy_b vss}
+        {xird_p  pfet_01v8 0.84 0.15 ready rdy_b vdd}
+    }
+    return [mos_list $x $devices]
+}
+
+# Trim DAC, M-2M ladder into o1 and d1
+proc draw_dac {x} {
+    set devices {
+        {xm_dac nfet_01v8 1.16 10 n5 nbias vss}
+        {xm_h4  nfet_01v8 1    2  n4 ng n5}
+        {xm_h3  nfet_01v8 1    2  n3 ng n4}
+        {xm_h2  nfet_01v8 1    2  n2 ng n3}
+        {xm_h1  nfet_01v8 1    2  n1 ng n2}
+        {xm_h0  nfet_01v8 1    2  n0 ng n1}
+        {xm_t1  nfet_01v8 1.03 2  t0 ng n0}
+        {xm_t2  nfet_01v8 1.03 2  t1 ng t0}
+        {xm_t3  nfet_01v8 1    2  d1 vdd t1}
+    }
+    foreach bit {5 4 3 2 1 0} {
+        lappend devices [list xm_va$bit nfet_01v8 1.03 2 va$bit ng n$bit]
+        lappend devices [list xm_vb$bit nfet_01v8 1.03 2 vb$bit ng va$bit]
+        lappend devices [list xm_o$bit  nfet_01v8 1    2 o1 trim$bit vb$bit]
+        lappend devices [list xm_d$bit  nfet_01v8 1    2 d1 trim${bit}_b vb$bit]
+    }
+    return [mos_list $x $devices]
+}
+
+# OTA first stage on nfets: input switches, the pair in common centroid
+# (ABBA BAAB), tail, bias mirror, sink and the Miller switch
+proc draw_ota_n {x pair_units pair_w pair_l} {
+    set devices {
+        {xsb_n nfet_01v8 4 0.15 inp cal_b nb}
+        {xsa_n nfet_01v8 4 0.15 inp cal   na}
+        {xsn_n nfet_01v8 4 0.15 inn vdd   na}
+        {xcc_n nfet_01v8 2 0.15 nz  cc_en nc}
+    }
+    set x [mos_list $x $devices]
+    set pattern {a b b a b a a b}
+    for {set k 0} {$k < $pair_units} {incr k} {
+        if {[lindex $pattern [expr {$k % 8}]] eq "a"} {
+            set x [mos xm_ia_$k nfet_01v8 $pair_w $pair_l $x d1 inn tail]
+        } else {
+            set x [mos xm_ib_$k nfet_01v8 $pair_w $pair_l $x o1 inp tail]
+        }
+    }
+    set devices {
+        {xm_tail_0 nfet_01v8 24 10 tail    nbias vss}
+        {xm_tail_1 nfet_01v8 24 10 tail    nbias vss}
+        {xm_nb     nfet_01v8 8  10 nbias   nbias vss}
+        {xm_2n     nfet_01v8 16 10 ota_out nsink vss}
+    }
+    return [mos_list $x $devices]
+}
+
+# OTA loads in common centroid, second stage, pfet switches
+proc draw_ota_p {x load_units load_w load_l} {
+    set devices {
+        {xsb_p pfet_01v8 4 0.15 inp cal   nb}
+        {xsa_p pfet_01v8 4 0.15 inp cal_b na}
+        {xsn_p pfet_01v8 4 0.15 inn vss   na}
+        {xcc_p pfet_01v8 2 0.15 nz  cc_en_b nc}
+        {xm_ldd_0 pfet_01v8 20 20 vdd vdd vdd}
+    }
+    set x [mos_list $x $devices]
+    set pattern {a b b a b a a b}
+    for {set k 0} {$k < $load_units} {incr k} {
+        if {[lindex $pattern [expr {$k % 8}]] eq "a"} {
+            set x [mos xm_ld_$k pfet_01v8 $load_w $load_l $x d1 d1 vdd]
+        } else {
+            set x [mos xm_lo_$k pfet_01v8 $load_w $load_l $x o1 d1 vdd]
+        }
+    }
+    set devices {
+        {xm_ldd_1 pfet_01v8 20 20 vdd     vdd vdd}
+        {xm_2p_0  pfet_01v8 27 20 ota_out o1  vdd}
+        {xm_2p_1  pfet_01v8 27 20 ota_out o1  vdd}
+    }
+    return [mos_list $x $devices]
+}
+
+# The seven degenerated copies on pg in one row, dummies at both ends, then
+# the cascodes of vptat, I_P and I_N
+proc draw_copies {x w l} {
+    set x [mos xm_copy_d0 pfet_01v8 $w $l $x vdd vdd vdd]
+    foreach {name drain} {a na  b nb  v dv  p dp  n dn  r ng  l vstr} {
+        set x [mos xm_$name pfet_01v8 $w $l $x $drain pg s$name]
+    }
+    set x [mos xm_copy_d1 pfet_01v8 $w $l $x vdd vdd vdd]
+    set devices {
+        {xmc_v pfet_01v8 20 2 vptat    vss dv}
+        {xmc_p pfet_01v8 20 2 ichain_p vss dp}
+        {xmc_n pfet_01v8 20 2 ichain_n vss dn}
+    }
+    return [mos_list $x $devices]
+}
+
+# Source resistors of the copies and the boost feed, each resistor a chain of
+# equal segments, one dummy at each end
+proc draw_source_resistors {x segments length} {
+    set names {a b v p n r l}
+    set count [expr {(2 * [llength $names] + 2) * $segments + 2}]
+    res_array xr_source $length $count $x
+    segment_dummy xr_source 0
+    set index 1
+    foreach name $names {
+        segment_chain xr_source $index $segments vdd s${name}_m
+        incr index $segments
+        segment_chain xr_source $index $segments s${name}_m s$name
+        incr index $segments
+    }
+    segment_chain xr_source $index $segments nbias nsk_m
+    incr index $segments
+    segment_chain xr_source $index $segments nsk_m nsink
+    incr index $segments
+    segment_dummy xr_source $index
+    global row_left device_gap
+    return [expr {$row_left + $device_gap}]
+}
+
+# OTA-bias and base-lift chains and the Miller zero resistor
+proc draw_chain_resistors {x segments length} {
+    set count [expr {13 * $segments + 2}]
+    res_array xr_chain $length $count $x
+    segment_dummy xr_chain 0
+    set index 1
+    foreach {from to} {ng rg_1  rg_1 rg_2  rg_2 nbias
+                       vstr rl_1  rl_1 rl_2  rl_2 rl_3  rl_3 rl_4  rl_4 rl_5
+                       rl_5 rl_6  rl_6 vbase  vbase rl_8  rl_8 vss
+                       o1 nz} {
+        segment_chain xr_chain $index $segments $from $to
+        incr index $segments
+    }
+    segment_dummy xr_chain $index
+    global row_left device_gap
+    return [expr {$row_left + $device_gap}]
+}
+
+# R2, R1 interdigitated as R2 R1 R2 four times, a dummy at each end
+proc draw_delta_resistors {x length} {
+    res_array xr_delta $length 14 $x
+    segment_dummy xr_delta 0
+    segment_dummy xr_delta 13
+    set r1 {nb r1_1 r1_2 r1_3 ne8}
+    set r2 {vptat r2_1 r2_2 r2_3 r2_4 r2_5 r2_6 r2_7 vss}
+    set k1 0
+    set k2 0
+    for {set group 0} {$group < 4} {incr group} {
+        set base [expr {1 + 3 * $group}]
+        foreach {index chain counter} [list $base r2 k2  [expr {$base + 1}] r1 k1 \
+                                             [expr {$base + 2}] r2 k2] {
+            set list_value [set $chain]
+            set k [set $counter]
+            # alternate the ends so that the stubs of a chain node meet
+            if {$k % 2 == 0} {
+                segment_pin xr_delta $index bottom [lindex $list_value $k]
+                segment_pin xr_delta $index top [lindex $list_value [expr {$k + 1}]]
+            } else {
+                segment_pin xr_delta $index top [lindex $list_value $k]
+                segment_pin xr_delta $index bottom [lindex $list_value [expr {$k + 1}]]
+            }
+            set $counter [expr {$k + 1}]
+        }
+    }
+    global row_left device_gap
+    return [expr {$row_left + $device_gap}]
+}
+
+# Base resistors as two segments each, A B B A, a dummy at each end
+proc draw_base_resistors {x length} {
+    res_array xr_base $length 6 $x
+    segment_dummy xr_base 0
+    segment_dummy xr_base 5
+    segment_pin xr_base 1 bottom bu
+    segment_pin xr_base 1 top    rbu_m
+    segment_pin xr_base 4 top    rbu_m
+    segment_pin xr_base 4 bottom vbase
+    segment_pin xr_base 2 bottom b8
+    segment_join xr_base 2 top
+    segment_pin xr_base 3 bottom vbase
+    global row_left device_gap
+    return [expr {$row_left + $device_gap}]
+}
+
+# 3x3 pnp array, the single unit at the centre
+proc draw_pnp {x} {
+    global row_base
+    set pitch 7.7
+    set emitter_x {2.2 3.35 4.5}
+    set base_x    {1.2 2.725 3.975}
+    for {set row 0} {$row < 3} {incr row} {
+        for {set column 0} {$column < 3} {incr column} {
+            set centre [expr {$row == 1 && $column == 1}]
+            set emitter [expr {$centre ? "na" : "ne8"}]
+            set base    [expr {$centre ? "bu" : "b8"}]
+            pnp xq_${row}_$column [expr {$x + $column * $pitch}] \
+                [expr {$row_base + $row * $pitch}] $emitter $base \
+                [lindex $emitter_x $row] [lindex $base_x $row]
+        }
+    }
+    global row_left device_gap
+    return [expr {$row_left + $device_gap}]
+}
+
+proc draw_capacitors {x} {
+    set x [mim xcc      77 77 $x nc  ota_out]
+    set x [mim xc_boost 22 22 $x o1  nsink]
+    set x [mim xc_su    10 10 $x det vdd]
+    return $x
+}
+
+# -----------------------------------------------------------------------------
+# Channel routing
+# -----------------------------------------------------------------------------
+
+# Each net of a channel gets a track of its own. A net seen in more than one
+# channel, and every port, runs on to a met4 spine right of the rows.
+proc route {} {
+    global pins channel ports extent_right track_pitch track_width stub_width
+    global spine_pitch spine_width channel_gap spine_x
+
+    foreach entry $pins {
+        lassign $entry net x y name layer
+        dict lappend by_channel $name $entry
+        dict set channels_of $net $name 1
+    }
+
+    set spines {}
+    dict for {net seen} $channels_of {
+        if {[dict size $seen] > 1 || $net in $ports} {
+            lappend spines $net
+        }
+    }
+    set spine_x0 [expr {$extent_right + 3.0}]
+    set index 0
+    foreach net $spines {
+        set spine_x($net) [expr {$spine_x0 + $index * $spine_pitch}]
+        incr index
+    }
+
+    set overflow {}
+    dict for {name entries} $by_channel {
+        lassign $channel($name) y0 capacity
+        set nets {}
+        foreach entry $entries {
+            set net [lindex $entry 0]
+            if {$net ni $nets} {lappend nets $net}
+        }
+        if {[llength $nets] > $capacity} {
+            lappend overflow "$name [llength $nets]/$capacity"
+        }
+        set track 0
+        foreach net $nets {
+            set y_track [expr {$y0 + $channel_gap / 2.0 + $track * $track_pitch}]
+            set track_y($net) $y_track
+            set x_low  1e9
+            set x_high -1e9
+            foreach entry $entries {
+                lassign $entry pin_net x y
+                if {$pin_net ne $net} continue
+                if {$x < $x_low} {set x_low $x}
+                if {$x > $x_high} {set x_high $x}
+                rect m2 [expr {$x - $stub_width / 2.0}] [expr {min($y, $y_track)}] \
+                        [expr {$x + $stub_width / 2.0}] [expr {max($y, $y_track)}]
+                via2_at $x $y_track
+            }
+            if {[info exists spine_x($net)]} {
+                set x_high $spine_x($net)
+                via3_at $x_high $y_track
+                dict lappend spine_rows $net $y_track
+            }
+            rect m3 [expr {$x_low - 0.25}] [expr {$y_track - $track_width / 2.0}] \
+                    [expr {$x_high + 0.25}] [expr {$y_track + $track_width / 2.0}]
+            incr track
+        }
+    }
+
+    if {[llength $overflow] > 0} {
+        error "channels short of tracks: $overflow"
+    }
+
+    foreach net $spines {
+        set rows [lsort -real [dict get $spine_rows $net]]
+        set x $spine_x($net)
+        set y_top [expr {[lindex $rows end] + 0.3}]
+        rect m4 [expr {$x - $spine_width / 2.0}] [expr {[lindex $rows 0] - 0.3}] \
+                [expr {$x + $spine_width / 2.0}] $y_top
+        if {$net in $ports} {
+            set_box [expr {$x - $spine_width / 2.0}] [expr {$y_top - 0.5}] \
+                    [expr {$x + $spine_width / 2.0}] $y_top
+            label $net c metal4
+            select area labels
+            port make
+            select clear
+        }
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Floorplan
+# -----------------------------------------------------------------------------
+
+set y 0.0
+
+row_begin logic $y 40
+set x [draw_control 0.0]
+set x [draw_startup $x]
+set x [draw_ready $x]
+set y [row_end 40]
+
+row_begin dac $y 38
+draw_dac 0.0
+set y [row_end 24]
+
+row_begin ota_n $y 16
+draw_ota_n 0.0 8 10 20
+set y [row_end 16]
+
+row_begin ota_p $y 16
+draw_ota_p 0.0 8 20 20
+set y [row_end 16]
+
+row_begin copies $y 20
+draw_copies 0.0 20 10
+set y [row_end 20]
+
+row_begin sources $y 40
+draw_source_resistors 0.0 15 100.47
+set y [row_end 40]
+
+row_begin core $y 30
+set x [draw_chain_resistors 0.0 10 100.4]
+set x [draw_delta_resistors $x 134.2]
+set x [draw_base_resistors $x 77.7]
+set x [draw_pnp $x]
+set y [row_end 30]
+
+row_begin caps $y 8
+draw_capacitors 0.0
+set y [row_end 0]
+
+route
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+
+select top cell
+puts "ptat_core bbox (um): [lmap value [select bbox] {um $value}]"
+select clear
+gds write ptat_core.gds
+quit -noprompt
