@@ -22,7 +22,7 @@ set stub_width    0.26    ;# met2 stubs, the width of a via1 pad
 set spine_pitch   1.0     ;# met4 spines
 set spine_width   0.5
 set channel_gap   0.8     ;# device edge to the first track
-set device_gap    1.5     ;# between device outlines in a row
+set device_gap    1.8     ;# between device outlines in a row
 
 set ports {vdd vss en cal cc_en trim5 trim4 trim3 trim2 trim1 trim0
            ota_out pg vptat ichain_p ichain_n ready}
@@ -58,9 +58,18 @@ proc mcon_at {x y} {
     sky130::mcon_draw
 }
 
-proc via1_at {x y} {
+# met1 is extended along the terminal it sits on, met2 along the stub
+proc via1_at {x y {orientation vertical}} {
     centred_box $x $y 0.26 0.26
-    sky130::via1_draw
+    paint via1
+    centred_box $x $y 0.26 0.36
+    paint m2
+    if {$orientation eq "vertical"} {
+        paint m1
+    } else {
+        centred_box $x $y 0.36 0.26
+        paint m1
+    }
 }
 
 proc via2_at {x y} {
@@ -146,9 +155,9 @@ proc channel_of {direction} {
 }
 
 # Terminal on met1: via1 here, stub later
-proc pin {net x y direction} {
+proc pin {net x y direction {orientation vertical}} {
     global pins
-    via1_at $x $y
+    via1_at $x $y $orientation
     lappend pins [list $net $x $y [channel_of $direction] m1]
 }
 
@@ -201,9 +210,12 @@ proc mos {instance type w l x drain gate source} {
     if {$l < 0.6} {
         rect m1 [expr {$x_drain - 0.18}] [expr {$y_gate - 0.13}] \
                 [expr {$cx + 0.1}] [expr {$y_gate + 0.13}]
-        pin $gate $x_drain $y_gate down
+        pin $gate $x_drain $y_gate down horizontal
+        # the unused top contact of a short gate is below met1's minimum area
+        centred_box $cx [expr {$cy + $w / 2.0 + 0.275}] 0.36 0.26
+        paint m1
     } else {
-        pin $gate $cx $y_gate down
+        pin $gate $cx $y_gate down horizontal
     }
     if {[string match p* $type]} {
         pin vdd $ring_x $cy down
