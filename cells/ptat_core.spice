@@ -277,16 +277,4 @@ xna_p3  rdy_b en     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xird_n  ready rdy_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xird_p  ready rdy_b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-
-cw_pg    pg      vss 30f $ wire load estimate
-cw_out   ota_out vss 10f $ wire load estimate
-cw_na    na      vss 10f $ wire load estimate
-cw_nb    nb      vss 10f $ wire load estimate
-cw_o1    o1      vss 10f $ wire load estimate
-cw_nbias nbias   vss 20f $ wire load estimate
-cw_vbase vbase   vss 10f $ wire load estimate
-
 .ends ptat_core
