@@ -44,6 +44,7 @@ proc set_box {x1 y1 x2 y2} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$::counting} return
     set_box $x1 $y1 $x2 $y2
     paint $layer
 }
@@ -54,12 +55,14 @@ proc centred_box {x y width height} {
 }
 
 proc mcon_at {x y} {
+    if {$::counting} return
     centred_box $x $y 0.17 0.17
     sky130::mcon_draw
 }
 
 # met1 is extended along the terminal it sits on, met2 along the stub
 proc via1_at {x y {orientation vertical}} {
+    if {$::counting} return
     centred_box $x $y 0.26 0.26
     paint via1
     centred_box $x $y 0.26 0.36
@@ -73,11 +76,13 @@ proc via1_at {x y {orientation vertical}} {
 }
 
 proc via2_at {x y} {
+    if {$::counting} return
     centred_box $x $y 0.28 0.28
     sky130::via2_draw
 }
 
 proc via3_at {x y} {
+    if {$::counting} return
     centred_box $x $y 0.32 0.32
     sky130::via3_draw
 }
@@ -92,8 +97,12 @@ proc instance_bbox {instance} {
 
 # Bounding box of one layer inside a cell, in the cell's own coordinates.
 # Generated cells are drawn about their origin.
-proc layer_bbox {cell layer} {
+proc layer_bbox {instance layer} {
     global layer_cache
+    if {$::counting} {
+        return {0 0 0 0}
+    }
+    set cell [instance list celldef $instance]
     if {[info exists layer_cache($cell,$layer)]} {
         return $layer_cache($cell,$layer)
     }
@@ -118,6 +127,7 @@ proc layer_bbox {cell layer} {
 # may share an x.
 
 set row_name ""
+set counting 0
 set pins {}
 set extent_right 0.0
 
@@ -136,6 +146,29 @@ proc row_end {tracks_above} {
     set y [expr {$row_top + $channel_gap - 0.4}]
     set channel($row_name.above) [list $y $tracks_above]
     return [expr {$y + $tracks_above * $track_pitch + 1.5}]
+}
+
+# Draw a row from the script body, once to count the nets of its two
+# channels and once for real. Returns the y of the next row.
+proc row {name y body} {
+    global counting pins
+    set saved $pins
+    set pins {}
+    set counting 1
+    row_begin $name $y 0
+    uplevel #0 $body
+    set nets(below) {}
+    set nets(above) {}
+    foreach entry $pins {
+        lassign $entry net x y_pin channel_name
+        set side [lindex [split $channel_name .] end]
+        if {$net ni $nets($side)} {lappend nets($side) $net}
+    }
+    set pins $saved
+    set counting 0
+    row_begin $name $y [llength $nets(below)]
+    uplevel #0 $body
+    return [row_end [llength $nets(above)]]
 }
 
 proc grow_row {bbox} {
@@ -179,6 +212,9 @@ proc pin_m3 {net x y direction} {
 # -----------------------------------------------------------------------------
 
 proc generate {instance device parameters x y} {
+    if {$::counting} {
+        return [list $x $y [expr {$x + 1.0}] [expr {$y + 1.0}]]
+    }
     set_box $x $y $x $y
     magic::gencell sky130::$device $instance {*}$parameters
     set bbox [instance_bbox $instance]
@@ -196,8 +232,7 @@ proc mos {instance type w l x drain gate source} {
     lassign $bbox x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
-    set cell [instance list celldef $instance]
-    set ring_x [expr {$cx + [lindex [layer_bbox $cell li] 2] - 0.085}]
+    set ring_x [expr {$cx + [lindex [layer_bbox $instance li] 2] - 0.085}]
 
     set offset [expr {$l / 2.0 + 0.145}]
     set x_drain  [expr {$cx - $offset}]
@@ -244,11 +279,10 @@ proc res_array {instance length count x} {
     lassign $bbox x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
-    set cell [instance list celldef $instance]
     set resistor($instance,x0)   [expr {$cx - ($count - 1) * 0.83 / 2.0}]
     set resistor($instance,top)  [expr {$cy + $length / 2.0 + 1.905}]
     set resistor($instance,bottom) [expr {$cy - $length / 2.0 - 1.905}]
-    set ring_x [expr {$cx + [lindex [layer_bbox $cell li] 2] - 0.085}]
+    set ring_x [expr {$cx + [lindex [layer_bbox $instance li] 2] - 0.085}]
     pin vss $ring_x $cy down
     return $bbox
 }
@@ -295,11 +329,15 @@ proc segment_dummy {instance index} {
 # pnp unit, fixed cell of the kit. Offsets are in the cell's own frame, whose
 # origin is its lower left corner.
 proc pnp {instance x y emitter base emitter_x base_x} {
-    set_box $x $y $x $y
-    getcell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
-    identify $instance
-    set bbox [instance_bbox $instance]
-    grow_row $bbox
+    if {$::counting} {
+        set bbox [list $x $y [expr {$x + 1.0}] [expr {$y + 1.0}]]
+    } else {
+        set_box $x $y $x $y
+        getcell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
+        identify $instance
+        set bbox [instance_bbox $instance]
+        grow_row $bbox
+    }
     lassign $bbox x1 y1
     pin $emitter [expr {$x1 + $emitter_x}] [expr {$y1 + 3.35}] up
     pin_li $base [expr {$x1 + $base_x}] [expr {$y1 + 1.125}] down
@@ -316,9 +354,8 @@ proc mim {instance w l x top bottom} {
     lassign $bbox x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
-    set cell [instance list celldef $instance]
-    lassign [layer_bbox $cell m3]     m3_x1 m3_y1 m3_x2 m3_y2
-    lassign [layer_bbox $cell mimcap] cap_x1 cap_y1 cap_x2 cap_y2
+    lassign [layer_bbox $instance m3]     m3_x1 m3_y1 m3_x2 m3_y2
+    lassign [layer_bbox $instance mimcap] cap_x1 cap_y1 cap_x2 cap_y2
     set y_low [expr {$cy + $m3_y1}]
 
     set x_tab [expr {$cx + $m3_x2 - 0.3}]
@@ -631,16 +668,12 @@ proc route {} {
         incr index
     }
 
-    set overflow {}
     dict for {name entries} $by_channel {
         lassign $channel($name) y0 capacity
         set nets {}
         foreach entry $entries {
             set net [lindex $entry 0]
             if {$net ni $nets} {lappend nets $net}
-        }
-        if {[llength $nets] > $capacity} {
-            lappend overflow "$name [llength $nets]/$capacity"
         }
         set track 0
         foreach net $nets {
@@ -668,10 +701,6 @@ proc route {} {
         }
     }
 
-    if {[llength $overflow] > 0} {
-        error "channels short of tracks: $overflow"
-    }
-
     foreach net $spines {
         set rows [lsort -real [dict get $spine_rows $net]]
         set x $spine_x($net)
@@ -694,43 +723,21 @@ proc route {} {
 # -----------------------------------------------------------------------------
 
 set y 0.0
-
-row_begin logic $y 40
-set x [draw_control 0.0]
-set x [draw_startup $x]
-set x [draw_ready $x]
-set y [row_end 40]
-
-row_begin dac $y 38
-draw_dac 0.0
-set y [row_end 24]
-
-row_begin ota_n $y 16
-draw_ota_n 0.0 8 10 20
-set y [row_end 16]
-
-row_begin ota_p $y 16
-draw_ota_p 0.0 8 20 20
-set y [row_end 16]
-
-row_begin copies $y 20
-draw_copies 0.0 20 10
-set y [row_end 20]
-
-row_begin sources $y 40
-draw_source_resistors 0.0 15 100.47
-set y [row_end 40]
-
-row_begin core $y 30
-set x [draw_chain_resistors 0.0 10 100.4]
-set x [draw_delta_resistors $x 134.2]
-set x [draw_base_resistors $x 77.7]
-set x [draw_pnp $x]
-set y [row_end 30]
-
-row_begin caps $y 8
-draw_capacitors 0.0
-set y [row_end 0]
+set y [row control $y {draw_control 0.0}]
+set y [row startup $y {draw_startup 0.0}]
+set y [row ready   $y {draw_ready 0.0}]
+set y [row dac     $y {draw_dac 0.0}]
+set y [row ota_n   $y {draw_ota_n 0.0 8 10 20}]
+set y [row ota_p   $y {draw_ota_p 0.0 8 20 20}]
+set y [row copies  $y {draw_copies 0.0 20 10}]
+set y [row sources $y {draw_source_resistors 0.0 15 100.47}]
+set y [row core    $y {
+    set x [draw_chain_resistors 0.0 10 100.4]
+    set x [draw_delta_resistors $x 134.2]
+    set x [draw_base_resistors $x 77.7]
+    draw_pnp $x
+}]
+set y [row caps    $y {draw_capacitors 0.0}]
 
 route
 
