@@ -121,54 +121,63 @@ proc layer_bbox {instance layer} {
 # Rows and channels
 # -----------------------------------------------------------------------------
 
-# A row holds devices between two channels of horizontal met3 tracks. Every
-# device terminal gets a via1 and a met2 stub, up into the channel above or
-# down into the one below, so no two terminals of a row going the same way
-# may share an x.
+# Rows of devices alternate with channels of horizontal met3 tracks, channel
+# k lying below row k. Every device terminal gets a via1 and a met2 stub, up
+# into the channel above its row or down into the one below, so no two
+# terminals of a row going the same way may share an x.
 
-set row_name ""
+set row_index 0
 set counting 0
 set pins {}
 set extent_right 0.0
+set nets_up {}
+set keep_out {}
 
-proc row_begin {name y tracks_below} {
-    global row_name row_base row_top row_left channel track_pitch channel_gap
-    set row_name $name
-    set height [expr {$tracks_below * $track_pitch + $channel_gap}]
-    set channel($name.below) [list $y $tracks_below]
-    set row_base [expr {$y + $height + 0.4}]
-    set row_top  $row_base
-    set row_left 0.0
+proc unique_nets {entries direction} {
+    set nets {}
+    foreach entry $entries {
+        lassign $entry net x y index pin_direction
+        if {$pin_direction eq $direction && $net ni $nets} {lappend nets $net}
+    }
+    return $nets
 }
 
-proc row_end {tracks_above} {
-    global row_name row_top channel track_pitch channel_gap
-    set y [expr {$row_top + $channel_gap - 0.4}]
-    set channel($row_name.above) [list $y $tracks_above]
-    return [expr {$y + $tracks_above * $track_pitch + 1.5}]
-}
-
-# Draw a row from the script body, once to count the nets of its two
-# channels and once for real. Returns the y of the next row.
+# Draw a row from the script body above the channel that starts at y, once
+# to count the nets coming down into that channel and once for real.
+# Returns the y of the next channel.
 proc row {name y body} {
-    global counting pins
+    global counting pins row_index row_base row_top row_left nets_up
+    global channel_y channel_top track_pitch channel_gap
     set saved $pins
     set pins {}
     set counting 1
-    row_begin $name $y 0
+    set row_base $y
     uplevel #0 $body
-    set nets(below) {}
-    set nets(above) {}
-    foreach entry $pins {
-        lassign $entry net x y_pin channel_name
-        set side [lindex [split $channel_name .] end]
-        if {$net ni $nets($side)} {lappend nets($side) $net}
+    set nets $nets_up
+    foreach net [unique_nets $pins down] {
+        if {$net ni $nets} {lappend nets $net}
     }
     set pins $saved
     set counting 0
-    row_begin $name $y [llength $nets(below)]
+
+    set channel_y($row_index) $y
+    set row_base [expr {$y + [llength $nets] * $track_pitch + $channel_gap + 0.4}]
+    set channel_top($row_index) [expr {$row_base - 0.4}]
+    set row_top  $row_base
+    set row_left 0.0
+    set first [llength $pins]
     uplevel #0 $body
-    return [row_end [llength $nets(above)]]
+    set nets_up [unique_nets [lrange $pins $first end] up]
+    puts [format "row %-8s channel %3d nets  base %7.1f  top %7.1f  right %7.1f" $name [llength $nets] $row_base $row_top $row_left]
+    incr row_index
+    return [expr {$row_top + $channel_gap - 0.4}]
+}
+
+# Channel above the last row
+proc last_channel {y} {
+    global channel_y channel_top row_index nets_up track_pitch channel_gap
+    set channel_y($row_index) $y
+    set channel_top($row_index) [expr {$y + [llength $nets_up] * $track_pitch + $channel_gap}]
 }
 
 proc grow_row {bbox} {
@@ -179,19 +188,11 @@ proc grow_row {bbox} {
     if {$x2 > $extent_right} {set extent_right $x2}
 }
 
-proc channel_of {direction} {
-    global row_name
-    if {$direction eq "up"} {
-        return $row_name.above
-    }
-    return $row_name.below
-}
-
 # Terminal on met1: via1 here, stub later
 proc pin {net x y direction {orientation vertical}} {
     global pins
     via1_at $x $y $orientation
-    lappend pins [list $net $x $y [channel_of $direction] m1]
+    lappend pins [list $net $x $y $::row_index $direction]
 }
 
 # Terminal on local interconnect
@@ -204,7 +205,7 @@ proc pin_li {net x y direction} {
 proc pin_m3 {net x y direction} {
     global pins
     via2_at $x $y
-    lappend pins [list $net $x $y [channel_of $direction] m3]
+    lappend pins [list $net $x $y $::row_index $direction]
 }
 
 # -----------------------------------------------------------------------------
@@ -352,6 +353,7 @@ proc mim {instance w l x top bottom} {
     set bbox [generate $instance sky130_fd_pr__cap_mim_m3_1 $parameters \
                   $x [expr {$row_base + 3.0}]]
     lassign $bbox x1 y1 x2 y2
+    lappend ::keep_out $bbox
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
     lassign [layer_bbox $instance m3]     m3_x1 m3_y1 m3_x2 m3_y2
@@ -566,29 +568,31 @@ proc draw_chain_resistors {x segments length} {
     return [expr {$row_left + $device_gap}]
 }
 
-# R2, R1 interdigitated as R2 R1 R2 four times, a dummy at each end
-proc draw_delta_resistors {x length} {
-    res_array xr_delta $length 14 $x
+# R2 and R1 interdigitated as R2 R1 R2, repeated once per R1 unit, a dummy
+# at each end. R1 has r1_units segments and R2 twice as many.
+proc draw_delta_resistors {x length r1_units} {
+    set count [expr {3 * $r1_units + 2}]
+    res_array xr_delta $length $count $x
     segment_dummy xr_delta 0
-    segment_dummy xr_delta 13
-    set r1 {nb r1_1 r1_2 r1_3 ne8}
-    set r2 {vptat r2_1 r2_2 r2_3 r2_4 r2_5 r2_6 r2_7 vss}
+    segment_dummy xr_delta [expr {$count - 1}]
+    set r1 [list nb]
+    for {set k 1} {$k < $r1_units} {incr k} {lappend r1 r1_$k}
+    lappend r1 ne8
+    set r2 [list vptat]
+    for {set k 1} {$k < 2 * $r1_units} {incr k} {lappend r2 r2_$k}
+    lappend r2 vss
     set k1 0
     set k2 0
-    for {set group 0} {$group < 4} {incr group} {
-        set base [expr {1 + 3 * $group}]
-        foreach {index chain counter} [list $base r2 k2  [expr {$base + 1}] r1 k1 \
-                                             [expr {$base + 2}] r2 k2] {
-            set list_value [set $chain]
+    for {set group 0} {$group < $r1_units} {incr group} {
+        set first [expr {1 + 3 * $group}]
+        foreach {index chain counter} [list $first r2 k2  [expr {$first + 1}] r1 k1 \
+                                             [expr {$first + 2}] r2 k2] {
+            set nodes [set $chain]
             set k [set $counter]
-            # alternate the ends so that the stubs of a chain node meet
-            if {$k % 2 == 0} {
-                segment_pin xr_delta $index bottom [lindex $list_value $k]
-                segment_pin xr_delta $index top [lindex $list_value [expr {$k + 1}]]
-            } else {
-                segment_pin xr_delta $index top [lindex $list_value $k]
-                segment_pin xr_delta $index bottom [lindex $list_value [expr {$k + 1}]]
-            }
+            # alternate the ends so that both stubs of a chain node go one way
+            set ends [expr {$k % 2 == 0 ? {bottom top} : {top bottom}}]
+            segment_pin xr_delta $index [lindex $ends 0] [lindex $nodes $k]
+            segment_pin xr_delta $index [lindex $ends 1] [lindex $nodes [expr {$k + 1}]]
             set $counter [expr {$k + 1}]
         }
     }
@@ -643,16 +647,105 @@ proc draw_capacitors {x} {
 # Channel routing
 # -----------------------------------------------------------------------------
 
-# Each net of a channel gets a track of its own. A net seen in more than one
-# channel, and every port, runs on to a met4 spine right of the rows.
+# Spines run over the rows, each near the middle of its own pins, clear of
+# every other spine it would run beside and of the capacitors' top plates.
+proc place_spines {spines channels_of} {
+    global pins spine_x channel_y channel_top spine_pitch keep_out extent_right
+    foreach entry $pins {
+        dict lappend pin_x [lindex $entry 0] [lindex $entry 1]
+    }
+    set placed {}
+    foreach net $spines {
+        set indices [lsort -integer [dict keys [dict get $channels_of $net]]]
+        set y_low  $channel_y([lindex $indices 0])
+        set y_high $channel_top([lindex $indices end])
+        set xs [dict get $pin_x $net]
+        set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set centre [expr {round($centre / $spine_pitch) * $spine_pitch}]
+        for {set step 0} {$step < 2000} {incr step} {
+            set offset [expr {($step + 1) / 2 * $spine_pitch}]
+            set x [expr {$step % 2 ? $centre + $offset : $centre - $offset}]
+            if {$x < 1.0 || $x > $extent_right} continue
+            set free 1
+            foreach other $placed {
+                lassign $other x_other low_other high_other
+                if {abs($x - $x_other) < $spine_pitch - 0.001 &&
+                    $y_low < $high_other && $low_other < $y_high} {
+                    set free 0
+                    break
+                }
+            }
+            foreach region $keep_out {
+                lassign $region x1 y1 x2 y2
+                if {$x > $x1 - 1.0 && $x < $x2 + 1.0 && $y_low < $y2 && $y1 < $y_high} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
+        }
+        if {!$free} {
+            error "no room for the spine of $net"
+        }
+        set spine_x($net) $x
+        lappend placed [list $x $y_low $y_high]
+    }
+}
+
+# Each net of a channel gets a track of its own. Nets reached only from below
+# take the lowest tracks and those reached only from above the highest, so
+# that an up stub and a down stub side by side never overlap. A net seen in
+# more than one channel, and every port, runs on to a met4 spine.
+proc channel_of {entry} {
+    lassign $entry net x y index direction
+    return [expr {$direction eq "up" ? $index + 1 : $index}]
+}
+
+# Order the nets reached from both sides so that where an up stub of one
+# passes a down stub of another, the first one's track is the lower.
+proc order_both {nets entries} {
+    set below {}
+    foreach up $entries {
+        lassign $up net_up x_up y_up index_up direction_up
+        if {$direction_up ne "up" || $net_up ni $nets} continue
+        foreach down $entries {
+            lassign $down net_down x_down y_down index_down direction_down
+            if {$direction_down ne "down" || $net_down ni $nets} continue
+            if {$net_up eq $net_down || abs($x_up - $x_down) >= 0.6} continue
+            dict lappend below $net_down $net_up
+        }
+    }
+    set ordered {}
+    while {[llength $ordered] < [llength $nets]} {
+        set placed 0
+        foreach net $nets {
+            if {$net in $ordered} continue
+            set ready 1
+            if {[dict exists $below $net]} {
+                foreach other [dict get $below $net] {
+                    if {$other ni $ordered} {set ready 0}
+                }
+            }
+            if {$ready} {
+                lappend ordered $net
+                set placed 1
+            }
+        }
+        if {!$placed} {
+            error "crossing stubs that no track order can separate: $nets"
+        }
+    }
+    return $ordered
+}
+
 proc route {} {
-    global pins channel ports extent_right track_pitch track_width stub_width
+    global pins channel_y ports extent_right track_pitch track_width stub_width
     global spine_pitch spine_width channel_gap spine_x
 
     foreach entry $pins {
-        lassign $entry net x y name layer
-        dict lappend by_channel $name $entry
-        dict set channels_of $net $name 1
+        set index [channel_of $entry]
+        dict lappend by_channel $index $entry
+        dict set channels_of [lindex $entry 0] $index 1
     }
 
     set spines {}
@@ -661,24 +754,26 @@ proc route {} {
             lappend spines $net
         }
     }
-    set spine_x0 [expr {$extent_right + 3.0}]
-    set index 0
-    foreach net $spines {
-        set spine_x($net) [expr {$spine_x0 + $index * $spine_pitch}]
-        incr index
-    }
+    place_spines $spines $channels_of
 
-    dict for {name entries} $by_channel {
-        lassign $channel($name) y0 capacity
-        set nets {}
-        foreach entry $entries {
-            set net [lindex $entry 0]
-            if {$net ni $nets} {lappend nets $net}
+    dict for {index entries} $by_channel {
+        set y0 $channel_y($index)
+        set from_below [unique_nets $entries up]
+        set from_above [unique_nets $entries down]
+        set low {}
+        set both {}
+        set high {}
+        foreach net $from_below {
+            if {$net in $from_above} {lappend both $net} else {lappend low $net}
         }
+        foreach net $from_above {
+            if {$net ni $from_below} {lappend high $net}
+        }
+        set nets [concat $low [order_both $both $entries] $high]
+
         set track 0
         foreach net $nets {
             set y_track [expr {$y0 + $channel_gap / 2.0 + $track * $track_pitch}]
-            set track_y($net) $y_track
             set x_low  1e9
             set x_high -1e9
             foreach entry $entries {
@@ -691,12 +786,13 @@ proc route {} {
                 via2_at $x $y_track
             }
             if {[info exists spine_x($net)]} {
-                set x_high $spine_x($net)
-                via3_at $x_high $y_track
+                set x_low  [expr {min($x_low, $spine_x($net))}]
+                set x_high [expr {max($x_high, $spine_x($net))}]
+                via3_at $spine_x($net) $y_track
                 dict lappend spine_rows $net $y_track
             }
-            rect m3 [expr {$x_low - 0.25}] [expr {$y_track - $track_width / 2.0}] \
-                    [expr {$x_high + 0.25}] [expr {$y_track + $track_width / 2.0}]
+            rect m3 [expr {$x_low - 0.35}] [expr {$y_track - $track_width / 2.0}] \
+                    [expr {$x_high + 0.35}] [expr {$y_track + $track_width / 2.0}]
             incr track
         }
     }
@@ -716,6 +812,7 @@ proc route {} {
             select clear
         }
     }
+    puts "spines: [llength $spines]"
 }
 
 # -----------------------------------------------------------------------------
@@ -730,14 +827,17 @@ set y [row dac     $y {draw_dac 0.0}]
 set y [row ota_n   $y {draw_ota_n 0.0 8 10 20}]
 set y [row ota_p   $y {draw_ota_p 0.0 8 20 20}]
 set y [row copies  $y {draw_copies 0.0 20 10}]
-set y [row sources $y {draw_source_resistors 0.0 15 100.47}]
-set y [row core    $y {
-    set x [draw_chain_resistors 0.0 10 100.4]
-    set x [draw_delta_resistors $x 134.2]
-    set x [draw_base_resistors $x 77.7]
-    draw_pnp $x
+set y [row sources $y {
+    set x [draw_source_resistors 0.0 15 100.47]
+    draw_chain_resistors $x 10 100.4
 }]
-set y [row caps    $y {draw_capacitors 0.0}]
+set y [row core    $y {
+    set x [draw_delta_resistors 0.0 67.1 8]
+    set x [draw_base_resistors $x 77.7]
+    set x [draw_pnp $x]
+    draw_capacitors [expr {$x + 4.0}]
+}]
+last_channel $y
 
 route
 
