@@ -58,7 +58,7 @@ test: unit signoff pending
 unit:
 	tclsh tests/run.tcl
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \
