@@ -84,7 +84,7 @@ lists the figures of each run.
 
 ## Set-up
 
-Two commands are used. The tools come with the machine (ngspice 45 with
+Three commands are used. The tools come with the machine (ngspice 45 with
 Verilator for d_cosim, Icarus Verilog, Magic 8.3, OpenROAD-flow-scripts, the sky130A
 PDK under `$PDK_ROOT`) and `signoff`, the sign-off tool this project needs.
 
