@@ -527,43 +527,23 @@ proc draw_copies {x w l} {
     return [mos_list $x $devices]
 }
 
-# Source resistors of the copies and the boost feed, each resistor a chain of
-# equal segments, one dummy at each end
-proc draw_source_resistors {x segments length} {
-    set names {a b v p n r l}
-    set count [expr {(2 * [llength $names] + 2) * $segments + 2}]
-    res_array xr_source $length $count $x
-    segment_dummy xr_source 0
+# One array of equal segments holding several resistors, each a chain of
+# segments from one node to another, with a dummy at each end. Inner nodes
+# of a series string are drawn inside its chain.
+proc draw_resistors {instance x length chains} {
+    set count 2
+    foreach chain $chains {
+        incr count [lindex $chain 2]
+    }
+    res_array $instance $length $count $x
+    segment_dummy $instance 0
     set index 1
-    foreach name $names {
-        segment_chain xr_source $index $segments vdd s${name}_m
-        incr index $segments
-        segment_chain xr_source $index $segments s${name}_m s$name
+    foreach chain $chains {
+        lassign $chain from to segments
+        segment_chain $instance $index $segments $from $to
         incr index $segments
     }
-    segment_chain xr_source $index $segments nbias nsk_m
-    incr index $segments
-    segment_chain xr_source $index $segments nsk_m nsink
-    incr index $segments
-    segment_dummy xr_source $index
-    global row_left device_gap
-    return [expr {$row_left + $device_gap}]
-}
-
-# OTA-bias and base-lift chains and the Miller zero resistor
-proc draw_chain_resistors {x segments length} {
-    set count [expr {13 * $segments + 2}]
-    res_array xr_chain $length $count $x
-    segment_dummy xr_chain 0
-    set index 1
-    foreach {from to} {ng rg_1  rg_1 rg_2  rg_2 nbias
-                       vstr rl_1  rl_1 rl_2  rl_2 rl_3  rl_3 rl_4  rl_4 rl_5
-                       rl_5 rl_6  rl_6 vbase  vbase rl_8  rl_8 vss
-                       o1 nz} {
-        segment_chain xr_chain $index $segments $from $to
-        incr index $segments
-    }
-    segment_dummy xr_chain $index
+    segment_dummy $instance $index
     global row_left device_gap
     return [expr {$row_left + $device_gap}]
 }
@@ -828,8 +808,13 @@ set y [row ota_n   $y {draw_ota_n 0.0 8 10 20}]
 set y [row ota_p   $y {draw_ota_p 0.0 8 20 20}]
 set y [row copies  $y {draw_copies 0.0 20 10}]
 set y [row sources $y {
-    set x [draw_source_resistors 0.0 15 100.47]
-    draw_chain_resistors $x 10 100.4
+    set x [draw_resistors xr_source 0.0 100.47 {
+        {vdd   sa    30}  {vdd sb 30}  {vdd sv 30}  {vdd sp 30}  {vdd sn 30}
+        {vdd   sr    30}  {vdd sl 30}  {nbias nsink 30}
+    }]
+    draw_resistors xr_chain $x 100.4 {
+        {ng    nbias 30}  {vstr vbase 70}  {vbase vss 20}  {o1 nz 10}
+    }
 }]
 set y [row core    $y {
     set x [draw_delta_resistors 0.0 67.1 8]
