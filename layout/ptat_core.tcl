@@ -468,6 +468,7 @@ proc draw_ota_n {x pair_units pair_w pair_l} {
         {xcc_n nfet_01v8 2 0.15 nz  cc_en nc}
     }
     set x [mos_list $x $devices]
+    set x [mos xm_pd_0 nfet_01v8 $pair_w $pair_l $x vss vss vss]
     set pattern {a b b a b a a b}
     for {set k 0} {$k < $pair_units} {incr k} {
         if {[lindex $pattern [expr {$k % 8}]] eq "a"} {
@@ -476,6 +477,7 @@ proc draw_ota_n {x pair_units pair_w pair_l} {
             set x [mos xm_ib_$k nfet_01v8 $pair_w $pair_l $x o1 inp tail]
         }
     }
+    set x [mos xm_pd_1 nfet_01v8 $pair_w $pair_l $x vss vss vss]
     set devices {
         {xm_tail_0 nfet_01v8 24 10 tail    nbias vss}
         {xm_tail_1 nfet_01v8 24 10 tail    nbias vss}
