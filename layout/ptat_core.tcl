@@ -458,6 +458,41 @@ proc draw_dac {x} {
     return [mos_list $x $devices]
 }
 
+# One row of the trim DAC's unit array. Each entry of the map is a unit of
+# W/L unit_w/unit_l: a bit number, s for the spare unit into d1, or d for a
+# dummy.
+proc draw_unit_row {x unit_w unit_l units} {
+    global row_index
+    set column 0
+    foreach unit $units {
+        switch -- $unit {
+            d       {set drain vss; set gate vss}
+            s       {set drain d1;  set gate vbase}
+            default {set drain b$unit; set gate vbase}
+        }
+        set x [mos xm_unit_${row_index}_$column nfet_01v8 $unit_w $unit_l $x \
+                   $drain $gate vss]
+        incr column
+    }
+    return $x
+}
+
+# Every bit is point-symmetric about the centre of the 8 x 8 core, bit 5 on
+# a checkerboard, so bits 5 to 1 share one centroid. Bit 0 and the spare
+# unit are a symmetric pair. A ring of dummies surrounds the core.
+set dac_map {
+    {d d d d d d d d d d}
+    {d 5 4 5 4 5 4 5 4 d}
+    {d 4 5 4 5 4 5 4 5 d}
+    {d 5 3 5 3 5 3 5 3 d}
+    {d 2 5 1 5 0 5 2 5 d}
+    {d 5 2 5 s 5 1 5 2 d}
+    {d 3 5 3 5 3 5 3 5 d}
+    {d 5 4 5 4 5 4 5 4 d}
+    {d 4 5 4 5 4 5 4 5 d}
+    {d d d d d d d d d d}
+}
+
 # OTA first stage on nfets: input switches, the pair in common centroid
 # (ABBA BAAB), tail, bias mirror, sink and the Miller switch
 proc draw_ota_n {x pair_units pair_w pair_l} {
@@ -758,14 +793,21 @@ proc route {} {
             set y_track [expr {$y0 + $channel_gap / 2.0 + $track * $track_pitch}]
             set x_low  1e9
             set x_high -1e9
-            foreach entry $entries {
+            set x_via  -1e9
+            foreach entry [lsort -real -index 1 $entries] {
                 lassign $entry pin_net x y
                 if {$pin_net ne $net} continue
                 if {$x < $x_low} {set x_low $x}
                 if {$x > $x_high} {set x_high $x}
                 rect m2 [expr {$x - $stub_width / 2.0}] [expr {min($y, $y_track)}] \
                         [expr {$x + $stub_width / 2.0}] [expr {max($y, $y_track)}]
-                via2_at $x $y_track
+                # stubs of one net closer than a via pitch share one via2
+                if {$x - $x_via < 0.8} {
+                    rect m2 $x_via [expr {$y_track - 0.19}] $x [expr {$y_track + 0.19}]
+                } else {
+                    via2_at $x $y_track
+                    set x_via $x
+                }
             }
             if {[info exists spine_x($net)]} {
                 set x_low  [expr {min($x_low, $spine_x($net))}]
