@@ -493,59 +493,38 @@ set dac_map {
     {d d d d d d d d d d}
 }
 
-# OTA first stage on nfets: input switches, the pair in common centroid
-# (ABBA BAAB), tail, bias mirror, sink and the Miller switch
-proc draw_ota_n {x pair_units pair_w pair_l} {
-    set devices {
-        {xsb_n nfet_01v8 4 0.15 inp cal_b nb}
-        {xsa_n nfet_01v8 4 0.15 inp cal   na}
-        {xsn_n nfet_01v8 4 0.15 inn vdd   na}
-        {xcc_n nfet_01v8 2 0.15 nz  cc_en nc}
-    }
-    set x [mos_list $x $devices]
-    set x [mos xm_pd_0 nfet_01v8 $pair_w $pair_l $x vss vss vss]
-    set pattern {a b b a b a a b}
-    for {set k 0} {$k < $pair_units} {incr k} {
-        if {[lindex $pattern [expr {$k % 8}]] eq "a"} {
-            set x [mos xm_ia_$k nfet_01v8 $pair_w $pair_l $x d1 inn tail]
-        } else {
-            set x [mos xm_ib_$k nfet_01v8 $pair_w $pair_l $x o1 inp tail]
+# One row of a matched pair drawn in units. The pattern names each unit: a
+# or b for the two devices, with nets {drain gate source}, or d for a dummy
+# tied to the body.
+proc draw_matched {x prefix type w l pattern nets_a nets_b} {
+    global row_index
+    set rail [expr {[string match p* $type] ? "vdd" : "vss"}]
+    set k 0
+    foreach unit $pattern {
+        switch -- $unit {
+            a       {lassign $nets_a drain gate source}
+            b       {lassign $nets_b drain gate source}
+            default {lassign [list $rail $rail $rail] drain gate source}
         }
+        set x [mos ${prefix}_${row_index}_$k $type $w $l $x $drain $gate $source]
+        incr k
     }
-    set x [mos xm_pd_1 nfet_01v8 $pair_w $pair_l $x vss vss vss]
-    set devices {
-        {xm_tail_0 nfet_01v8 24 10 tail    nbias vss}
-        {xm_tail_1 nfet_01v8 24 10 tail    nbias vss}
-        {xm_nb     nfet_01v8 8  10 nbias   nbias vss}
-        {xm_2n     nfet_01v8 16 10 ota_out nsink vss}
-    }
-    return [mos_list $x $devices]
+    return $x
 }
 
-# OTA loads in common centroid, second stage, pfet switches
-proc draw_ota_p {x load_units load_w load_l} {
-    set devices {
-        {xsb_p pfet_01v8 4 0.15 inp cal   nb}
-        {xsa_p pfet_01v8 4 0.15 inp cal_b na}
-        {xsn_p pfet_01v8 4 0.15 inn vss   na}
-        {xcc_p pfet_01v8 2 0.15 nz  cc_en_b nc}
-        {xm_ldd_0 pfet_01v8 20 20 vdd vdd vdd}
-    }
-    set x [mos_list $x $devices]
-    set pattern {a b b a b a a b}
-    for {set k 0} {$k < $load_units} {incr k} {
-        if {[lindex $pattern [expr {$k % 8}]] eq "a"} {
-            set x [mos xm_ld_$k pfet_01v8 $load_w $load_l $x d1 d1 vdd]
-        } else {
-            set x [mos xm_lo_$k pfet_01v8 $load_w $load_l $x o1 d1 vdd]
-        }
-    }
-    set devices {
-        {xm_ldd_1 pfet_01v8 20 20 vdd     vdd vdd}
-        {xm_2p_0  pfet_01v8 27 20 ota_out o1  vdd}
-        {xm_2p_1  pfet_01v8 27 20 ota_out o1  vdd}
-    }
-    return [mos_list $x $devices]
+# OTA first stage on nfets: input switches, half of the pair in common
+# centroid, and the tail, bias mirror and sink
+proc draw_ota_n {x pattern pair_w pair_l devices} {
+    set x [draw_matched $x xm_i nfet_01v8 $pair_w $pair_l $pattern \
+               {d1 inn tail} {o1 inp tail}]
+    return [mos_list [expr {$x + 2.0}] $devices]
+}
+
+# OTA loads in common centroid with the second stage and pfet switches
+proc draw_ota_p {x pattern load_w load_l devices} {
+    set x [draw_matched $x xm_l pfet_01v8 $load_w $load_l $pattern \
+               {d1 d1 vdd} {o1 d1 vdd}]
+    return [mos_list [expr {$x + 2.0}] $devices]
 }
 
 # The seven degenerated copies on pg in one row, dummies at both ends, then
@@ -848,8 +827,36 @@ set y [row control $y {draw_control 0.0}]
 set y [row startup $y {draw_startup 0.0}]
 set y [row ready   $y {draw_ready 0.0}]
 set y [row dac     $y {draw_dac 0.0}]
-set y [row ota_n   $y {draw_ota_n 0.0 8 10 20}]
-set y [row ota_p   $y {draw_ota_p 0.0 8 20 20}]
+set y [row pair_0  $y {
+    draw_ota_n 0.0 {d a b b a d} 10 20 {
+        {xm_tail_0 nfet_01v8 24 10   tail    nbias vss}
+        {xsb_n     nfet_01v8 4  0.15 inp     cal_b nb}
+        {xsa_n     nfet_01v8 4  0.15 inp     cal   na}
+        {xsn_n     nfet_01v8 4  0.15 inn     vdd   na}
+        {xcc_n     nfet_01v8 2  0.15 nz      cc_en nc}
+    }
+}]
+set y [row pair_1  $y {
+    draw_ota_n 0.0 {d b a a b d} 10 20 {
+        {xm_tail_1 nfet_01v8 24 10   tail    nbias vss}
+        {xm_nb     nfet_01v8 8  10   nbias   nbias vss}
+        {xm_2n     nfet_01v8 16 10   ota_out nsink vss}
+    }
+}]
+set y [row loads_0 $y {
+    draw_ota_p 0.0 {d a b b a d} 20 20 {
+        {xm_2p_0   pfet_01v8 27 20   ota_out o1      vdd}
+        {xsb_p     pfet_01v8 4  0.15 inp     cal     nb}
+        {xsa_p     pfet_01v8 4  0.15 inp     cal_b   na}
+        {xsn_p     pfet_01v8 4  0.15 inn     vss     na}
+        {xcc_p     pfet_01v8 2  0.15 nz      cc_en_b nc}
+    }
+}]
+set y [row loads_1 $y {
+    draw_ota_p 0.0 {d b a a b d} 20 20 {
+        {xm_2p_1   pfet_01v8 27 20   ota_out o1      vdd}
+    }
+}]
 set y [row copies  $y {draw_copies 0.0 20 10}]
 set y [row sources $y {
     set x [draw_resistors xr_source 0.0 100.47 {
