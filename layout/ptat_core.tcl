@@ -109,12 +109,23 @@ proc layer_bbox {instance layer} {
     load $cell
     box values -1000000i -1000000i 1000000i 1000000i
     select clear
-    select area $layer
+    if {$layer eq "all"} {
+        select area
+    } else {
+        select area $layer
+    }
     set bbox [lmap value [select bbox] {um $value}]
     select clear
     load ptat_core
     set layer_cache($cell,$layer) $bbox
     return $bbox
+}
+
+# Where an instance puts its cell's origin
+proc origin_of {instance bbox} {
+    lassign $bbox x1 y1 x2 y2
+    lassign [layer_bbox $instance all] c1 d1 c2 d2
+    return [list [expr {$x1 - $c1}] [expr {$y1 - $d1}]]
 }
 
 # -----------------------------------------------------------------------------
@@ -325,6 +336,38 @@ proc segment_chain {instance first count start_net end_net} {
 proc segment_dummy {instance index} {
     segment_pin $instance $index top vss
     segment_pin $instance $index bottom vss
+}
+
+# One resistor as a snake of an even number of fingers, so both heads sit at
+# the bottom. The kit's snake comes out about 3 um short of its fingers'
+# sum, which the finger length makes up.
+proc snake {instance length fingers x from to} {
+    global row_base device_gap
+    set finger [format %.2f [expr {($length + 3.0) / $fingers}]]
+    set parameters [list l $finger nx $fingers snake 1 viagr 100]
+    set bbox [generate $instance sky130_fd_pr__res_high_po_0p35 $parameters \
+                  $x $row_base]
+    lassign [origin_of $instance $bbox] ox oy
+    lassign [layer_bbox $instance xpc] h1 v1 h2 v2
+    set y_head [expr {$oy + ($v1 + $v2) / 2.0}]
+    pin_li $from [expr {$ox + $h1 + 0.175}] $y_head down
+    pin_li $to   [expr {$ox + $h2 - 0.175}] $y_head down
+    set ring_x [expr {$ox + [lindex [layer_bbox $instance li] 2] - 0.085}]
+    pin vss $ring_x [expr {$oy}] down
+    return [expr {[lindex $bbox 2] + $device_gap}]
+}
+
+# A row of snakes from a list of {instance from to length}, a dummy at each
+# end
+proc draw_snakes {x fingers resistors} {
+    set first [lindex $resistors 0]
+    set length [lindex $first 3]
+    set x [snake [lindex $first 0]_d0 $length $fingers $x vss vss]
+    foreach resistor $resistors {
+        lassign $resistor instance from to length
+        set x [snake $instance $length $fingers $x $from $to]
+    }
+    return [snake [lindex $first 0]_d1 $length $fingers $x vss vss]
 }
 
 # pnp unit, fixed cell of the kit. Offsets are in the cell's own frame, whose
@@ -859,16 +902,28 @@ set y [row loads_1 $y {
 }]
 set y [row copies  $y {draw_copies 0.0 20 10}]
 set y [row sources $y {
-    set x [draw_resistors xr_source 0.0 100.47 {
-        {vdd   sa    30}  {vdd sb 30}  {vdd sv 30}  {vdd sp 30}  {vdd sn 30}
-        {vdd   sr    30}  {vdd sl 30}  {nbias nsink 30}
-    }]
-    draw_resistors xr_chain $x 100.4 {
-        {ng    nbias 30}  {vstr vbase 70}  {vbase vss 20}  {o1 nz 10}
+    draw_snakes 0.0 10 {
+        {xrs_a1 vdd  sa_m  1507}  {xrs_a2 sa_m sa    1507}
+        {xrs_b1 vdd  sb_m  1507}  {xrs_b2 sb_m sb    1507}
+        {xrs_v1 vdd  sv_m  1507}  {xrs_v2 sv_m sv    1507}
+        {xrs_p1 vdd  sp_m  1507}  {xrs_p2 sp_m sp    1507}
+        {xrs_n1 vdd  sn_m  1507}  {xrs_n2 sn_m sn    1507}
+        {xrs_r1 vdd  sr_m  1507}  {xrs_r2 sr_m sr    1507}
+        {xrs_l1 vdd  sl_m  1507}  {xrs_l2 sl_m sl    1507}
+        {xrsk_1 nbias nsk_m 1507} {xrsk_2 nsk_m nsink 1507}
+    }
+}]
+set y [row chains  $y {
+    draw_snakes 0.0 8 {
+        {xrg_1 ng    rg_1  1004}  {xrg_2 rg_1 rg_2  1004}  {xrg_3 rg_2 nbias 1004}
+        {xrl_1 vstr  rl_1  1004}  {xrl_2 rl_1 rl_2  1004}  {xrl_3 rl_2 rl_3  1004}
+        {xrl_4 rl_3  rl_4  1004}  {xrl_5 rl_4 rl_5  1004}  {xrl_6 rl_5 rl_6  1004}
+        {xrl_7 rl_6  vbase 1004}  {xrl_8 vbase rl_8 1004}  {xrl_9 rl_8 vss   1004}
+        {xrz   o1    nz    1004}
     }
 }]
 set y [row core    $y {
-    set x [draw_delta_resistors 0.0 67.1 8]
+    set x [draw_delta_resistors 0.0 134.2 4]
     set x [draw_base_resistors $x 77.7]
     set x [draw_pnp $x]
     draw_capacitors [expr {$x + 4.0}]
