@@ -536,37 +536,34 @@ set dac_map {
     {d d d d d d d d d d}
 }
 
-# One row of a matched pair drawn in units. The pattern names each unit: a
-# or b for the two devices, with nets {drain gate source}, or d for a dummy
-# tied to the body.
-proc draw_matched {x prefix type w l pattern nets_a nets_b} {
+# One row of matched devices drawn in units. Each entry of the pattern is a
+# key of the nets dictionary, whose value is {drain gate source}, or d for a
+# dummy tied to the body.
+proc draw_matched {x prefix type w l pattern nets} {
     global row_index
     set rail [expr {[string match p* $type] ? "vdd" : "vss"}]
+    dict set nets d [list $rail $rail $rail]
     set k 0
     foreach unit $pattern {
-        switch -- $unit {
-            a       {lassign $nets_a drain gate source}
-            b       {lassign $nets_b drain gate source}
-            default {lassign [list $rail $rail $rail] drain gate source}
-        }
+        lassign [dict get $nets $unit] drain gate source
         set x [mos ${prefix}_${row_index}_$k $type $w $l $x $drain $gate $source]
         incr k
     }
     return $x
 }
 
-# OTA first stage on nfets: input switches, half of the pair in common
-# centroid, and the tail, bias mirror and sink
+# OTA first stage on nfets: half of the pair in common centroid, then the
+# tail, bias mirror, sink and switches
 proc draw_ota_n {x pattern pair_w pair_l devices} {
     set x [draw_matched $x xm_i nfet_01v8 $pair_w $pair_l $pattern \
-               {d1 inn tail} {o1 inp tail}]
+               {a {d1 inn tail} b {o1 inp tail}}]
     return [mos_list [expr {$x + 2.0}] $devices]
 }
 
 # OTA loads in common centroid with the second stage and pfet switches
 proc draw_ota_p {x pattern load_w load_l devices} {
     set x [draw_matched $x xm_l pfet_01v8 $load_w $load_l $pattern \
-               {d1 d1 vdd} {o1 d1 vdd}]
+               {a {d1 d1 vdd} b {o1 d1 vdd}}]
     return [mos_list [expr {$x + 2.0}] $devices]
 }
 
