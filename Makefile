@@ -28,8 +28,11 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(BUILD)/layout/ptat_core.gds
 
+# Magic exits 0 after a script error, so the GDS is removed first and its
+# absence is the failure.
 $(BUILD)/layout/ptat_core.gds: layout/ptat_core.tcl
 	@mkdir -p $(BUILD)/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ptat_core.tcl \
 	    > $(BUILD)/layout/magic.log 2>&1 < /dev/null || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
 	test -f $@ || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
