@@ -42,6 +42,10 @@ for (layer, datatype), name, colour in LAYERS:
     properties.transparent = True
     view.insert_layer(view.end_layers(), properties)
 
+# Image sized to the cell's aspect, at most 900 pixels on a side
+box = view.active_cellview().layout().top_cell().dbbox()
+scale = 900.0 / max(box.width(), box.height())
 view.zoom_fit()
-view.save_image(png_path, 900, 900)
+view.save_image(png_path, max(200, int(box.width() * scale)),
+                max(200, int(box.height() * scale)))
 print(f"wrote {png_path}")
