@@ -239,6 +239,11 @@ proc generate {instance device parameters x y} {
 # contact over to the drain's x, clear of the source stub.
 proc mos {instance type w l x drain gate source} {
     global row_base device_gap
+    # The generator centres the device, so an odd number of grid steps
+    # across leaves its terminals half a step off the pins drawn here.
+    if {abs($w * 100 - round($w * 100)) > 1e-6 || abs($l * 100 - round($l * 100)) > 1e-6} {
+        error "$instance: W and L must be multiples of 0.01 um"
+    }
     set parameters [list w $w l $l nf 1 m 1 viagr 100]
     set bbox [generate $instance sky130_fd_pr__$type $parameters $x $row_base]
     lassign $bbox x1 y1 x2 y2
@@ -317,20 +322,6 @@ proc segment_join {instance index end} {
     rect m1 [expr {[segment_x $instance $index] - 0.125}] [expr {$y - 0.145}] \
             [expr {[segment_x $instance [expr {$index + 1}]] + 0.125}] \
             [expr {$y + 0.145}]
-}
-
-# A resistor made of the segments first .. first+count-1 in series. The
-# chain ends at the bottom for an even count and at the top for an odd one.
-proc segment_chain {instance first count start_net end_net} {
-    segment_pin $instance $first bottom $start_net
-    for {set k 0} {$k < $count - 1} {incr k} {
-        set end [expr {$k % 2 == 0 ? "top" : "bottom"}]
-        segment_join $instance [expr {$first + $k}] $end
-    }
-    set last [expr {$first + $count - 1}]
-    set end [expr {$count % 2 == 0 ? "bottom" : "top"}]
-    if {$count == 1} {set end top}
-    segment_pin $instance $last $end $end_net
 }
 
 proc segment_dummy {instance index} {
@@ -432,9 +423,9 @@ proc draw_control {x} {
     return [mos_list $x $devices]
 }
 
-# Start-up kick, power-down pull-ups and the ready detector
+# Start-up kick, vbase charge and power-down pull-ups
 proc draw_startup {x} {
-    set devices {
+    return [mos_list $x {
         {xm_sen  pfet_01v8 0.42 1    su    en_b  vdd}
         {xm_sup1 pfet_01v8 0.42 20   su2   vstr  su}
         {xm_sup2 pfet_01v8 0.42 20   det   vstr  su2}
@@ -446,65 +437,77 @@ proc draw_startup {x} {
         {xm_kp1  nfet_01v8 0.5  20   pg    det   kp1}
         {xm_kp2  nfet_01v8 0.5  20   kp1   det   kp2}
         {xm_kp3  nfet_01v8 0.5  20   kp2   det   vss}
+        {xm_ko1  pfet_01v8 0.42 2    o1    ok1   vdd}
+        {xm_pcn  nfet_01v8 0.42 1    pcg   det   vss}
+        {xm_pcp  pfet_01v8 0.42 20   pcg   vss   vdd}
+        {xm_vbc1 pfet_01v8 0.42 1    vbc1  pcg   vdd}
+        {xm_vbc2 pfet_01v8 0.42 4    vbase vss   vbc1}
         {xm_pg   pfet_01v8 0.42 2    pg    en    vdd}
         {xm_po1  pfet_01v8 0.42 2    o1    en    vdd}
         {xm_pnb  nfet_01v8 1    0.15 nbias en_b  vss}
-    }
-    return [mos_list $x $devices]
+    }]
 }
 
-proc draw_ready {x} {
-    set devices {
-        {xm_cr   nfet_01v8 0.5  20   cref  nbias vss}
-        {xm_cm   pfet_01v8 1    20   cref  cref  vdd}
-        {xm_ct   pfet_01v8 2    20   ctail cref  vdd}
-        {xm_cg   pfet_01v8 2    4    cout  pg    ctail}
-        {xm_cb   pfet_01v8 2    4    cdio  vbase ctail}
-        {xm_cd   nfet_01v8 1    10   cdio  cdio  vss}
-        {xm_co   nfet_01v8 1    10   cout  cdio  vss}
-        {xm_pco  pfet_01v8 0.42 2    cout  en    vdd}
-        {xm_rgn  nfet_01v8 1    1    regulating cout vss}
-        {xm_rgp  pfet_01v8 1    20   regulating cref vdd}
-        {xiq1_n  nfet_01v8 0.42 0.15 ok1   det   vss}
-        {xiq1_p  pfet_01v8 0.84 0.15 ok1   det   vdd}
-        {xna_n1  nfet_01v8 0.84 0.15 rdy_b ok1   na1}
-        {xna_n2  nfet_01v8 0.84 0.15 na1   regulating na2}
-        {xna_n3  nfet_01v8 0.84 0.15 na2   en    vss}
-        {xna_p1  pfet_01v8 0.84 0.15 rdy_b ok1   vdd}
-        {xna_p2  pfet_01v8 0.84 0.15 rdy_b regulating vdd}
-        {xna_p3  pfet_01v8 0.84 0.15 rdy_b en    vdd}
-        {xird_n  nfet_01v8 0.42 0.15 ready rdy_b vss}
-        {xird_p  pfet_01v8 0.84 0.15 ready rdy_b vdd}
-    }
-    return [mos_list $x $devices]
+# Ready detector, pg against vptat
+proc draw_ready_comparator {x} {
+    return [mos_list $x {
+        {xm_cr   nfet_01v8 0.5  20   cref       nbias vss}
+        {xm_cm   pfet_01v8 1    20   cref       cref  vdd}
+        {xm_ct   pfet_01v8 2    20   ctail      cref  vdd}
+        {xm_cg   pfet_01v8 2    4    cout       pg    ctail}
+        {xm_cb   pfet_01v8 2    4    cdio       vptat ctail}
+        {xm_cd   nfet_01v8 1    10   cdio       cdio  vss}
+        {xm_co   nfet_01v8 1    10   cout       cdio  vss}
+        {xm_pco  pfet_01v8 0.42 2    cout       en    vdd}
+        {xm_rgn  nfet_01v8 1    1    regulating cout  vss}
+        {xm_rgp  pfet_01v8 1    20   regulating cref  vdd}
+    }]
 }
 
-# Trim DAC, M-2M ladder into o1 and d1
-proc draw_dac {x} {
-    set devices {
-        {xm_dac nfet_01v8 1.16 10 n5 nbias vss}
-        {xm_h4  nfet_01v8 1    2  n4 ng n5}
-        {xm_h3  nfet_01v8 1    2  n3 ng n4}
-        {xm_h2  nfet_01v8 1    2  n2 ng n3}
-        {xm_h1  nfet_01v8 1    2  n1 ng n2}
-        {xm_h0  nfet_01v8 1    2  n0 ng n1}
-        {xm_t1  nfet_01v8 1.03 2  t0 ng n0}
-        {xm_t2  nfet_01v8 1.03 2  t1 ng t0}
-        {xm_t3  nfet_01v8 1    2  d1 vdd t1}
-    }
+# Ready latch
+proc draw_ready_latch {x} {
+    return [mos_list $x {
+        {xiq1_n  nfet_01v8 0.42 0.15 ok1     det        vss}
+        {xiq1_p  pfet_01v8 0.84 0.15 ok1     det        vdd}
+        {xns_n1  nfet_01v8 0.84 0.15 set_b   ok1        ns1}
+        {xns_n2  nfet_01v8 0.84 0.15 ns1     regulating ns2}
+        {xns_n3  nfet_01v8 0.84 0.15 ns2     en         vss}
+        {xns_p1  pfet_01v8 0.84 0.15 set_b   ok1        vdd}
+        {xns_p2  pfet_01v8 0.84 0.15 set_b   regulating vdd}
+        {xns_p3  pfet_01v8 0.84 0.15 set_b   en         vdd}
+        {xnc_n1  nfet_01v8 0.84 0.15 clear   ok1        nc1}
+        {xnc_n2  nfet_01v8 0.84 0.15 nc1     en         vss}
+        {xnc_p1  pfet_01v8 0.84 0.15 clear   ok1        vdd}
+        {xnc_p2  pfet_01v8 0.84 0.15 clear   en         vdd}
+        {xic_n   nfet_01v8 0.42 0.15 clear_b clear      vss}
+        {xic_p   pfet_01v8 0.84 0.15 clear_b clear      vdd}
+        {xlq_n1  nfet_01v8 0.84 0.15 held    set_b      nq1}
+        {xlq_n2  nfet_01v8 0.84 0.15 nq1     held_b     vss}
+        {xlq_p1  pfet_01v8 0.84 0.15 held    set_b      vdd}
+        {xlq_p2  pfet_01v8 0.84 0.15 held    held_b     vdd}
+        {xlb_n1  nfet_01v8 0.84 0.15 held_b  clear_b    nb1}
+        {xlb_n2  nfet_01v8 0.84 0.15 nb1     held       vss}
+        {xlb_p1  pfet_01v8 0.84 0.15 held_b  clear_b    vdd}
+        {xlb_p2  pfet_01v8 0.84 0.15 held_b  held       vdd}
+        {xird_n  nfet_01v8 0.42 0.15 ready   held_b     vss}
+        {xird_p  pfet_01v8 0.84 0.15 ready   held_b     vdd}
+    }]
+}
+
+# Trim DAC bit switches, each bit's units to o1 or d1
+proc draw_dac_switches {x} {
+    set devices {}
     foreach bit {5 4 3 2 1 0} {
-        lappend devices [list xm_va$bit nfet_01v8 1.03 2 va$bit ng n$bit]
-        lappend devices [list xm_vb$bit nfet_01v8 1.03 2 vb$bit ng va$bit]
-        lappend devices [list xm_o$bit  nfet_01v8 1    2 o1 trim$bit vb$bit]
-        lappend devices [list xm_d$bit  nfet_01v8 1    2 d1 trim${bit}_b vb$bit]
+        lappend devices [list xm_o$bit nfet_01v8 1 2 o1 trim$bit b$bit]
+        lappend devices [list xm_d$bit nfet_01v8 1 2 d1 trim${bit}_b b$bit]
     }
     return [mos_list $x $devices]
 }
 
-# One row of the trim DAC's unit array. Each entry of the map is a unit of
-# W/L unit_w/unit_l: a bit number, s for the spare unit into d1, or d for a
-# dummy.
-proc draw_unit_row {x unit_w unit_l units} {
+# One row of the trim DAC's unit array, then a share of the root diode. Each
+# entry of the map is a unit of W/L unit_w/unit_l: a bit number, s for the
+# spare unit into d1, or d for a dummy.
+proc draw_unit_row {x unit_w unit_l units root_units root_w} {
     global row_index
     set column 0
     foreach unit $units {
@@ -516,6 +519,10 @@ proc draw_unit_row {x unit_w unit_l units} {
         set x [mos xm_unit_${row_index}_$column nfet_01v8 $unit_w $unit_l $x \
                    $drain $gate vss]
         incr column
+    }
+    for {set k 0} {$k < $root_units} {incr k} {
+        set x [mos xm_root_${row_index}_$k nfet_01v8 $root_w $unit_l $x \
+                   vbase vbase vss]
     }
     return $x
 }
@@ -552,56 +559,32 @@ proc draw_matched {x prefix type w l pattern nets} {
     return $x
 }
 
-# OTA first stage on nfets: half of the pair in common centroid, then the
-# tail, bias mirror, sink and switches
-proc draw_ota_n {x pattern pair_w pair_l devices} {
-    set x [draw_matched $x xm_i nfet_01v8 $pair_w $pair_l $pattern \
-               {a {d1 inn tail} b {o1 inp tail}}]
+# Half of the OTA's input pair in common centroid, then other devices. The
+# pair is two devices in series on each side, W/L pair_w/pair_l a unit.
+proc draw_pair {x pattern pair_w pair_l nets devices} {
+    set x [draw_matched $x xm_i nfet_01v8 $pair_w $pair_l $pattern $nets]
     return [mos_list [expr {$x + 2.0}] $devices]
 }
 
-# OTA loads in common centroid with the second stage and pfet switches
-proc draw_ota_p {x pattern load_w load_l devices} {
+# Half of the OTA's loads in common centroid, then other devices
+proc draw_loads {x pattern load_w load_l devices} {
     set x [draw_matched $x xm_l pfet_01v8 $load_w $load_l $pattern \
                {a {d1 d1 vdd} b {o1 d1 vdd}}]
     return [mos_list [expr {$x + 2.0}] $devices]
 }
 
-# The seven degenerated copies on pg in one row, dummies at both ends, then
-# the cascodes of vptat, I_P and I_N
-proc draw_copies {x w l} {
+# The degenerated copies on pg in one row, a dummy at each end, then the
+# cascodes. Each copy is {instance w l drain source}.
+proc draw_copies {x copies cascodes} {
+    lassign [lindex $copies 0] instance w l
     set x [mos xm_copy_d0 pfet_01v8 $w $l $x vdd vdd vdd]
-    foreach {name drain} {a na  b nb  v dv  p dp  n dn  r ng  l vstr} {
-        set x [mos xm_$name pfet_01v8 $w $l $x $drain pg s$name]
+    foreach copy $copies {
+        lassign $copy instance w l drain source
+        set x [mos $instance pfet_01v8 $w $l $x $drain pg $source]
     }
+    lassign [lindex $copies end] instance w l
     set x [mos xm_copy_d1 pfet_01v8 $w $l $x vdd vdd vdd]
-    set devices {
-        {xmc_v pfet_01v8 20 2 vptat    vss dv}
-        {xmc_p pfet_01v8 20 2 ichain_p vss dp}
-        {xmc_n pfet_01v8 20 2 ichain_n vss dn}
-    }
-    return [mos_list $x $devices]
-}
-
-# One array of equal segments holding several resistors, each a chain of
-# segments from one node to another, with a dummy at each end. Inner nodes
-# of a series string are drawn inside its chain.
-proc draw_resistors {instance x length chains} {
-    set count 2
-    foreach chain $chains {
-        incr count [lindex $chain 2]
-    }
-    res_array $instance $length $count $x
-    segment_dummy $instance 0
-    set index 1
-    foreach chain $chains {
-        lassign $chain from to segments
-        segment_chain $instance $index $segments $from $to
-        incr index $segments
-    }
-    segment_dummy $instance $index
-    global row_left device_gap
-    return [expr {$row_left + $device_gap}]
+    return [mos_list [expr {$x + 2.0}] $cascodes]
 }
 
 # R2 and R1 interdigitated as R2 R1 R2, repeated once per R1 unit, a dummy
@@ -672,10 +655,12 @@ proc draw_pnp {x} {
     return [expr {$row_left + $device_gap}]
 }
 
-proc draw_capacitors {x} {
-    set x [mim xcc      77 77 $x nc  ota_out]
-    set x [mim xc_boost 22 22 $x o1  nsink]
-    set x [mim xc_su    10 10 $x det vdd]
+# MIM capacitors from a list of {instance w l top bottom}
+proc draw_capacitors {x capacitors} {
+    foreach capacitor $capacitors {
+        lassign $capacitor instance w l top bottom
+        set x [mim $instance $w $l $x $top $bottom]
+    }
     return $x
 }
 
@@ -863,12 +848,19 @@ proc route {} {
 # -----------------------------------------------------------------------------
 
 set y 0.0
-set y [row control $y {draw_control 0.0}]
-set y [row startup $y {draw_startup 0.0}]
-set y [row ready   $y {draw_ready 0.0}]
-set y [row dac     $y {draw_dac 0.0}]
-set y [row pair_0  $y {
-    draw_ota_n 0.0 {d a b b a d} 10 20 {
+set y [row control  $y {draw_control 0.0}]
+set y [row startup  $y {draw_startup 0.0}]
+set y [row ready_0  $y {draw_ready_comparator 0.0}]
+set y [row ready_1  $y {draw_ready_latch 0.0}]
+set y [row switches $y {draw_dac_switches 0.0}]
+set k 0
+foreach units $dac_map {
+    set y [row dac_$k $y [list draw_unit_row 0.0 2.5 8 $units 5 13.4]]
+    incr k
+}
+
+set y [row pair_0   $y {
+    draw_pair 0.0 {d a b b a d} 10 20 {a {d1 inn sa_i} b {o1 inp sb_i}} {
         {xm_tail_0 nfet_01v8 24 10   tail    nbias vss}
         {xsb_n     nfet_01v8 4  0.15 inp     cal_b nb}
         {xsa_n     nfet_01v8 4  0.15 inp     cal   na}
@@ -876,54 +868,82 @@ set y [row pair_0  $y {
         {xcc_n     nfet_01v8 2  0.15 nz      cc_en nc}
     }
 }]
-set y [row pair_1  $y {
-    draw_ota_n 0.0 {d b a a b d} 10 20 {
+set y [row pair_1   $y {
+    draw_pair 0.0 {d b a a b d} 10 20 {a {sa_i inn tail} b {sb_i inp tail}} {
         {xm_tail_1 nfet_01v8 24 10   tail    nbias vss}
-        {xm_nb     nfet_01v8 8  10   nbias   nbias vss}
+        {xm_nb     nfet_01v8 3  10   nbias   nbias vss}
         {xm_2n     nfet_01v8 16 10   ota_out nsink vss}
     }
 }]
-set y [row loads_0 $y {
-    draw_ota_p 0.0 {d a b b a d} 20 20 {
-        {xm_2p_0   pfet_01v8 27 20   ota_out o1      vdd}
+set y [row loads_0  $y {
+    draw_loads 0.0 {d a b b a b a a b d} 20 10 {
+        {xm_2p_0   pfet_01v8 18 10   ota_out o1      vdd}
+        {xm_2p_1   pfet_01v8 18 10   ota_out o1      vdd}
+        {xm_2p_2   pfet_01v8 18 10   ota_out o1      vdd}
         {xsb_p     pfet_01v8 4  0.15 inp     cal     nb}
         {xsa_p     pfet_01v8 4  0.15 inp     cal_b   na}
         {xsn_p     pfet_01v8 4  0.15 inn     vss     na}
         {xcc_p     pfet_01v8 2  0.15 nz      cc_en_b nc}
     }
 }]
-set y [row loads_1 $y {
-    draw_ota_p 0.0 {d b a a b d} 20 20 {
-        {xm_2p_1   pfet_01v8 27 20   ota_out o1      vdd}
+set y [row loads_1  $y {
+    draw_loads 0.0 {d b a a b a b b a d} 20 10 {
+        {xm_2p_3   pfet_01v8 18 10   ota_out o1      vdd}
+        {xm_2p_4   pfet_01v8 18 10   ota_out o1      vdd}
+        {xm_2p_5   pfet_01v8 18 10   ota_out o1      vdd}
+        {xm_feed   pfet_01v8 5.9 10  vbase   d1      vdd}
     }
 }]
-set y [row copies  $y {draw_copies 0.0 20 10}]
-set y [row sources $y {
+set y [row copies   $y {
+    draw_copies 0.0 {
+        {xm_a 20 10 na    sa}  {xm_b 20 10 nb   sb}  {xm_v 20 10 dv sv}
+        {xm_p 20 10 dp    sp}  {xm_n 20 10 dn   sn}
+        {xm_r 4  2  nbias sr}  {xm_l 4  2  vstr sl}
+    } {
+        {xmc_v pfet_01v8_lvt 5 2 vptat    vbase dv}
+        {xmc_p pfet_01v8_lvt 5 2 ichain_p vbase dp}
+        {xmc_n pfet_01v8_lvt 5 2 ichain_n vbase dn}
+    }
+}]
+set y [row snakes_0 $y {
     draw_snakes 0.0 10 {
-        {xrs_a1 vdd  sa_m  1507}  {xrs_a2 sa_m sa    1507}
-        {xrs_b1 vdd  sb_m  1507}  {xrs_b2 sb_m sb    1507}
-        {xrs_v1 vdd  sv_m  1507}  {xrs_v2 sv_m sv    1507}
-        {xrs_p1 vdd  sp_m  1507}  {xrs_p2 sp_m sp    1507}
-        {xrs_n1 vdd  sn_m  1507}  {xrs_n2 sn_m sn    1507}
-        {xrs_r1 vdd  sr_m  1507}  {xrs_r2 sr_m sr    1507}
-        {xrs_l1 vdd  sl_m  1507}  {xrs_l2 sl_m sl    1507}
-        {xrsk_1 nbias nsk_m 1507} {xrsk_2 nsk_m nsink 1507}
+        {xrs_a1 vdd   sa_m  1507}  {xrs_a2 sa_m  sa    1507}
+        {xrs_b1 vdd   sb_m  1507}  {xrs_b2 sb_m  sb    1507}
+        {xrs_v1 vdd   sv_m  1507}  {xrs_v2 sv_m  sv    1507}
+        {xrs_p1 vdd   sp_m  1507}  {xrs_p2 sp_m  sp    1507}
+        {xrs_n1 vdd   sn_m  1507}  {xrs_n2 sn_m  sn    1507}
+        {xrs_r1 vdd   sr_1  1507}  {xrs_r2 sr_1  sr_2  1507}
+        {xrs_r3 sr_2  sr_3  1507}  {xrs_r4 sr_3  sr_4  1507}
+        {xrs_r5 sr_4  sr_5  1507}  {xrs_r6 sr_5  sr_6  1507}
+        {xrs_r7 sr_6  sr_7  1507}  {xrs_r8 sr_7  sr    1507}
+        {xrsk_1 nbias nsk_m 1507}  {xrsk_2 nsk_m nsink 1507}
     }
 }]
-set y [row chains  $y {
-    draw_snakes 0.0 8 {
-        {xrg_1 ng    rg_1  1004}  {xrg_2 rg_1 rg_2  1004}  {xrg_3 rg_2 nbias 1004}
-        {xrl_1 vstr  rl_1  1004}  {xrl_2 rl_1 rl_2  1004}  {xrl_3 rl_2 rl_3  1004}
-        {xrl_4 rl_3  rl_4  1004}  {xrl_5 rl_4 rl_5  1004}  {xrl_6 rl_5 rl_6  1004}
-        {xrl_7 rl_6  vbase 1004}  {xrl_8 vbase rl_8 1004}  {xrl_9 rl_8 vss   1004}
-        {xrz   o1    nz    1004}
+set y [row snakes_1 $y {
+    draw_snakes 0.0 10 {
+        {xrs_l1 vdd   sl_1  1507}  {xrs_l2 sl_1  sl_2  1507}
+        {xrs_l3 sl_2  sl_3  1507}  {xrs_l4 sl_3  sl_4  1507}
+        {xrs_l5 sl_4  sl_5  1507}  {xrs_l6 sl_5  sl    1507}
+        {xrdt1  vstr  rdt1  1507}  {xrdt2  rdt1  rdt2  1507}
+        {xrdt3  rdt2  rdt3  1507}  {xrdt4  rdt3  rdt4  1507}
+        {xrdt5  rdt4  rdt5  1507}  {xrdt6  rdt5  rdt6  1507}
+        {xrdt7  rdt6  rdt7  1507}  {xrdt8  rdt7  rdt8  1507}
+        {xrdt9  rdt8  rdt9  1507}  {xrdt10 rdt9  rdt10 1507}
+        {xrdt11 rdt10 rdt11 1507}  {xrdt12 rdt11 rdt12 1507}
+        {xrdt13 rdt12 rdt13 1507}  {xrdt14 rdt13 vss   1507}
+        {xrz    o1    nz    1004}
     }
 }]
-set y [row core    $y {
+set y [row core     $y {
     set x [draw_delta_resistors 0.0 134.2 4]
     set x [draw_base_resistors $x 77.7]
     set x [draw_pnp $x]
-    draw_capacitors [expr {$x + 4.0}]
+    draw_capacitors [expr {$x + 4.0}] {
+        {xcc      77 77 nc  ota_out}
+        {xc_boost 22 22 o1  nsink}
+        {xc_su    10 10 det vdd}
+        {xc_pc    14 14 pcg vss}
+    }
 }]
 last_channel $y
 
