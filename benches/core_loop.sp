@@ -49,7 +49,14 @@ xc_vp vptat 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7           $ 100 fF probe
 * absolute temperature for the live-core check
 btk tk 0 v = temper + 273.15
 
-.nodeset v(pg)=0.35 v(xcore.na)=1.1 v(xcore.nb)=1.1 v(xcore.inp)=1.1 v(xcore.inn)=1.1 v(xcore.nbias)=0.55 v(xcore.vstr)=0.75 v(xcore.det)=0 v(xcore.o1)=0.65 v(xcore.d1)=0.65 v(xcore.tail)=0.4 v(xcore.vbase)=0.4
+* The extracted core has a second operating point at slow_cold with the
+* start-up detector half on, which a plain Newton solve from these nodesets
+* can reach. noopiter starts from gmin stepping, which finds the regulating
+* point at every corner.
+.option noopiter
+.nodeset v(pg)=0.35 v(xcore.na)=1.1 v(xcore.nb)=1.1 v(xcore.inp)=1.1 v(xcore.inn)=1.1
++ v(xcore.nbias)=0.55 v(xcore.vstr)=0.9 v(xcore.det)=0 v(xcore.su)=1.7 v(xcore.pcg)=1.7
++ v(xcore.ok1)=1.7 v(xcore.o1)=0.65 v(xcore.d1)=0.65 v(xcore.tail)=0.4 v(xcore.vbase)=0.4
 
 .control
 save vptat tk

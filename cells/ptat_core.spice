@@ -141,7 +141,7 @@ xrdt14  rdt13  vss    vss sky130_fd_pr__res_high_po w=0.35 l=1507
 * at tt and fast_hot and within 4 % at slow_cold, so that a held code holds.
 * The root and the units sit on vbase, which lifts the pnp bases.
 xm_feed vbase d1    vdd   vdd sky130_fd_pr__pfet_01v8 w=5.9 l=10 ad=1.711 as=1.711 pd=12.38 ps=12.38 $ 1/27 of a load, about 16 nA
-xm_root vbase vbase vss   vss sky130_fd_pr__nfet_01v8 w=670 l=8 ad=194.3 as=194.3 pd=1340.6 ps=1340.6 $ 268 DAC units, LSB 45 uV at tt
+xm_root vbase vbase vss   vss sky130_fd_pr__nfet_01v8 w=570 l=8 ad=165.3 as=165.3 pd=1140.6 ps=1140.6 $ 228 DAC units, LSB 43 uV at tt
 
 * -----------------------------------------------------------------------------
 * Loop OTA
@@ -188,18 +188,76 @@ xcc     nc    ota_out sky130_fd_pr__cap_mim_m3_1 w=77 l=77 $ 12 pF, 70 deg at tt
 * Trim DAC, binary-weighted unit sources into o1 and d1
 * -----------------------------------------------------------------------------
 
-* Bit k is 2^k units of W/L 2.5/8 in one device (bit 5 drawn as 32 units in
-* common centroid), each unit about 0.16 nA, so one code step moves 0.32 nA
-* between o1 and d1, 46 uV at the input. 20 um2 a unit gives about 0.2 LSB
-* at 1 sigma of DNL at the 31 to 32 carry. The spare unit into d1 centres
-* the range on code 32.
-xm_u5   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=80  l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_u4   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=40  l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm_u3   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=20  l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_u2   b2    vbase vss vss sky130_fd_pr__nfet_01v8 w=10  l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_u1   b1    vbase vss vss sky130_fd_pr__nfet_01v8 w=5   l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm_u0   b0    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm_us   d1    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* Bit k is 2^k units of W/L 2.5/8, each about 0.16 nA, so one code step moves
+* 0.32 nA between o1 and d1, about 40 uV at the input. Every unit is its own
+* device: a bit drawn as one wide device ran at another current density than
+* the narrow ones, which made the 31 to 32 step 1.6 LSB. 20 um2 a unit gives
+* about 0.2 LSB at 1 sigma of DNL at that carry. The spare unit into d1
+* centres the range on code 32.
+xm_u5_1   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_2   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_3   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_4   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_5   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_6   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_7   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_8   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_9   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_10  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_11  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_12  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_13  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_14  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_15  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_16  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_17  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_18  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_19  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_20  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_21  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_22  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_23  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_24  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_25  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_26  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_27  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_28  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_29  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_30  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_31  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_32  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_1   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_2   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_3   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_4   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_5   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_6   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_7   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_8   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_9   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_10  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_11  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_12  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_13  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_14  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_15  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_16  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_1   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_2   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_3   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_4   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_5   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_6   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_7   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_8   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u2_1   b2    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u2_2   b2    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u2_3   b2    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u2_4   b2    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u1_1   b1    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u1_2   b1    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u0_1   b0    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_us     d1    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 xm_o5   o1    trim5   b5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_d5   d1    trim5_b b5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -239,10 +297,13 @@ xm_kp1  pg    det    kp1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.14
 xm_kp2  kp1   det    kp2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_kp3  kp2   det    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* o1 is held high while the kick lasts. A dead core gives the amplifier no
-* input it can trust, and its second stage, far stronger than the kick,
-* held pg at 1 V after a 10 us supply ramp or with the trim at code 63.
-xm_ko1  o1    ok1    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* o1 is tied to d1 while the kick lasts. A dead core gives the amplifier no
+* input it can trust, and its second stage, far stronger than the kick, held
+* pg at 1 V after a 10 us supply ramp or with the trim at code 63. With o1 at
+* d1 the second stage carries its own bias and no more, and the loop takes
+* over from its balance point when the kick ends.
+xm_kon  o1    det    d1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_kop  o1    ok1    d1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vbase charge. The root diode and the DAC units hold about 50 pF on vbase,
 * which the 30 nA of base and feed current would take hundreds of

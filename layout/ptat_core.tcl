@@ -437,7 +437,8 @@ proc draw_startup {x} {
         {xm_kp1  nfet_01v8 0.5  20   pg    det   kp1}
         {xm_kp2  nfet_01v8 0.5  20   kp1   det   kp2}
         {xm_kp3  nfet_01v8 0.5  20   kp2   det   vss}
-        {xm_ko1  pfet_01v8 0.42 2    o1    ok1   vdd}
+        {xm_kon  nfet_01v8 0.42 1    o1    det   d1}
+        {xm_kop  pfet_01v8 0.42 1    o1    ok1   d1}
         {xm_pcn  nfet_01v8 0.42 1    pcg   det   vss}
         {xm_pcp  pfet_01v8 0.42 20   pcg   vss   vdd}
         {xm_vbc1 pfet_01v8 0.42 1    vbc1  pcg   vdd}
@@ -855,7 +856,7 @@ set y [row ready_1  $y {draw_ready_latch 0.0}]
 set y [row switches $y {draw_dac_switches 0.0}]
 set k 0
 foreach units $dac_map {
-    set y [row dac_$k $y [list draw_unit_row 0.0 2.5 8 $units 5 13.4]]
+    set y [row dac_$k $y [list draw_unit_row 0.0 2.5 8 $units 5 11.4]]
     incr k
 }
 
