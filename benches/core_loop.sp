@@ -49,11 +49,6 @@ xc_vp vptat 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7           $ 100 fF probe
 * absolute temperature for the live-core check
 btk tk 0 v = temper + 273.15
 
-* The extracted core has a second operating point at slow_cold with the
-* start-up detector half on, which a plain Newton solve from these nodesets
-* can reach. noopiter starts from gmin stepping, which finds the regulating
-* point at every corner.
-.option noopiter
 .nodeset v(pg)=0.35 v(xcore.na)=1.1 v(xcore.nb)=1.1 v(xcore.inp)=1.1 v(xcore.inn)=1.1
 + v(xcore.nbias)=0.55 v(xcore.vstr)=0.9 v(xcore.det)=0 v(xcore.su)=1.7 v(xcore.pcg)=1.7
 + v(xcore.ok1)=1.7 v(xcore.o1)=0.65 v(xcore.d1)=0.65 v(xcore.tail)=0.4 v(xcore.vbase)=0.4
@@ -62,20 +57,51 @@ btk tk 0 v = temper + 273.15
 save vptat tk
 op
 
+* The core has a second, stalled operating point with the start-up kick on,
+* which Newton's method from the nodesets can reach on the extracted core.
+* When vptat is more than 10 % off, the point is solved again from gmin
+* stepping, and the AC analyses start from that point too.
+let vexp = 2*1.380649e-23*v(tk)/1.602177e-19*ln(8)
+let ratio = v(vptat)/vexp
+if abs(ratio - 1) > 0.1
+  option noopiter
+  op
+  let vexp = 2*1.380649e-23*v(tk)/1.602177e-19*ln(8)
+  let ratio = v(vptat)/vexp
+end
+
+* -----------------------------------------------------------------------------
+* Live core: vptat within 30 % of 2 (kT/q) ln 8
+* -----------------------------------------------------------------------------
+
+let vptat_mv = v(vptat)*1000
+echo "vptat_mv = $&vptat_mv"
+set dead = 0
+if ratio < 0.7
+  set dead = 1
+end
+if ratio > 1.3
+  set dead = 1
+end
+
+* The AC plots are named by the order of the analyses, which depends on the
+* number of operating points solved above.
 save ota_y vprobe#branch
 ac dec 20 10 100meg
+set ac_voltage = "$curplot"
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 20 10 100meg
+set ac_current = "$curplot"
 
 * -----------------------------------------------------------------------------
 * Loop gain
 * -----------------------------------------------------------------------------
 
-let i1 = ac1.i(vprobe)
-let v1 = ac1.v(ota_y)
-let i2 = ac2.i(vprobe)
-let v2 = ac2.v(ota_y)
+let i1 = {$ac_voltage}.i(vprobe)
+let v1 = {$ac_voltage}.v(ota_y)
+let i2 = {$ac_current}.i(vprobe)
+let v2 = {$ac_current}.v(ota_y)
 let cross = i1*v2 - v1*i2
 let tloop = (2*cross - v1 - i2)/(1 - 2*cross + v1 + i2)
 let tmag = mag(tloop)
@@ -105,18 +131,7 @@ while k < n
   let k = k + 1
 end
 
-* -----------------------------------------------------------------------------
-* Live core: vptat within 30 % of 2 (kT/q) ln 8
-* -----------------------------------------------------------------------------
-
-let vexp = 2*1.380649e-23*op1.v(tk)/1.602177e-19*ln(8)
-let ratio = op1.v(vptat)/vexp
-let vptat_mv = op1.v(vptat)*1000
-echo "vptat_mv = $&vptat_mv"
-if ratio < 0.7
-  let pm = 0
-end
-if ratio > 1.3
+if $dead > 0
   let pm = 0
 end
 echo "crossover_hz = $&fc"

@@ -44,10 +44,11 @@ xq_sw vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
 xq_w  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
 
 * base resistors
-* R1/ln 8 over-corrects the base-current term (-0.18 % at -40 C, tt) and
-* none leaves +0.21 %, so 0.6 R1/ln 8 is used.
-xrb_u bu vbase vss sky130_fd_pr__res_high_po w=0.35 l=155.4 $ 0.6 R1/ln 8, simulated best at tt and slow_cold
-xrb_8 b8 vbase vss sky130_fd_pr__res_high_po w=0.35 l=155.4 $ same, separate net for the eight
+* R1/ln 8 over-corrects the base-current term and none leaves about +0.2 %
+* at -40 C. 0.8 R1/ln 8 leaves 0.05 % or less at every corner without
+* calibration.
+xrb_u bu vbase vss sky130_fd_pr__res_high_po w=0.35 l=207.2 $ 0.8 R1/ln 8, simulated best at the three corners
+xrb_8 b8 vbase vss sky130_fd_pr__res_high_po w=0.35 l=207.2 $ same, separate net for the eight
 
 * -----------------------------------------------------------------------------
 * R1 and R2, 134.5 kohm unit segments
@@ -72,31 +73,33 @@ xrd_2  vss   vss   vss sky130_fd_pr__res_high_po w=0.35 l=134.2 $ dummy
 * Degenerated copies on pg
 * -----------------------------------------------------------------------------
 
-* every copy is the same unit: W/L 20/10 over 3.0 Mohm in two 527 um2 segments
+* every copy is the same unit: W/L 80/10 over 3.0 Mohm in two 527 um2
+* segments. At 20/10 the A-to-B mismatch moved the V_PTAT ratio by 0.19 % a
+* millivolt from -40 to 85 C, and one sample in six missed 0.3 %.
 xrs_a1  vdd   sa_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_a2  sa_m  sa    vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_a    na    pg    sa  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_a    na    pg    sa  vdd sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 xrs_b1  vdd   sb_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_b2  sb_m  sb    vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_b    nb    pg    sb  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_b    nb    pg    sb  vdd sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * lvt cascodes with the gate on vbase hold each drain within 70 mV of V_A from
 * -40 to 85 C, as vbase and V_EB fall together; with the gate at vss the gap
 * moved by 0.26 V and put 0.14 % into the V_PTAT ratio at -40 C
 xrs_v1  vdd   sv_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_v2  sv_m  sv    vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_v    dv    pg    sv  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_v    dv    pg    sv  vdd sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmc_v   vptat vbase dv  vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 xrs_p1  vdd   sp_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_p2  sp_m  sp    vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_p    dp    pg    sp  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_p    dp    pg    sp  vdd sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmc_p   ichain_p vbase dp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 xrs_n1  vdd   sn_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_n2  sn_m  sn    vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_n    dn    pg    sn  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_n    dn    pg    sn  vdd sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmc_n   ichain_n vbase dn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * OTA bias reference, a quarter of a copy
@@ -108,7 +111,7 @@ xrs_r5  sr_4   sr_5   vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_r6  sr_5   sr_6   vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_r7  sr_6   sr_7   vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_r8  sr_7   sr     vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_r    nbias  pg     sr  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 31 nA, small so its source follows pg within 1 us
+xm_r    nbias  pg     sr  vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 31 nA, small so its source follows pg within 1 us
 
 * Core-current sense, a third of a copy. vstr reaches about 0.85 V at tt once
 * the core carries its current, and it starts and ends the kick.
@@ -118,7 +121,7 @@ xrs_l3  sl_2   sl_3   vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_l4  sl_3   sl_4   vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_l5  sl_4   sl_5   vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_l6  sl_5   sl     vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_l    vstr   pg     sl  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same W/L as the copies, an eighth of the area
+xm_l    vstr   pg     sl  vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same W/L as the copies, a twentieth of the area
 xrdt1   vstr   rdt1   vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrdt2   rdt1   rdt2   vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrdt3   rdt2   rdt3   vss sky130_fd_pr__res_high_po w=0.35 l=1507
@@ -140,8 +143,8 @@ xrdt14  rdt13  vss    vss sky130_fd_pr__res_high_po w=0.35 l=1507
 * half and half, they hold the input-referred LSB within 2 % from -40 to 85 C
 * at tt and fast_hot and within 4 % at slow_cold, so that a held code holds.
 * The root and the units sit on vbase, which lifts the pnp bases.
-xm_feed vbase d1    vdd   vdd sky130_fd_pr__pfet_01v8 w=5.9 l=10 ad=1.711 as=1.711 pd=12.38 ps=12.38 $ 1/27 of a load, about 16 nA
-xm_root vbase vbase vss   vss sky130_fd_pr__nfet_01v8 w=570 l=8 ad=165.3 as=165.3 pd=1140.6 ps=1140.6 $ 228 DAC units, LSB 43 uV at tt
+xm_feed vbase d1    vdd   vdd sky130_fd_pr__pfet_01v8 w=2.4 l=10 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 1/67 of a load, about 9 nA
+xm_root vbase vbase vss   vss sky130_fd_pr__nfet_01v8 w=500 l=8 ad=145 as=145 pd=1000.6 ps=1000.6 $ 200 DAC units, LSB 41 uV at tt
 
 * -----------------------------------------------------------------------------
 * Loop OTA
@@ -314,7 +317,7 @@ xm_pcn  pcg   det    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1
 xm_pcp  pcg   vss    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_pc   pcg   vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xm_vbc1 vbc1  pcg    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_vbc2 vbase vss    vbc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_vbc2 vbase vss    vbc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * The pull-ups on pg and o1 are 2 um long. At 0.15 um they leaked tens of nA
 * at fast_hot, which added 0.8 mV to the OTA's offset and lifted the held pg

@@ -442,7 +442,7 @@ proc draw_startup {x} {
         {xm_pcn  nfet_01v8 0.42 1    pcg   det   vss}
         {xm_pcp  pfet_01v8 0.42 20   pcg   vss   vdd}
         {xm_vbc1 pfet_01v8 0.42 1    vbc1  pcg   vdd}
-        {xm_vbc2 pfet_01v8 0.42 4    vbase vss   vbc1}
+        {xm_vbc2 pfet_01v8 0.42 20   vbase vss   vbc1}
         {xm_pg   pfet_01v8 0.42 2    pg    en    vdd}
         {xm_po1  pfet_01v8 0.42 2    o1    en    vdd}
         {xm_pnb  nfet_01v8 1    0.15 nbias en_b  vss}
@@ -572,20 +572,6 @@ proc draw_loads {x pattern load_w load_l devices} {
     set x [draw_matched $x xm_l pfet_01v8 $load_w $load_l $pattern \
                {a {d1 d1 vdd} b {o1 d1 vdd}}]
     return [mos_list [expr {$x + 2.0}] $devices]
-}
-
-# The degenerated copies on pg in one row, a dummy at each end, then the
-# cascodes. Each copy is {instance w l drain source}.
-proc draw_copies {x copies cascodes} {
-    lassign [lindex $copies 0] instance w l
-    set x [mos xm_copy_d0 pfet_01v8 $w $l $x vdd vdd vdd]
-    foreach copy $copies {
-        lassign $copy instance w l drain source
-        set x [mos $instance pfet_01v8 $w $l $x $drain pg $source]
-    }
-    lassign [lindex $copies end] instance w l
-    set x [mos xm_copy_d1 pfet_01v8 $w $l $x vdd vdd vdd]
-    return [mos_list [expr {$x + 2.0}] $cascodes]
 }
 
 # R2 and R1 interdigitated as R2 R1 R2, repeated once per R1 unit, a dummy
@@ -856,7 +842,7 @@ set y [row ready_1  $y {draw_ready_latch 0.0}]
 set y [row switches $y {draw_dac_switches 0.0}]
 set k 0
 foreach units $dac_map {
-    set y [row dac_$k $y [list draw_unit_row 0.0 2.5 8 $units 5 11.4]]
+    set y [row dac_$k $y [list draw_unit_row 0.0 2.5 8 $units 5 10]]
     incr k
 }
 
@@ -892,18 +878,25 @@ set y [row loads_1  $y {
         {xm_2p_3   pfet_01v8 18 10   ota_out o1      vdd}
         {xm_2p_4   pfet_01v8 18 10   ota_out o1      vdd}
         {xm_2p_5   pfet_01v8 18 10   ota_out o1      vdd}
-        {xm_feed   pfet_01v8 5.9 10  vbase   d1      vdd}
+        {xm_feed   pfet_01v8 2.4 10  vbase   d1      vdd}
     }
 }]
-set y [row copies   $y {
-    draw_copies 0.0 {
-        {xm_a 20 10 na    sa}  {xm_b 20 10 nb   sb}  {xm_v 20 10 dv sv}
-        {xm_p 20 10 dp    sp}  {xm_n 20 10 dn   sn}
-        {xm_r 4  2  nbias sr}  {xm_l 4  2  vstr sl}
-    } {
-        {xmc_v pfet_01v8_lvt 5 2 vptat    vbase dv}
-        {xmc_p pfet_01v8_lvt 5 2 ichain_p vbase dp}
-        {xmc_n pfet_01v8_lvt 5 2 ichain_n vbase dn}
+set copy_nets {
+    a {na pg sa}  b {nb pg sb}  v {dv pg sv}  p {dp pg sp}  n {dn pg sn}
+}
+set y [row copies_0 $y {
+    set x [draw_matched 0.0 xm_cp pfet_01v8 20 10 {d a b v p n n p v b a d} $copy_nets]
+    mos_list [expr {$x + 2.0}] {
+        {xm_r  pfet_01v8     16 2 nbias    pg    sr}
+        {xmc_v pfet_01v8_lvt 5  2 vptat    vbase dv}
+        {xmc_p pfet_01v8_lvt 5  2 ichain_p vbase dp}
+    }
+}]
+set y [row copies_1 $y {
+    set x [draw_matched 0.0 xm_cp pfet_01v8 20 10 {d n p v b a a b v p n d} $copy_nets]
+    mos_list [expr {$x + 2.0}] {
+        {xm_l  pfet_01v8     16 2 vstr     pg    sl}
+        {xmc_n pfet_01v8_lvt 5  2 ichain_n vbase dn}
     }
 }]
 set y [row snakes_0 $y {
@@ -937,7 +930,7 @@ set y [row snakes_1 $y {
 }]
 set y [row core     $y {
     set x [draw_delta_resistors 0.0 134.2 4]
-    set x [draw_base_resistors $x 77.7]
+    set x [draw_base_resistors $x 103.6]
     set x [draw_pnp $x]
     draw_capacitors [expr {$x + 4.0}] {
         {xcc      77 77 nc  ota_out}
