@@ -185,7 +185,7 @@ xm_nb   nbias nbias  vss  vss sky130_fd_pr__nfet_01v8 w=3.0 l=10 ad=0.87 as=0.87
 xrz     o1    nz     vss  sky130_fd_pr__res_high_po w=0.35 l=1004
 xcc_n   nz    cc_en  nc   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcc_p   nz    cc_en_b nc  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcc     nc    ota_out sky130_fd_pr__cap_mim_m3_1 w=77 l=77 $ 12 pF, 70 deg at tt with the 1 Mohm zero resistor
+xcc     nc    ota_out sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ 7 pF
 
 * -----------------------------------------------------------------------------
 * Trim DAC, binary-weighted unit sources into o1 and d1
@@ -195,8 +195,7 @@ xcc     nc    ota_out sky130_fd_pr__cap_mim_m3_1 w=77 l=77 $ 12 pF, 70 deg at tt
 * 0.32 nA between o1 and d1, about 40 uV at the input. Every unit is its own
 * device: a bit drawn as one wide device ran at another current density than
 * the narrow ones, which made the 31 to 32 step 1.6 LSB. 20 um2 a unit gives
-* about 0.2 LSB at 1 sigma of DNL at that carry. The spare unit into d1
-* centres the range on code 32.
+* about 0.2 LSB at 1 sigma of DNL at that carry.
 xm_u5_1   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_u5_2   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_u5_3   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -260,7 +259,13 @@ xm_u2_4   b2    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.72
 xm_u1_1   b1    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_u1_2   b1    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm_u0_1   b0    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm_us     d1    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* Half-step unit, into d1 in TEST only. The search keeps the highest code that
+* tests low, so without it the residue lay between zero and one step; with
+* TEST reading half a step low it lies within half a step of zero.
+xm_uh     bh    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_hd   d1    cal     bh vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_hv   vdd   cal_b   bh vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xm_o5   o1    trim5   b5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_d5   d1    trim5_b b5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -495,26 +495,29 @@ proc draw_ready_latch {x} {
     }]
 }
 
-# Trim DAC bit switches, each bit's units to o1 or d1
+# Trim DAC switches, each bit's units to o1 or d1 and the half-step unit to
+# d1 in TEST only
 proc draw_dac_switches {x} {
     set devices {}
     foreach bit {5 4 3 2 1 0} {
         lappend devices [list xm_o$bit nfet_01v8 1 2 o1 trim$bit b$bit]
         lappend devices [list xm_d$bit nfet_01v8 1 2 d1 trim${bit}_b b$bit]
     }
+    lappend devices {xm_hd nfet_01v8 1 2 d1  cal   bh}
+    lappend devices {xm_hv nfet_01v8 1 2 vdd cal_b bh}
     return [mos_list $x $devices]
 }
 
 # One row of the trim DAC's unit array, then a share of the root diode. Each
-# entry of the map is a unit of W/L unit_w/unit_l: a bit number, s for the
-# spare unit into d1, or d for a dummy.
+# entry of the map is a unit of W/L unit_w/unit_l: a bit number, h for the
+# half-step unit, or d for a dummy.
 proc draw_unit_row {x unit_w unit_l units root_units root_w} {
     global row_index
     set column 0
     foreach unit $units {
         switch -- $unit {
             d       {set drain vss; set gate vss}
-            s       {set drain d1;  set gate vbase}
+            h       {set drain bh;  set gate vbase}
             default {set drain b$unit; set gate vbase}
         }
         set x [mos xm_unit_${row_index}_$column nfet_01v8 $unit_w $unit_l $x \
@@ -529,15 +532,15 @@ proc draw_unit_row {x unit_w unit_l units root_units root_w} {
 }
 
 # Every bit is point-symmetric about the centre of the 8 x 8 core, bit 5 on
-# a checkerboard, so bits 5 to 1 share one centroid. Bit 0 and the spare
-# unit are a symmetric pair. A ring of dummies surrounds the core.
+# a checkerboard, so bits 5 to 1 share one centroid. Bit 0 and the
+# half-step unit are a symmetric pair. A ring of dummies surrounds the core.
 set dac_map {
     {d d d d d d d d d d}
     {d 5 4 5 4 5 4 5 4 d}
     {d 4 5 4 5 4 5 4 5 d}
     {d 5 3 5 3 5 3 5 3 d}
     {d 2 5 1 5 0 5 2 5 d}
-    {d 5 2 5 s 5 1 5 2 d}
+    {d 5 2 5 h 5 1 5 2 d}
     {d 3 5 3 5 3 5 3 5 d}
     {d 5 4 5 4 5 4 5 4 d}
     {d 4 5 4 5 4 5 4 5 d}
@@ -933,7 +936,7 @@ set y [row core     $y {
     set x [draw_base_resistors $x 103.6]
     set x [draw_pnp $x]
     draw_capacitors [expr {$x + 4.0}] {
-        {xcc      77 77 nc  ota_out}
+        {xcc      59 59 nc  ota_out}
         {xc_boost 22 22 o1  nsink}
         {xc_su    10 10 det vdd}
         {xc_pc    14 14 pcg vss}
