@@ -160,7 +160,7 @@ horizontal met3 tracks. Every terminal reaches the track of its net on a met2
 stub. A net that spans more than one channel, and every port, is joined on a
 vertical met4 spine that runs over the rows, and each port is labelled on its
 spine. Each long resistor is one snake of the kit's generator, so the
-extracted core holds about as many devices as the schematic. The picture is
+extracted core has one resistor for each of the schematic's. The picture is
 drawn from the built GDS by `layout/plot.py`.
 
 ![PTAT core layout](ptat_core_layout.png)
