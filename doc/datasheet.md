@@ -159,8 +159,8 @@ The devices stand in rows, and the rows alternate with channels of
 horizontal met3 tracks. Every terminal reaches the track of its net on a met2
 stub. A net that spans more than one channel, and every port, is joined on a
 vertical met4 spine that runs over the rows, and each port is labelled on its
-spine. Each long resistor is one snake of the kit's generator, so the
-extracted core has one resistor for each of the schematic's. The picture is
+spine. Each long resistor of the schematic is one snake of the kit's
+generator, drawn and extracted as a single device. The picture is
 drawn from the built GDS by `layout/plot.py`.
 
 ![PTAT core layout](ptat_core_layout.png)
