@@ -33,8 +33,6 @@ setplot noise1
 let first = 0 * onoise_spectrum
 let first = first + (onoise.m.xa.xcore.xm_ia.msky130_fd_pr__nfet_01v8)^2
 let first = first + (onoise.m.xa.xcore.xm_ib.msky130_fd_pr__nfet_01v8)^2
-let first = first + (onoise.m.xa.xcore.xm_ia2.msky130_fd_pr__nfet_01v8)^2
-let first = first + (onoise.m.xa.xcore.xm_ib2.msky130_fd_pr__nfet_01v8)^2
 let first = first + (onoise.m.xa.xcore.xm_ld.msky130_fd_pr__pfet_01v8)^2
 let first = first + (onoise.m.xa.xcore.xm_lo.msky130_fd_pr__pfet_01v8)^2
 let density_1k = sqrt(first[40]) / 2

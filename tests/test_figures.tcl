@@ -116,6 +116,7 @@ test ratio-missing {a missing reading fails at 100 %} {
 # ready drops for 5 us at each time in glitches. With probe set, the record
 # runs to 1.6 ms and the step probe holds inp - inn at 40 uV for four periods
 # from eight periods after done, then at -5 uV, while V_REF moves by 10 mV.
+# probe 1 ends on code 35 at -95 uV, probe 2 on code 27 at +170 uV.
 proc synthetic_wake {vptat {done_at 800e-6} {glitches {}} {probe 0}} {
     set period 30.517578e-6
     set probe_from [expr {$done_at + 8 * $period}]
@@ -152,11 +153,12 @@ proc synthetic_wake {vptat {done_at 800e-6} {glitches {}} {probe 0}} {
         if {$probing} {
             set plus [expr {$t < $probe_mid ? 1.00004 : 0.999995}]
         } else {
-            set plus [expr {$t < 400e-6 ? 1.0003 : 1.00001}]
+            set plus [expr {$t < 400e-6 ? 1.0003 : ($probe == 1 ? 0.999905 : ($probe == 2 ? 1.00017 : 1.00001))}]
         }
         lappend column(v(x1.xanalog.xcore.inp)) $plus
         lappend column(v(x1.xanalog.xcore.inn)) 1.0
-        foreach bit {5 4 3 2 1 0} level {1 0 1 0 0 1} {
+        set levels [expr {$probe == 1 ? {1 0 0 0 1 1} : ($probe == 2 ? {0 1 1 0 1 1} : {1 0 1 0 0 1})}]
+        foreach bit {5 4 3 2 1 0} level $levels {
             lappend column(v(trim$bit)) [expr {1.8 * $level}]
         }
     }
@@ -208,13 +210,19 @@ set wake_probe [wake::figures [synthetic_wake [measure::vptat_expected 27] 800e-
 test wake-probe-step {the 31 to 32 step is 45 uV, low minus high} {
     near [dict get $wake_probe step_31_32_uv] 45.0 1e-6
 } 1
-test wake-probe-residue {a 10 uV residue is 0.222 of that step} {
-    list [near [dict get $wake_probe residue_uv] 10.0 1e-6] [near [dict get $wake_probe residue_lsb] [expr {10.0 / 45.0}] 1e-6]
-} {1 1}
+test wake-probe-residue {code 35 at -95 uV against -5 uV at 32 is a 30 uV step, -3.17 steps} {
+    list [near [dict get $wake_probe residue_uv] -95.0 1e-6] [near [dict get $wake_probe lsb_uv] 30.0 1e-6] \
+        [near [dict get $wake_probe residue_lsb] [expr {-95.0 / 30.0}] 1e-6]
+} {1 1 1}
 test wake-probe-vref {V_REF and the code are read before the probe} {
     list [near [dict get $wake_probe vref_mv] 112.0 1e-6] [dict get $wake_probe trim_code] \
         [near [dict get $wake_probe ready_us] 790.0 1e-3]
-} {1 41 1}
+} {1 35 1}
+test wake-probe-low-code {code 27 at +170 uV against +40 uV at 31 is a 32.5 uV step} {
+    set figures [wake::figures [synthetic_wake [measure::vptat_expected 27] 800e-6 {} 2] 27 1.8]
+    list [dict get $figures trim_code] [near [dict get $figures lsb_uv] 32.5 1e-6] \
+        [near [dict get $figures residue_lsb] [expr {170.0 / 32.5}] 1e-6]
+} {27 1 1}
 test wake-no-probe {a record too short for the probe prints no step} {
     dict exists $wake_alive step_31_32_uv
 } 0

@@ -165,13 +165,24 @@ proc wake::figures {table temp_c vdd} {
     lappend result vref_mv [expr {1e3 * $vref_final}]
     lappend result trim_code [trim_code $table [expr {$t_probe ne "" ? $t_probe - 1e-6 : $t_end}]]
 
-    # closed-loop step from code 31 to 32, and the residue in that step
+    # Closed-loop step from code 31 to 32, and the residue in the mean step
+    # between the found code and the nearer of 31 and 32 (the 31 to 32 step
+    # itself when the code is one of them).
     if {$t_probe ne "" && $window_ok} {
+        set code [trim_code $table [expr {$t_probe - 1e-6}]]
         set low [loop_offset $table [expr {$t_probe + 4 * $period - 1e-6}]]
         set high [loop_offset $table [expr {$t_probe + 8 * $period - 1e-6}]]
         set step [expr {$low - $high}]
+        if {$code < 31} {
+            set lsb [expr {($residue - $low) / (31 - $code)}]
+        } elseif {$code > 32} {
+            set lsb [expr {($high - $residue) / ($code - 32)}]
+        } else {
+            set lsb $step
+        }
         lappend result step_31_32_uv [expr {1e6 * $step}] residue_uv [expr {1e6 * $residue}]
-        lappend result residue_lsb [expr {abs($step) > 1e-7 ? $residue / $step : $fail_time}]
+        lappend result lsb_uv [expr {1e6 * $lsb}]
+        lappend result residue_lsb [expr {abs($lsb) > 1e-7 ? $residue / $lsb : $fail_time}]
     }
     return $result
 }

@@ -84,14 +84,13 @@ lists the figures of each run.
 
 ## Set-up
 
-Three commands are used. The tools come with the machine (ngspice 45 with
-Verilator for d_cosim, Icarus Verilog, Magic 8.3, OpenROAD-flow-scripts, the sky130A
+Two commands are used. The tools come with the machine (ngspice 45 with
+Verilator for d_cosim, Icarus Verilog, OpenROAD-flow-scripts, the sky130A
 PDK under `$PDK_ROOT`) and `signoff`, the sign-off tool this project needs.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the controller's co-simulation library and runs the wake-up at tt, printing V_REF, the bias currents, the trim code and the time to done |
-| `make layout` | draws the PTAT core in Magic into `build/layout/ptat_core.gds` |
 | `make test` | runs the unit tests of the project's measurements, then `signoff run` on every configuration in `signoff/`, and prints the open items of `signoff/pending` |
 | `make crossed` | runs the start-up, loop, compliance, supply rejection and wake-up benches once at nine crossed corners of the supply, temperature, process and passive ranges, outside CI, and writes `build/crossed/summary.md` |
 
@@ -106,7 +105,6 @@ calls `make test`.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the macro top `gamutbias.spice` |
 | `rtl/` | the controller and its co-simulation wrapper |
-| `layout/` | the PTAT core drawn in Magic Tcl, and its plot |
 | `benches/` | ngspice testbenches and their Tcl measurements |
 | `model/` | the λ code table generator |
 | `flow/` | the controller through the stock OpenROAD flow on sky130hd |

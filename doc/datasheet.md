@@ -151,52 +151,7 @@ DAC is fed a PTAT current, so its step grows by 15 % from 27 to 85 °C.
 Toggling en recalibrates, but it removes V_REF and both bias currents for
 about 0.8 ms, so a converting ADC must pause.
 
-## 7. PTAT core layout
-
-The PTAT core is drawn in Magic by `layout/ptat_core.tcl` from the kit's
-device generators, and `make layout` writes `build/layout/ptat_core.gds`.
-The devices stand in rows, and the rows alternate with channels of
-horizontal met3 tracks. Every terminal reaches the track of its net on a met2
-stub. A net that spans more than one channel, and every port, is joined on a
-vertical met4 spine that runs over the rows, and each port is labelled on its
-spine. Each long resistor of the schematic is one snake of the kit's
-generator, drawn and extracted as a single device. The picture is
-drawn from the built GDS by `layout/plot.py`.
-
-![PTAT core layout](ptat_core_layout.png)
-
-The matched parts are arranged as follows.
-
-| Part | Arrangement |
-|---|---|
-| pnp pair | 3 × 3 pnp_05v5_W3p40L3p40 units, the unit of branch A at the centre |
-| R1 and R2 | 134.2 µm res_high_po segments in the order R2 R1 R2, four times, a dummy at each end |
-| Base resistors | two 103.6 µm segments each in the order A B B A, a dummy at each end |
-| Copies A, B, vptat, I_P and I_N on pg | four 20/10 units each in two cross-coupled rows (A B V P N N P V B A over N P V B A A B V P N), a dummy at each end, their source resistors in the rows above |
-| OTA pair and loads | units in two cross-coupled rows (A B B A over B A A B), dummies at the ends |
-| Trim DAC | 2.5/8 units in an 8 × 8 core, each bit point-symmetric about its centre, in a ring of dummies, with the root diode in 10/8 units at the end of each row |
-| MIM capacitors | beside the pnp array, over no device or wire |
-
-`signoff run signoff/ptat_core.toml` judges the drawn core alone, with the
-results below. Antenna and density rules are not run.
-
-| Check | Result |
-|---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | no error |
-| LVS against `cells/ptat_core.spice` | match |
-| Area | 262 200 µm² (260.6 × 1006.2 µm) |
-| Extracted wiring capacitance | 7.29 pF |
-| Loop phase margin of the extracted core | 70.2° at tt, 71.1° at slow_cold, 67.1° at fast_hot |
-| Planted swap of the unit's base resistor onto the eight's base net | caught by LVS |
-
-The `core_loop` bench closes the core alone through the hold switch of
-cal_hold onto a 2.5 pF MIM capacitor from pg to vdd. ichain_p and ichain_n
-drive res_high_po loads of 865 and 325 kΩ, and vptat has a 100 fF probe. On
-the schematic it gives 70.0° at tt, within a degree of `loop_stability` on
-the whole macro. The macro's own benches still simulate
-the schematic of the core.
-
-## 8. Verification status
+## 7. Verification status
 
 Every binding row measured on transistors is met on the schematic at the
 three corners, with six mismatch samples where the row asks for them. The
@@ -205,8 +160,8 @@ items below are open and stand in `signoff/pending`.
 | Item | State |
 |---|---|
 | Verilog-A model, λ fit and its three tests | not built, so shunt_ratio_error and model_agreement are not measured |
-| Planted fault in the model | not planted, because the model is not built |
-| Macro benches on the extracted core | the core is extracted and judged alone (section 7); the macro's benches still simulate its schematic |
+| PTAT core layout, DRC, LVS and extraction | not drawn; every figure is from the schematic |
+| Planted faults in the model and the layout | not planted, because those parts are not built |
 | Supply rejection at 10 kHz | 24.1 dB against the 30 dB stretch goal |
 | Temperature-flat trim reference | not built; the held-code error is printed but gates nothing |
 | Decision noise in the V_PTAT budget | estimated (section 5) but not yet in the budget or the reported error |

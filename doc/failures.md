@@ -195,6 +195,17 @@ the comparator has no bias until the core's bias rises and its output floated
 high. Fix: a pfet gated by en holds the comparator's output in the safe state
 while the macro is off.
 
+## Rework of the core
+
+Entries 26 to 39 were met while reworking the core for a temperature-flat
+trim root (the pnp base currents and a copy of the first stage's load
+current in the DAC's root diode), a unit-source trim DAC, a latched ready, a
+re-test of the found code's boundary, cheaper bias branches and larger
+precision copies. The rework is kept in the repository's history and is not
+the sign-off netlist: its last simulations still showed a 184 % vptat
+overshoot at start-up at -40 C, one fall of ready there, and trial codes
+decided before the slower loop had settled (entry 40).
+
 ## 26. The base-current lift left the OTA no headroom at slow_cold
 
 With the trim root on the pnp bases, the base lift became a diode voltage,
@@ -321,7 +332,20 @@ a load; every code from 16 to 63 starts at the three corners.
 
 The residue after calibration was positive in every run, 12 to 50 uV, up to
 one step. The search keeps the highest code whose TEST reads low, so it
-leaves the residue between zero and one step, and the spare unit into d1 put
-the nulls on the codes themselves. Fix: the spare unit is gone, the 63 units
-span -63 to +63 unit currents, every null lies half a step between two codes,
-and the residue is centred on zero.
+leaves the residue between zero and one step wherever the offset puts the
+null; removing the DAC's spare unit only moved every null by half a step and
+changed nothing. Fix: a half-step unit sinks from d1 during TEST only, so
+TEST reads half a step low and the residue lies within half a step of zero.
+In two mismatch samples at tt and -40 C the residue then read 2.5 and
+19.6 uV.
+
+## 40. Trial codes decided before the loop settled
+
+With the four-times larger copies the loop's crossover fell from about
+12 kHz to 8 kHz, and one TRY cycle no longer let it settle after the kick of
+the previous TEST. TEST reads the instantaneous closed-loop error, not the
+settled residue, so the wake-up at tt and -40 C rejected code 28 while its
+settled residue was +120 uV and ended three codes below the null. Halving
+the Miller capacitor brought the crossover back to 12 to 14 kHz with 65 to
+69 degrees of margin, but the same wake-up then overshot to 184 % at
+start-up. Not fixed; this is why the rework is not the sign-off netlist.
