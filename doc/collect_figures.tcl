@@ -81,10 +81,10 @@ puts "netlist. A run named with a sample carries that mismatch sample."
 puts ""
 puts "## Wake-up (bench wake)"
 puts ""
-table $spec wake {ready_us done_us core_ready_us function_error_pct vref_mv ccia_na int_na idd_ua offset_before_uv offset_after_uv trim_code}
+table $spec wake {ready_us core_ready_us ready_falls function_error_pct vref_mv ccia_na int_na idd_ua offset_before_uv offset_after_uv trim_code residue_uv lsb_uv residue_lsb step_31_32_uv}
 puts "## V_PTAT ratio (bench ptat_ratio)"
 puts ""
-table $spec ptat_ratio {error_pct error_held_pct code_m40 code_m10 code_27 code_55 code_85}
+table $spec ptat_ratio {error_pct error_recal_pct error_held_pct noise_nv_rthz_m40 noise_nv_rthz_27 noise_nv_rthz_85 code_m40 code_m10 code_27 code_55 code_85}
 puts "## Start-up (bench startup)"
 puts ""
 table $spec startup {start_us start_step_us start_ramp10u_us start_ramp1m_us code_step code_ramp10u code_ramp1m}

@@ -9,7 +9,8 @@ The plan of the macro was reviewed before design work by reviewers who had
 only the specification and the plan. They worked concrete cases through it
 (headroom, range, stability and start-up at the worst corner, the logic's
 sequences, the CPU time of the longest run) and reported the faults they
-could show. A second reading of the plan added three cases (S1 to S3). The
+could show. A second reading of the plan added three cases (S1 to S3), and a
+review of the first cut added L1 to L6 and C1 to C5. The
 table below keeps each finding, its fix and the run that covers it.
 
 2. Findings
@@ -87,7 +88,7 @@ run that produced it and says whether the netlist was the schematic.
      - moderate
      - ptat_ratio's wakes stop 100 us after done; the wake's CPU time and CI's time are recorded in the README.
      - The CI run's time.
-     - wake at tt takes 27.3 s of CPU for 1.4 ms; the CI run's time is in the README.
+     - wake at tt takes about 52 s of CPU for 1.5 ms; the CPU time of CI is in the README.
    * - R11
      - V_REF's nominal and V_CT depend on open choices (DTMOST length, R_P).
      - moderate
@@ -109,12 +110,84 @@ run that produced it and says whether the netlist was the schematic.
    * - S2
      - The V_PTAT row recalibrates at every temperature and hides the drift of a running macro.
      - serious
-     - Not fixed: the trim DAC is still fed a PTAT current. error_held_pct is printed but gates nothing.
-     - ptat_ratio's error_held_pct.
-     - ptat_ratio at tt, 6 samples: error_held_pct up to 0.262 %, within 0.02 % of the recalibrated figure; still open, see Fix.
+     - error_pct is now the worse of the recalibrated case and the 27 C code held at -40 and 85 C, so the locked row judges both. The trim DAC of the sign-off netlist is still fed a PTAT current; the flat root is in the rework (L3).
+     - ptat_ratio at every corner with 6 samples.
+     - ptat_ratio, 6 samples a corner: error_pct worst 0.282 % (fast_hot sample 4, the held case), recalibrated worst 0.246 %. Schematic, with the decision noise of S3 counted.
    * - S3
      - Calibration decision noise is missing from the budget.
      - moderate
-     - The input-stage tail is 600 nA, which halves the decision noise of a 300 nA tail. The noise is not yet in the budget or the reported error.
-     - A .noise estimate, not yet run.
-     - noise bench at tt (estimate from .noise, run by signoff sim): 109 nV/sqrt(Hz) input-referred at 1 kHz, about 19.7 uV rms a decision (0.43 LSB), 17.6 to 21.2 uV over the corners. Not yet in the budget.
+     - Counted in error_pct by simulation (C4).
+     - ptat_ratio at every corner with 6 samples.
+     - .noise gives 92 to 126 nV/sqrt(Hz) input-referred at 1 kHz from -40 to 85 C; with it, error_pct is met in every sample (S2). Schematic.
+   * - L1
+     - The calibration lands off the null: in 5 of 21 wake-ups the offset after calibration was worse than before, each ending on code 31.
+     - serious
+     - Not fixed in the sign-off netlist. Two causes were found in the rework: the M-2M carry (C1), and the search itself, which keeps the highest code that tests low and so leaves the residue between zero and one step. A half-step unit that sinks from d1 during TEST only centres it (doc/failures.md, entry 39). The wake bench now prints the residue and the closed-loop 31 to 32 step of every run.
+     - wake at every corner with 6 samples (residue_uv, residue_lsb, step_31_32_uv).
+     - Sign-off netlist: residue +7 to +82 uV over 21 runs, all positive, more than one mean step in four samples (up to 1.75). Rework, tt at -40 C, two samples: 2.5 and 19.6 uV. Schematic.
+   * - L2
+     - Decision noise of 19.7 uV rms a one-cycle decision (0.43 LSB) eats the V_PTAT margin.
+     - serious
+     - Counted in error_pct (C4). The longer integration of the found code's boundary (C2) is in the rework only.
+     - ptat_ratio at every corner with 6 samples.
+     - See S2 and S3.
+   * - L3
+     - A held code drifts: the PTAT trim against a flat offset gave error_held_pct 0.282 %.
+     - serious
+     - error_pct takes the held case (S2). The rework feeds the DAC's root diode with the pnp base currents, which fall with temperature, and a copy of the first stage's load current; the input-referred LSB then stays within 1.5 % at tt and fast_hot and 4 % at slow_cold from -40 to 85 C, against 22 % for the PTAT root.
+     - ptat_ratio (error_pct, error_recal_pct, error_held_pct).
+     - Sign-off netlist: held worst 0.282 %. Rework: LSB flatness from transient operating points at codes 16 and 48; the rework's ratio runs are not clean (entry 40).
+   * - L4
+     - Supply current has 8 % margin (1.846 uA against 2 uA).
+     - moderate
+     - Not in the sign-off netlist. In the rework the base currents lift vbase through the root diode (no base-lift copy), the OTA-bias copy draws a quarter of I_core, bias_dist's copy half with a 1:1 re-mirror, and a third-current copy senses start-up.
+     - wake at tt (idd_ua).
+     - Sign-off netlist 1.846 uA. Rework 1.64 to 1.67 uA in the operating point and the wake at tt.
+   * - L5
+     - Start-up has 13 % margin (130 us against 150 us at slow_cold on the 10 us ramp).
+     - moderate
+     - Not in the sign-off netlist. The rework feeds nbias directly, uses small sense and OTA-bias copies that follow pg within 1 us, ties o1 to d1 while the kick lasts, and lifts vbase during and after the kick.
+     - startup at every corner.
+     - Sign-off netlist 130.1 us (slow_cold, 10 us ramp). Rework 28 to 69 us after the ramp and 26 to 79 us after en, from the core alone; a 184 % overshoot at tt and -40 C remains.
+   * - L6
+     - The search's own transients can reset the controller through ready.
+     - serious
+     - The wake bench counts ready's falls with en high and fails the run on any. The rework latches ready (set on core current and regulation, cleared by en or core current only).
+     - wake at every corner with 6 samples (ready_falls).
+     - Sign-off netlist: no fall in 21 wake-ups. Rework: a 5 us solver step once flipped the latch during a start-up overshoot (entry 35).
+   * - C1
+     - The M-2M ladder's 31 to 32 step is about 2 LSB at 1 sigma.
+     - serious
+     - The rework uses binary-weighted units of W/L 2.5/8, each its own device (about 0.2 LSB at 1 sigma); lumping a bit into one wide device had put 0.6 LSB of systematic error at the carry.
+     - wake at every corner with 6 samples (step_31_32_uv).
+     - Sign-off netlist: -117 to +123 uV against about 46 uV nominal, non-monotonic in 13 of 18 samples. Rework nominal at tt: 33.5 uV against 36.6 uV for the steps either side.
+   * - C2
+     - Early bits decide a quarter of the code boundaries, 31|32 by bit 5.
+     - serious
+     - In the rework the controller re-tests the found code's other boundary (code + 1 when odd, the code itself when even) in a three-cycle TEST and moves one code when it disagrees; the logic bench plants a wrong first decision and checks that 31 and 32 are mended.
+     - logic_bench.
+     - Rework: 8767 checks, no failure. Not in the sign-off controller.
+   * - C3
+     - The wake has two spare cycles, and the noise line had no budget.
+     - serious
+     - The re-test costs four cycles; the rework's wake-up ends 883 us (tt) and 913 us (slow_cold) after en. The comparator is strobed once, in the last cycle of each TEST, in both controllers.
+     - wake at every corner.
+     - Sign-off netlist 791 us worst.
+   * - C4
+     - Both ways of counting the noise were wrong.
+     - serious
+     - ptat_ratio sizes the amplifier's input noise from .noise of the closed loop at each temperature (the operating point checked live) and adds it in its own copy of the netlist as a seeded Gaussian source in series with the amplifier's inp side, live only while cal is high, a sample every 5 us. Each calibration takes the sequence from another point.
+     - ptat_ratio at every corner with 6 samples.
+     - See S2 and S3.
+   * - C5
+     - The supply table was 0.5 uA below the netlist.
+     - moderate
+     - The rework's branch currents were read from operating points and its supply from the wake's transient.
+     - wake at tt (idd_ua).
+     - See L4.
+   * - X1
+     - Crossed corners: ss at 1.7 V and 85 C; ff at 1.7 V and -40 and 85 C; passives high and low at tt, low at ss, high at ff.
+     - moderate
+     - `make crossed` runs loop_stability, startup, compliance, psrr and wake once at nine crossings, outside CI (doc/crossed_corners.md).
+     - make crossed.
+     - Sign-off netlist: every row met except start-up on the 10 us ramp, 152.0 us at ff, 1.7 V, -40 C and 152.2 us at tt with passives high (listed in signoff/pending). Schematic.

@@ -25,6 +25,8 @@ set rows {
     ccia_na       "ibias_ccia"                   nA
     int_na        "ibias_int"                    nA
     trim_code     "trim code found"              {}
+    residue_uv    "offset left by the calibration" uV
+    step_31_32_uv "closed-loop step, 31 to 32"   uV
     done_us       "enable to done"               us
     ready_us      "enable to done, V_REF settled" us
     idd_ua        "supply current, less outputs"  uA

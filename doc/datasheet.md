@@ -102,7 +102,8 @@ take steps of 0.0175 %/°C so that the table spans the specified 0.25 to
 ## 5. Electrical characteristics
 
 The figures below come from one `signoff run signoff/gamutbias.toml` on the
-schematic netlist, with estimated wire loads and no extracted layout. The
+schematic netlist, with estimated wire loads and no extracted layout, in the
+clean-clone CI run recorded in the README. The
 corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.7 V, −40 °C, resistors and
 capacitors high) and fast_hot (ff, 1.9 V, 85 °C, low). Where a row is held
 with mismatch, six fixed-seed samples were run at each corner besides the
@@ -112,13 +113,16 @@ nominal run. doc/figures.md lists every run's figures.
 |---|---|---|---|---|---|
 | V_REF, 0.30 %/°C code | 27 °C, tt | | 111.4 | | mV |
 | V_REF error against 112 mV (1 + 0.003 (T − 27)) | every corner and sample | | | 1.45 | % |
-| V_PTAT ratio error against T/300.15 K, −40 to 85 °C | recalibrated, 6 samples a corner | | | 0.265 | % |
+| V_PTAT ratio error against T/300.15 K, −40 to 85 °C | worse of recalibrated and 27 °C code held, decision noise counted, 6 samples a corner | | | 0.282 | % |
+| V_PTAT ratio error, recalibrated at each temperature | 6 samples a corner | | | 0.282 | % |
 | V_PTAT ratio error, code held from 27 °C | at −40 and 85 °C, 6 samples a corner | | | 0.282 | % |
 | Loop offset before calibration | 6 samples a corner | | | 217 | µV |
 | Loop offset after calibration | 6 samples a corner | | | 81.7 | µV |
 | Trim LSB, input-referred | 27 °C, tt | | 46 | | µV |
-| Calibration decision noise, estimate from .noise | tt (17.6 to 21.2 over the corners) | | 19.7 | | µV rms |
-| Enable to done, V_REF within 0.1 % | every corner | 760.6 | | 791.1 | µs |
+| Amplifier input noise density at 1 kHz, estimate from .noise | −40 to 85 °C, every corner | 92 | | 125 | nV/√Hz |
+| Offset left by the calibration | 6 samples a corner, in the mean step near the code | | | 1.75 | steps |
+| Closed-loop trim step from code 31 to 32 | 6 samples a corner | −117 | | 123 | µV |
+| Enable to done, V_REF within 0.1 % | every corner, and 6 samples a corner | 760.6 | | 821.6 | µs |
 | Core start-up to 1 % | en step, 10 µs and 1 ms ramps | | | 130.0 | µs |
 | ibias_ccia | 27 °C, tt | | 413.6 | | nA |
 | ibias_int | 27 °C, tt | | 206.8 | | nA |
@@ -131,25 +135,37 @@ nominal run. doc/figures.md lists every run's figures.
 
 The offsets are the closed-loop difference between the amplifier's inputs.
 Before calibration the trim is at mid-scale; after calibration it holds the
-code found. The supply rejection at 10 kHz misses its 30 dB stretch goal. The
-decision noise is an estimate from .noise of the closed loop at tt, because
-ngspice has no periodic noise analysis: half the first stage's contribution
-to the vptat noise density at 1 kHz, taken as flat over the 32.8 kHz noise
-bandwidth of a 15.26 us decision. No row uses it, so `signoff run` skips the
-noise bench; its figures come from `signoff sim signoff/gamutbias.toml noise`
-at each corner.
+code found. The offset left by the calibration is given in the mean closed-
+loop step between the code found and the nearer of codes 31 and 32, which
+the wake testbench forces for four cycles each after done; the step from 31
+to 32 itself shows the M-2M DAC's carry, negative (non-monotonic) in 13 of
+18 samples. The supply rejection at 10 kHz misses its 30 dB stretch goal.
+The noise density is an estimate from .noise of the closed loop, because
+ngspice has no periodic noise analysis (section 6).
 
 ## 6. Calibration over temperature
 
 The trim step is a ratio of the core current and scales with absolute
 temperature, while the amplifier's offset is a threshold mismatch and barely
 moves. A code found at one temperature therefore leaves a residue at another.
-At −40 and 85 °C with the 27 °C code held, the V_PTAT ratio error of the
-six mismatch samples stayed within 0.282 %, against 0.265 % when the macro
-recalibrates at each temperature (`ptat_ratio`, error_held_pct). The trim
-DAC is fed a PTAT current, so its step grows by 15 % from 27 to 85 °C.
-Toggling en recalibrates, but it removes V_REF and both bias currents for
-about 0.8 ms, so a converting ADC must pause.
+The V_PTAT ratio row is judged on the worse of two cases: the macro
+recalibrated at each of −40, −10, 27, 55 and 85 °C, and the 27 °C code held
+at −40 and 85 °C. In the six mismatch samples of each corner the held case
+reached 0.282 % and the recalibrated one 0.282 %, in the same sample
+(fast_hot sample 4) (`ptat_ratio`, error_pct,
+error_held_pct and error_recal_pct). Toggling en recalibrates, but it removes
+V_REF and both bias currents for about 0.8 ms, so a converting ADC must
+pause.
+
+The decision noise of the calibration is counted in those figures by
+simulation. At each temperature the amplifier's input-referred noise density
+is taken from .noise of the closed loop at 1 kHz (92 to 125 nV/√Hz from −40
+to 85 °C over the corners), and a seeded Gaussian source of that density is placed in
+series with the amplifier's input in the bench's own copy of the netlist,
+live only while the loop is open for TEST. ngspice has no periodic noise
+analysis, so the density is an estimate from .noise; the 1 kHz value
+includes some flicker noise and is taken as flat over the decisions'
+bandwidth.
 
 ## 7. Verification status
 
@@ -160,11 +176,11 @@ items below are open and stand in `signoff/pending`.
 | Item | State |
 |---|---|
 | Verilog-A model, λ fit and its three tests | not built, so shunt_ratio_error and model_agreement are not measured |
-| PTAT core layout, DRC, LVS and extraction | not drawn; every figure is from the schematic |
-| Planted faults in the model and the layout | not planted, because those parts are not built |
+| PTAT core layout, DRC, LVS and extraction | drawn and clean only for a reworked core that is not yet the sign-off netlist; every figure here is from the schematic |
+| Planted faults in the model and the layout | not in the sign-off configuration |
 | Supply rejection at 10 kHz | 24.1 dB against the 30 dB stretch goal |
-| Temperature-flat trim reference | not built; the held-code error is printed but gates nothing |
-| Decision noise in the V_PTAT budget | estimated (section 5) but not yet in the budget or the reported error |
+| Trim DAC carry, calibration residue, flat trim root, boundary re-test, latched ready, supply and start-up targets | open in the sign-off netlist; built and simulated in the reworked core, whose start-up still overshoots at −40 °C |
+| Crossed corners | start-up on the 10 µs ramp reads 152.0 µs at ff, 1.7 V, −40 °C and 152.2 µs at tt with passives high, against 150 µs (doc/crossed_corners.md) |
 
 The controller passes its self-checking testbench (6533 checks), the reset
 test in Icarus and the stock OpenROAD flow on sky130hd with no violation and
