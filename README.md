@@ -95,7 +95,8 @@ machine (1417 s in `make test`), and 150 CPU-minutes (8908 s user and 96 s
 system), so a 2-core machine needs about 75 minutes. The V_PTAT ratio bench
 is the largest part, six mismatch samples at three corners of five 1.1 ms
 wake-ups and two held-code wake-ups each. The wake-up at tt (1.5 ms of
-simulated time, controller through d_cosim) takes about 52 s of CPU.
+simulated time, controller through d_cosim) took 52 s of CPU when timed
+alone with `signoff sim signoff/gamutbias.toml wake --corner tt --samples 0`.
 
 Three settings keep this down. ngspice cuts trtol from 7 to 1 in any deck
 with XSPICE devices, so `set xtrtol=7` restores the default. The whole-macro

@@ -349,3 +349,20 @@ settled residue was +120 uV and ended three codes below the null. Halving
 the Miller capacitor brought the crossover back to 12 to 14 kHz with 65 to
 69 degrees of margin, but the same wake-up then overshot to 184 % at
 start-up. Not fixed; this is why the rework is not the sign-off netlist.
+
+## 41. The noise sizing read a third of the noise
+
+In one mismatch sample at 27 C the V_PTAT ratio bench read 36.9 nV/sqrt(Hz)
+of input noise against about 108 at the temperatures beside it. The
+operating point of its .noise deck had failed and fallen back to a
+transient one that left the core off its regulating point, and the density
+was taken there. Fix: the deck sets node values near the closed-loop point,
+and the bench stops with an error unless vptat shows a live core before the
+density is used.
+
+## 42. The step probe's file came out empty
+
+The wake testbench first wrote the probe's code with `shell echo 31 >
+probe_trim`. ngspice takes the redirection for its own output, so the file
+was created empty, the co-simulation wrapper found no code in it and ended
+the run. Fix: ngspice's own `echo 31 > probe_trim`, which writes the file.
