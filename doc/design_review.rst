@@ -148,7 +148,7 @@ run that produced it and says whether the netlist was the schematic.
      - moderate
      - Not in the sign-off netlist. The rework feeds nbias directly, uses small sense and OTA-bias copies that follow pg within 1 us, ties o1 to d1 while the kick lasts, and lifts vbase during and after the kick.
      - startup at every corner.
-     - Sign-off netlist 130.1 us (slow_cold, 10 us ramp). Rework 28 to 69 us after the ramp and 26 to 79 us after en, from the core alone; a 184 % overshoot at tt and -40 C remains.
+     - Sign-off netlist 130.1 us (slow_cold, 10 us ramp). Rework, the analog blocks with static controls and no controller, at the three corners: 28 to 69 us after the ramp and 26 to 79 us after en; the rework's wake-up at tt and -40 C still overshoots to 184 %. Schematic.
    * - L6
      - The search's own transients can reset the controller through ready.
      - serious
@@ -160,7 +160,7 @@ run that produced it and says whether the netlist was the schematic.
      - serious
      - The rework uses binary-weighted units of W/L 2.5/8, each its own device (about 0.2 LSB at 1 sigma); lumping a bit into one wide device had put 0.6 LSB of systematic error at the carry.
      - wake at every corner with 6 samples (step_31_32_uv).
-     - Sign-off netlist: -117 to +123 uV against about 46 uV nominal, non-monotonic in 13 of 18 samples. Rework nominal at tt: 33.5 uV against 36.6 uV for the steps either side.
+     - Sign-off netlist: -117 to +123 uV against about 46 uV nominal, non-monotonic in 13 of 18 samples. Rework, operating points at tt with codes 30 to 33 forced, no mismatch: 33.5 uV against 36.6 uV for the steps either side. Schematic.
    * - C2
      - Early bits decide a quarter of the code boundaries, 31|32 by bit 5.
      - serious
