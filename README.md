@@ -90,9 +90,10 @@ codes before its loop settles (doc/failures.md, entries 26 to 40).
 
 ## Run time
 
-The whole of `.ci/run` on a clean clone took 23.6 minutes on the 8-core
-machine (1417 s in `make test`), and 150 CPU-minutes (8908 s user and 96 s
-system), so a 2-core machine needs about 75 minutes. The V_PTAT ratio bench
+Two runs of `.ci/run` on clean clones of this tree took 23.6 and 22.6
+minutes on the 8-core machine (1417 and 1359 s in `make test`), and 150 and
+137 CPU-minutes (user and system time), so a 2-core machine needs about 70
+to 75 minutes. The results table above is from the first of them. The V_PTAT ratio bench
 is the largest part, six mismatch samples at three corners of five 1.1 ms
 wake-ups and two held-code wake-ups each. The wake-up at tt (1.5 ms of
 simulated time, controller through d_cosim) took 52 s of CPU when timed
