@@ -15,7 +15,7 @@ CROSSED_BENCHES := loop_stability startup compliance psrr wake
 CROSSED_CORNERS := $(shell awk '/^\[/ { in_corner = ($$1 == "[[corner]]") } \
                        in_corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(CROSSED_CONFIG))
 
-.PHONY: all cosim wake test unit signoff pending crossed clean
+.PHONY: all cosim wake layout test unit signoff pending crossed clean
 
 # -----------------------------------------------------------------------------
 # Main job: wake-up at typical
@@ -26,6 +26,22 @@ wake: cosim
 	@mkdir -p $(BUILD)
 	signoff sim signoff/gamutbias.toml wake --corner tt --samples 0 | tee $(BUILD)/wake_tt.txt
 	@tclsh tests/show_wake.tcl $(BUILD)/wake_tt.txt
+
+# -----------------------------------------------------------------------------
+# Drawn PTAT core
+# -----------------------------------------------------------------------------
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/ptat_core.gds
+
+# Magic exits 0 after a script error, so the GDS is removed first and its
+# absence is the failure.
+$(BUILD)/layout/ptat_core.gds: layout/ptat_core.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ptat_core.tcl \
+	    > $(BUILD)/layout/magic.log 2>&1 < /dev/null || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+	test -f $@ || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Controller co-simulation library
@@ -51,7 +67,7 @@ test: unit signoff pending
 unit:
 	tclsh tests/run.tcl
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \

@@ -65,7 +65,7 @@ xc_vn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * absolute temperature for the live-core check
 btk tk 0 v = temper + 273.15
 
-.nodeset v(pg)=0.45 v(xcore.na)=0.85 v(xcore.nb)=0.85 v(xcore.inp)=0.85 v(xcore.inn)=0.85 v(xcore.nbias)=0.5 v(xcore.ng)=0.8 v(xcore.vstr)=0.9 v(xcore.det)=0 v(xcore.o1)=0.8 v(xcore.d1)=0.8 v(xcore.tail)=0.3 v(xcore.vbase)=0.25
+.nodeset v(pg)=0.35 v(xcore.na)=1.0 v(xcore.nb)=1.0 v(xcore.inp)=1.0 v(xcore.inn)=1.0 v(xcore.nbias)=0.52 v(xcore.vstr)=0.8 v(xcore.det)=0 v(xcore.ok1)={vdd} v(xcore.o1)=0.8 v(xcore.d1)=0.8 v(xcore.tail)=0.35 v(xcore.vbase)=0.33 v(vptat)=0.1
 
 .control
 save all

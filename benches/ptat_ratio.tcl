@@ -32,7 +32,8 @@ foreach temp_c $temperatures {
 }
 
 # Held: the code found at 27 C is forced at both ends of the range, where the
-# drift of a held code is largest.
+# drift of a held code is largest. With no search to run, done rises eight
+# cycles after ready and the run stops at 0.5 ms.
 set code [dict get [dict get $recalibrated 27] code]
 set held_folder [file join $folder held]
 file mkdir $held_folder
@@ -40,7 +41,7 @@ macro::write_text [file join $held_folder hold_trim] "$code\n"
 set held [list 27 [dict get $recalibrated 27]]
 foreach temp_c {-40 85} {
     set name held_[string map {- m} $temp_c]
-    set table [measure::read_table [macro::run $held_folder $name {} 1.1m $temp_c]]
+    set table [measure::read_table [macro::run $held_folder $name {} 0.5m $temp_c]]
     lappend held $temp_c [ratio::reading $table $vdd $temp_c]
 }
 

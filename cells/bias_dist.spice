@@ -8,16 +8,16 @@
 * Degenerated copy of pg
 * -----------------------------------------------------------------------------
 
-* Same unit as the core's precision copies, so the current is I_core.
-XRs1      vdd        deg_mid  vss sky130_fd_pr__res_high_po w=0.35 l=1506.3 $ 1.5 Mohm, 527 um2
-XRs2      deg_mid    deg_src  vss sky130_fd_pr__res_high_po w=0.35 l=1506.3 $ 1.5 Mohm, I*R_S = 0.3 V at 100 nA
-Xcopy     nref       pg     deg_src  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ core copy unit
+* The core's copy unit with twice its source resistance, so about I_core/2.
+XRs1      vdd        deg_1    vss sky130_fd_pr__res_high_po w=0.35 l=1506.3 $ 1.5 Mohm, 527 um2
+XRs2      deg_1      deg_2    vss sky130_fd_pr__res_high_po w=0.35 l=1506.3
+XRs3      deg_2      deg_3    vss sky130_fd_pr__res_high_po w=0.35 l=1506.3
+XRs4      deg_3      deg_src  vss sky130_fd_pr__res_high_po w=0.35 l=1506.3 $ 6 Mohm, I*R_S = 0.3 V at 50 nA
+Xcopy     nref       pg     deg_src  vdd sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ core copy unit
 
-* NMOS re-mirror, 2:1
-* Halving the current into pgb keeps this block's own draw near 150 nA.
+* NMOS re-mirror, 1:1, 50 nA into pgb
 Xnin1     nref       nref   vss      vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, long for match
-Xnin2     nref       nref   vss      vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xnout     pcas       nref   vss      vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of two, 50 nA
+Xnout     pcas       nref   vss      vss sky130_fd_pr__nfet_01v8 w=1.82 l=4 ad=0.528 as=0.528 pd=4.22 ps=4.22 $ 50 nA from 55
 
 * -----------------------------------------------------------------------------
 * Wide-swing cascode reference

@@ -13,10 +13,11 @@ xc_hold pg vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF
 xil_n  loop_b loop_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xil_p  loop_b loop_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* pg sits 0.2 to 0.7 V above vss, so the nfet alone is well on. At 4 um the
-* switch adds no pole near crossover and injects less than a wider one.
-xsw_n  ota_out loop_en pg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsw_p  ota_out loop_b  pg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pg sits 0.2 to 0.7 V above vss, so the nfet alone is well on. At 0.84 um
+* the switch still adds no pole below a few MHz, and the charge it leaves on
+* ota_out when TEST starts is a fifth of what a 4 um switch left.
+xsw_n  ota_out loop_en pg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsw_p  ota_out loop_b  pg vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * -----------------------------------------------------------------------------
 * Comparator

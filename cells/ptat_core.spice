@@ -44,10 +44,11 @@ xq_sw vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
 xq_w  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
 
 * base resistors
-* R1/ln 8 over-corrects the base-current term (-0.18 % at -40 C, tt) and
-* none leaves +0.21 %, so 0.6 R1/ln 8 is used.
-xrb_u bu vbase vss sky130_fd_pr__res_high_po w=0.35 l=155.4 $ 0.6 R1/ln 8, simulated best at tt and slow_cold
-xrb_8 b8 vbase vss sky130_fd_pr__res_high_po w=0.35 l=155.4 $ same, separate net for the eight
+* R1/ln 8 over-corrects the base-current term and none leaves about +0.2 %
+* at -40 C. 0.8 R1/ln 8 leaves 0.05 % or less at every corner without
+* calibration.
+xrb_u bu vbase vss sky130_fd_pr__res_high_po w=0.35 l=207.2 $ 0.8 R1/ln 8, simulated best at the three corners
+xrb_8 b8 vbase vss sky130_fd_pr__res_high_po w=0.35 l=207.2 $ same, separate net for the eight
 
 * -----------------------------------------------------------------------------
 * R1 and R2, 134.5 kohm unit segments
@@ -72,74 +73,102 @@ xrd_2  vss   vss   vss sky130_fd_pr__res_high_po w=0.35 l=134.2 $ dummy
 * Degenerated copies on pg
 * -----------------------------------------------------------------------------
 
-* every copy is the same unit: W/L 20/10 over 3.0 Mohm in two 527 um2 segments
+* every copy is the same unit: W/L 80/10 over 3.0 Mohm in two 527 um2
+* segments. At 20/10 the A-to-B mismatch moved the V_PTAT ratio by 0.19 % a
+* millivolt from -40 to 85 C, and one sample in six missed 0.3 %.
 xrs_a1  vdd   sa_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_a2  sa_m  sa    vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_a    na    pg    sa  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_a    na    pg    sa  vdd sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 xrs_b1  vdd   sb_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_b2  sb_m  sb    vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_b    nb    pg    sb  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_b    nb    pg    sb  vdd sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* cascodes with the gate at vss hold the drain near V_A
+* lvt cascodes with the gate on vbase hold each drain within 70 mV of V_A from
+* -40 to 85 C, as vbase and V_EB fall together; with the gate at vss the gap
+* moved by 0.26 V and put 0.14 % into the V_PTAT ratio at -40 C
 xrs_v1  vdd   sv_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_v2  sv_m  sv    vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_v    dv    pg    sv  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmc_v   vptat vss   dv  vdd sky130_fd_pr__pfet_01v8 w=20 l=2  ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_v    dv    pg    sv  vdd sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmc_v   vptat vbase dv  vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 xrs_p1  vdd   sp_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_p2  sp_m  sp    vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_p    dp    pg    sp  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmc_p   ichain_p vss dp vdd sky130_fd_pr__pfet_01v8 w=20 l=2  ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_p    dp    pg    sp  vdd sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmc_p   ichain_p vbase dp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 xrs_n1  vdd   sn_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_n2  sn_m  sn    vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_n    dn    pg    sn  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmc_n   ichain_n vss dn vdd sky130_fd_pr__pfet_01v8 w=20 l=2  ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_n    dn    pg    sn  vdd sky130_fd_pr__pfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmc_n   ichain_n vbase dn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* OTA bias reference, with ng 0.3 V above nbias for the DAC ladder
-xrs_r1  vdd   sr_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xrs_r2  sr_m  sr    vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_r    ng    pg    sr  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrg_1   ng    rg_1  vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xrg_2   rg_1  rg_2  vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xrg_3   rg_2  nbias vss sky130_fd_pr__res_high_po w=0.35 l=1004
+* OTA bias reference, a quarter of a copy
+xrs_r1  vdd    sr_1   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrs_r2  sr_1   sr_2   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrs_r3  sr_2   sr_3   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrs_r4  sr_3   sr_4   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrs_r5  sr_4   sr_5   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrs_r6  sr_5   sr_6   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrs_r7  sr_6   sr_7   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrs_r8  sr_7   sr     vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xm_r    nbias  pg     sr  vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 31 nA, small so its source follows pg within 1 us
 
-* base lift, 2 Mohm below vbase, 7 Mohm above it for the ready detector
-xrs_l1  vdd   sl_m  vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xrs_l2  sl_m  sl    vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xm_l    vstr  pg    sl  vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrl_1   vstr  rl_1  vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xrl_2   rl_1  rl_2  vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xrl_3   rl_2  rl_3  vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xrl_4   rl_3  rl_4  vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xrl_5   rl_4  rl_5  vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xrl_6   rl_5  rl_6  vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xrl_7   rl_6  vbase vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xrl_8   vbase rl_8  vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xrl_9   rl_8  vss   vss sky130_fd_pr__res_high_po w=0.35 l=1004
+* Core-current sense, a third of a copy. vstr reaches about 0.85 V at tt once
+* the core carries its current, and it starts and ends the kick.
+xrs_l1  vdd    sl_1   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrs_l2  sl_1   sl_2   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrs_l3  sl_2   sl_3   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrs_l4  sl_3   sl_4   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrs_l5  sl_4   sl_5   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrs_l6  sl_5   sl     vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xm_l    vstr   pg     sl  vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same W/L as the copies, a twentieth of the area
+xrdt1   vstr   rdt1   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrdt2   rdt1   rdt2   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrdt3   rdt2   rdt3   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrdt4   rdt3   rdt4   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrdt5   rdt4   rdt5   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrdt6   rdt5   rdt6   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrdt7   rdt6   rdt7   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrdt8   rdt7   rdt8   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrdt9   rdt8   rdt9   vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrdt10  rdt9   rdt10  vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrdt11  rdt10  rdt11  vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrdt12  rdt11  rdt12  vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrdt13  rdt12  rdt13  vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrdt14  rdt13  vss    vss sky130_fd_pr__res_high_po w=0.35 l=1507
+
+* Base lift and trim root
+* The pnp base currents (about 16 nA at tt, falling with temperature) and a
+* copy of the first stage's load current sum in the root diode. Mixed about
+* half and half, they hold the input-referred LSB within 2 % from -40 to 85 C
+* at tt and fast_hot and within 4 % at slow_cold, so that a held code holds.
+* The root and the units sit on vbase, which lifts the pnp bases.
+xm_feed vbase d1    vdd   vdd sky130_fd_pr__pfet_01v8 w=2.4 l=10 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 1/67 of a load, about 9 nA
+xm_root vbase vbase vss   vss sky130_fd_pr__nfet_01v8 w=500 l=8 ad=145 as=145 pd=1000.6 ps=1000.6 $ 200 DAC units, LSB 41 uV at tt
 
 * -----------------------------------------------------------------------------
 * Loop OTA
 * -----------------------------------------------------------------------------
 
 * input short: inp takes B in normal operation and A in TEST
-xsb_n   inp   cal_b  nb  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb_p   inp   cal    nb  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa_n   inp   cal    na  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa_p   inp   cal_b  na  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn_n   inn   vdd    na  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, matches inp
-xsn_p   inn   vss    na  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, matches inp
+xsb_n   inp   cal_b  nb  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsb_p   inp   cal    nb  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsa_n   inp   cal    na  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsa_p   inp   cal_b  na  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn_n   inn   vdd    na  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches inp
+xsn_p   inn   vss    na  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches inp
 
 * first stage, 0.17 mV pair and 0.19 mV load offset at 1 sigma
-xm_ib   o1    inp    tail vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm_ia   d1    inn    tail vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm_ld   d1    d1     vdd  vdd sky130_fd_pr__pfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm_lo   o1    d1     vdd  vdd sky130_fd_pr__pfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xm_ib   o1    inp    sb_i vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two in series, W/L 20/40
+xm_ib2  sb_i  inp    tail vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_ia   d1    inn    sa_i vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_ia2  sa_i  inn    tail vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_ld   d1    d1     vdd  vdd sky130_fd_pr__pfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xm_lo   o1    d1     vdd  vdd sky130_fd_pr__pfet_01v8 w=160 l=10 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xm_tail tail  nbias  vss  vss sky130_fd_pr__nfet_01v8 w=48 l=10 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 600 nA
 
 * second stage, same current density as the loads
-xm_2p   ota_out o1    vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=20 ad=15.66 as=15.66 pd=108.58 ps=108.58
+xm_2p   ota_out o1    vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=10 ad=31.32 as=31.32 pd=216.58 ps=216.58
 xm_2n   ota_out nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 200 nA
 
 * The sink gate follows o1 through xc_boost above about 10 kHz. Without it
@@ -150,59 +179,112 @@ xrsk_2  nsk_m nsink vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xc_boost o1   nsink sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * bias mirror
-xm_nb   nbias nbias  vss  vss sky130_fd_pr__nfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_nb   nbias nbias  vss  vss sky130_fd_pr__nfet_01v8 w=3.0 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 31 nA, tail at 600 nA
 
 * Miller compensation, opened in TEST
 xrz     o1    nz     vss  sky130_fd_pr__res_high_po w=0.35 l=1004
-xcc_n   nz    cc_en  nc   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcc_p   nz    cc_en_b nc  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcc     nc    ota_out sky130_fd_pr__cap_mim_m3_1 w=77 l=77 $ 12 pF, 70 deg at tt with the 1 Mohm zero resistor
+xcc_n   nz    cc_en  nc   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc_p   nz    cc_en_b nc  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc     nc    ota_out sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ 7 pF
 
 * -----------------------------------------------------------------------------
-* Trim DAC, M-2M ladder into o1 and d1
+* Trim DAC, binary-weighted unit sources into o1 and d1
 * -----------------------------------------------------------------------------
 
-* The ladder runs in weak inversion with its output devices saturated, so
-* o1 and d1 keep their high impedance. Bit k takes 2^k/64 of the root
-* current and the terminator 1/64, into d1. The two-unit legs and the
-* terminator are 3 % wider because one series unit passes slightly more than
-* half of two in series, which had shrunk the step at the major carry to
-* 0.4 LSB.
-xm_dac  n5    nbias  vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=10 ad=0.3364 as=0.3364 pd=2.9 ps=2.9
-xm_h4   n4    ng n5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_h3   n3    ng n4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_h2   n2    ng n3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_h1   n1    ng n2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_h0   n0    ng n1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_t1   t0    ng n0  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_t2   t1    ng t0  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_t3   d1    vdd t1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the bit switches
+* Bit k is 2^k units of W/L 2.5/8, each about 0.16 nA, so one code step moves
+* 0.32 nA between o1 and d1, about 40 uV at the input. Every unit is its own
+* device: a bit drawn as one wide device ran at another current density than
+* the narrow ones, which made the 31 to 32 step 1.6 LSB. 20 um2 a unit gives
+* about 0.2 LSB at 1 sigma of DNL at that carry.
+xm_u5_1   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_2   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_3   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_4   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_5   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_6   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_7   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_8   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_9   b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_10  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_11  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_12  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_13  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_14  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_15  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_16  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_17  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_18  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_19  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_20  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_21  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_22  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_23  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_24  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_25  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_26  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_27  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_28  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_29  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_30  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_31  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u5_32  b5    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_1   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_2   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_3   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_4   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_5   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_6   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_7   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_8   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_9   b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_10  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_11  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_12  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_13  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_14  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_15  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u4_16  b4    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_1   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_2   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_3   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_4   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_5   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_6   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_7   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u3_8   b3    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u2_1   b2    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u2_2   b2    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u2_3   b2    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u2_4   b2    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u1_1   b1    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u1_2   b1    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_u0_1   b0    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-xm_va5  va5   ng n5  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_vb5  vb5   ng va5 vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_o5   o1    trim5   vb5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_d5   d1    trim5_b vb5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_va4  va4   ng n4  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_vb4  vb4   ng va4 vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_o4   o1    trim4   vb4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_d4   d1    trim4_b vb4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_va3  va3   ng n3  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_vb3  vb3   ng va3 vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_o3   o1    trim3   vb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_d3   d1    trim3_b vb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_va2  va2   ng n2  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_vb2  vb2   ng va2 vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_o2   o1    trim2   vb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_d2   d1    trim2_b vb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_va1  va1   ng n1  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_vb1  vb1   ng va1 vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_o1   o1    trim1   vb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_d1   d1    trim1_b vb1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_va0  va0   ng n0  vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_vb0  vb0   ng va0 vss sky130_fd_pr__nfet_01v8 w=1.03 l=2 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
-xm_o0   o1    trim0   vb0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_d0   d1    trim0_b vb0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Half-step unit, two units in series for half a unit's current, steered
+* from o1 to d1 in TEST. The search keeps the highest code that tests low,
+* so without it the residue lay between zero and one step; with TEST reading
+* half a step low it lies within half a step of zero. bh stays at the level
+* of o1 or d1, because a unit dumped to vdd left bh 0.3 V above d1, and its
+* 22 fF of wiring then kicked d1 by over a millivolt on entering TEST.
+xm_uh     bh    vbase hs  vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_uh2    hs    vbase vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm_hd   d1    cal     bh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_hv   o1    cal_b   bh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Steering switches are minimum devices: a W/L 1/2 switch formed its channel
+* from d1 on entering TEST and moved the search by a code.
+xm_o5   o1    trim5   b5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_d5   d1    trim5_b b5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_o4   o1    trim4   b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_d4   d1    trim4_b b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_o3   o1    trim3   b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_d3   d1    trim3_b b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_o2   o1    trim2   b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_d2   d1    trim2_b b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_o1   o1    trim1   b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_d1   d1    trim1_b b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_o0   o1    trim0   b0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_d0   d1    trim0_b b0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * -----------------------------------------------------------------------------
 * Start-up and power-down
@@ -229,6 +311,25 @@ xm_kp1  pg    det    kp1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.14
 xm_kp2  kp1   det    kp2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_kp3  kp2   det    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* o1 is tied to d1 while the kick lasts. A dead core gives the amplifier no
+* input it can trust, and its second stage, far stronger than the kick, held
+* pg at 1 V after a 10 us supply ramp or with the trim at code 63. With o1 at
+* d1 the second stage carries its own bias and no more, and the loop takes
+* over from its balance point when the kick ends.
+xm_kon  o1    det    d1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_kop  o1    ok1    d1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vbase charge. The root diode and the DAC units hold about 50 pF on vbase,
+* which the 30 nA of base and feed current would take hundreds of
+* microseconds to lift, and the pnp emitters ride on it. A limited pull-up
+* lifts vbase while the kick lasts and for about 15 us after it, because
+* after a fast supply ramp the kick alone ends before vbase is up.
+xm_pcn  pcg   det    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_pcp  pcg   vss    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_pc   pcg   vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xm_vbc1 vbc1  pcg    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_vbc2 vbase vss    vbc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * The pull-ups on pg and o1 are 2 um long. At 0.15 um they leaked tens of nA
 * at fast_hot, which added 0.8 mV to the OTA's offset and lifted the held pg
 * by 47 mV during TEST, so the search settled about 10 codes off the null.
@@ -242,17 +343,17 @@ xm_pnb  nbias en_b   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 
 * The second stage's sink conducts its full current with ota_out only a few
 * tens of mV above vss, so it cannot tell a regulating loop from a railed one.
-* pg is compared with vbase instead (0.19 V at slow_cold, where pg settles at
-* 0.28 V), which puts the sink well into saturation before ready is allowed.
+* pg is compared with vptat instead (82 mV at slow_cold, where pg settles at
+* 0.28 V), which puts the sink into saturation before ready is allowed.
 
 * comparator bias, 3 nA reference and 6 nA tail from nbias
 xm_cr   cref  nbias  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_cm   cref  cref   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_ct   ctail cref   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pg against vbase, pfet pair for the low common mode
+* pg against vptat, pfet pair for the low common mode
 xm_cg   cout  pg     ctail vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_cb   cdio  vbase  ctail vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_cb   cdio  vptat  ctail vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_cd   cdio  cdio   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_co   cout  cdio   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -261,32 +362,42 @@ xm_co   cout  cdio   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 p
 * floating cout let ready pulse.
 xm_pco  cout  en     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* regulating rises once pg is above vbase
+* regulating rises once pg is above vptat
 xm_rgn  regulating cout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_rgp  regulating cref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ok1 rises once det has ended the kick, i.e. vstr shows half the core current
 xiq1_n  ok1   det    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xiq1_p  ok1   det    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna_n1  rdy_b ok1    na1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna_n2  na1   regulating na2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna_n3  na2   en     vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna_p1  rdy_b ok1    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna_p2  rdy_b regulating vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xna_p3  rdy_b en     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xird_n  ready rdy_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xird_p  ready rdy_b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
+* ready latch
+* Set once the core carries current and pg has left its rail, cleared only by
+* en or by the core current itself. The search moves pg on purpose, and a
+* ready that followed the comparator restarted the calibration.
+xns_n1  set_b ok1    ns1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xns_n2  ns1   regulating ns2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xns_n3  ns2   en     vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xns_p1  set_b ok1    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xns_p2  set_b regulating vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xns_p3  set_b en     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-cw_pg    pg      vss 30f $ wire load estimate
-cw_out   ota_out vss 10f $ wire load estimate
-cw_na    na      vss 10f $ wire load estimate
-cw_nb    nb      vss 10f $ wire load estimate
-cw_o1    o1      vss 10f $ wire load estimate
-cw_nbias nbias   vss 20f $ wire load estimate
-cw_vbase vbase   vss 10f $ wire load estimate
+xnc_n1  clear ok1    nc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnc_n2  nc1   en     vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnc_p1  clear ok1    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnc_p2  clear en     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xic_n   clear_b clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xic_p   clear_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xlq_n1  held  set_b  nq1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlq_n2  nq1   held_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlq_p1  held  set_b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlq_p2  held  held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlb_n1  held_b clear_b nb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlb_n2  nb1   held   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlb_p1  held_b clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlb_p2  held_b held  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xird_n  ready held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xird_p  ready held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends ptat_core

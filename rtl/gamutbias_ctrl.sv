@@ -24,7 +24,9 @@ module gamutbias_ctrl (
         TRY    = 3'd2,
         TEST   = 3'd3,
         FINAL  = 3'd4,
-        DONE   = 3'd5
+        DONE   = 3'd5,
+        RETRY  = 3'd6,
+        RETEST = 3'd7
     } state_t;
 
     localparam logic [5:0] MID_CODE = 6'b100000;
@@ -56,6 +58,12 @@ module gamutbias_ctrl (
     logic [5:0] code;
     logic       testing;
     logic       strobe;
+    logic [5:0] found;
+    logic       upward;
+    logic [5:0] decided;
+
+    // code after the decision of bit 0
+    assign decided = {code[5:1], ~cmp};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -65,6 +73,8 @@ module gamutbias_ctrl (
             code      <= MID_CODE;
             testing   <= 1'b0;
             strobe    <= 1'b0;
+            found     <= MID_CODE;
+            upward    <= 1'b0;
         end else begin
             case (state)
                 SYNC: begin
@@ -103,17 +113,52 @@ module gamutbias_ctrl (
                         testing         <= 1'b0;
                         strobe          <= 1'b0;
                         code[bit_index] <= ~cmp;
-                        if (bit_index == 3'd0) begin
-                            state <= FINAL;
-                            count <= 2'd3;
-                        end else begin
+                        if (bit_index != 3'd0) begin
                             state                  <= TRY;
                             bit_index              <= bit_index - 3'd1;
                             code[bit_index - 3'd1] <= 1'b1;
+                        end else begin
+                            // A boundary of the found code was decided by the
+                            // short TEST of a higher bit. It is tried again
+                            // with the long integration: code + 1 for an odd
+                            // code, the code itself for an even one.
+                            found <= decided;
+                            if (decided[0] && decided != 6'd63) begin
+                                state  <= RETRY;
+                                upward <= 1'b1;
+                                code   <= decided + 6'd1;
+                            end else if (!decided[0] && decided != 6'd0) begin
+                                state  <= RETRY;
+                                upward <= 1'b0;
+                            end else begin
+                                state <= FINAL;
+                                count <= 2'd3;
+                            end
                         end
                     end else begin
                         count  <= count - 2'd1;
                         strobe <= 1'b1;
+                    end
+                end
+
+                RETRY: begin
+                    state   <= RETEST;
+                    testing <= 1'b1;
+                    count   <= 2'd2;
+                    strobe  <= 1'b0;
+                end
+
+                RETEST: begin
+                    if (count == 2'd0) begin
+                        testing <= 1'b0;
+                        strobe  <= 1'b0;
+                        state   <= FINAL;
+                        count   <= 2'd3;
+                        if (upward) code <= cmp ? found : found + 6'd1;
+                        else        code <= cmp ? found - 6'd1 : found;
+                    end else begin
+                        count  <= count - 2'd1;
+                        strobe <= count == 2'd1;
                     end
                 end
 

@@ -38,7 +38,8 @@ module gamutbias_ctrl_cosim (
     // -------------------------------------------------------------------------
 
     // A file named hold_trim in the working folder replaces the SAR result
-    // with its decimal code for the whole run. The shell reads the file and
+    // with its decimal code for the whole run, and the search's other outputs
+    // are not used. The shell reads the file and
     // ends the simulator on a file that does not hold a code from 0 to 63,
     // because the d_cosim shim frees the Verilator context that $fopen and
     // $fatal need. Exit status 254 means no file.
@@ -111,10 +112,23 @@ module gamutbias_ctrl_cosim (
                   probe_high ? probe_code + 6'd1 :
                   sar_trim;
 
+    // A held code needs no search: the loop stays closed, and done rises
+    // eight cycles after en and ready, when the loop has long settled.
+    logic [3:0] after_ready;
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en)                                    after_ready <= 4'd0;
+        else if (ready && after_ready != 4'd15)     after_ready <= after_ready + 4'd1;
+    end
+
+    logic held_done;
+    assign held_done = after_ready >= 4'd8;
+
     // -------------------------------------------------------------------------
     // Output vector
     // -------------------------------------------------------------------------
 
-    assign outs = {loop_en, cal, cc_en, cmp_clk, trim, steer, done};
+    assign outs = hold ? {1'b1, 1'b0, 1'b1, 1'b0, trim, steer, held_done}
+                       : {loop_en, cal, cc_en, cmp_clk, trim, steer, done};
 
 endmodule

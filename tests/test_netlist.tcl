@@ -20,6 +20,10 @@ test stage-inputs {the four input devices, with their gates} {
 test stage-loads {the two loads, not the feed copy on d1} {
     dict get [macro::first_stage $core] loads
 } {X11 X12}
+test stage-extracted {loads with drain and source swapped are found, not the feed} {
+    set stage [macro::first_stage [case_text core_extracted_stage.spice]]
+    list [dict get $stage inputs] [dict get $stage loads]
+} {{{X3 inp} {X4 inp} {X5 inn} {X6 inn}} {X18 X57}}
 test stage-no-pair {a core without its input pair is an error} {
     catch {macro::first_stage [case_text core_no_pair.spice]}
 } 1

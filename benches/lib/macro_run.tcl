@@ -55,7 +55,8 @@ proc macro::core_lines {netlist} {
 # Instance names of the amplifier's first stage, found by their nets so
 # that schematic and extracted netlists alike serve: the input devices have
 # their gate on inp or inn, the loads are pfets with their gate on d1 and
-# their drain on d1 or o1.
+# their drain on d1 or o1. An extracted netlist may name a device's drain
+# and source either way round.
 proc macro::first_stage {netlist} {
     set inputs {}
     set loads {}
@@ -67,7 +68,8 @@ proc macro::first_stage {netlist} {
         lassign $fields name drain gate source body model
         if {[string match -nocase *nfet_01v8 $model] && $gate in {inp inn}} {
             lappend inputs [list $name $gate]
-        } elseif {[string match -nocase *pfet_01v8 $model] && $gate eq "d1" && $drain in {d1 o1}} {
+        } elseif {[string match -nocase *pfet_01v8 $model] && $gate eq "d1"
+                  && ($drain in {d1 o1} || $source in {d1 o1})} {
             lappend loads $name
         }
     }
@@ -176,6 +178,12 @@ proc macro::run {folder name params stop {temp_c ""} {noise ""}} {
 # 1 kHz density includes some flicker noise and is taken as flat over the
 # decisions' bandwidth.
 proc macro::noise_density {folder name temp_c} {
+    return [dict get [noise_figures $folder $name $temp_c] input]
+}
+
+# Both densities at 1 kHz in V/sqrt(Hz): input, the amplifier's referred to
+# its input as above, and vptat, the whole noise at vptat.
+proc macro::noise_figures {folder name temp_c} {
     variable root
 
     set header [read_text [measure::env SIGNOFF_HEADER]]
@@ -212,7 +220,9 @@ proc macro::noise_density {folder name temp_c} {
         append deck "let first = first + (onoise.m.xa.xcore.$device)^2\n"
     }
     append deck "let density = sqrt(first\[40\]) / 2\nlet f_check = frequency\[40\]\n"
-    append deck "echo \"noise_density = \$&density at \$&f_check\"\n.endc\n.end\n"
+    append deck "let vptat_density = onoise_spectrum\[40\]\n"
+    append deck "echo \"noise_density = \$&density at \$&f_check\"\n"
+    append deck "echo \"vptat_density = \$&vptat_density\"\n.endc\n.end\n"
 
     file mkdir $folder
     write_text [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -232,5 +242,9 @@ proc macro::noise_density {folder name temp_c} {
     if {abs($frequency / 1000.0 - 1.0) > 1e-3 || !($density > 1e-9 && $density < 1e-5)} {
         error "macro: noise density $density at $frequency Hz from $name is not believable"
     }
-    return $density
+    if {![regexp -line {^vptat_density = (\S+)} $log -> vptat_density]
+        || !($vptat_density > 1e-9 && $vptat_density < 1e-5)} {
+        error "macro: no believable vptat noise density from $name, see [file join $folder $name.log]"
+    }
+    return [dict create input $density vptat $vptat_density]
 }

@@ -11,6 +11,7 @@ module gamutbias_ctrl_tb;
     // cycles from the first clock edge after release, by the edge that starts them
     localparam int FIRST_TRY  = 7;
     localparam int FIRST_DONE = 25;
+    localparam int RETEST_ADD = 4;
 
     logic        clk = 1'b0;
     logic        en = 1'b0;
@@ -26,6 +27,7 @@ module gamutbias_ctrl_tb;
     int failures = 0;
     int seed     = 20261;
     int target   = 0;
+    bit flip     = 1'b0;
 
     gamutbias_ctrl dut (.*);
 
@@ -35,8 +37,12 @@ module gamutbias_ctrl_tb;
     // Comparator model
     // -------------------------------------------------------------------------
 
-    // ota_out ends above pg when the trial code is above the part's own code
-    always @(posedge cmp_clk) cmp <= (trim > target[5:0]);
+    // ota_out ends above pg when the trial code is above the part's own code.
+    // flip makes the next decision wrong once, as noise can.
+    always @(posedge cmp_clk) begin
+        cmp  <= (trim > target[5:0]) ^ flip;
+        flip <= 1'b0;
+    end
 
     // -------------------------------------------------------------------------
     // Checks
@@ -70,15 +76,19 @@ module gamutbias_ctrl_tb;
     // in both halves of every cycle against a reference sequencer. A nonzero
     // abort_cycle drops en, or ready when abort_by_ready is set, at a random
     // point of that cycle and checks the reset values.
-    typedef enum {WAIT, TRY, TEST, FINAL, DONE} step_t;
+    typedef enum {WAIT, TRY, TEST, RETRY, RETEST, FINAL, DONE} step_t;
 
-    task automatic wake(input int code_target, input int abort_cycle, input bit abort_by_ready);
+    task automatic wake(input int code_target, input int abort_cycle, input bit abort_by_ready,
+                        input bit first_wrong = 1'b0);
         step_t      step;
-        logic [5:0] code;
-        int         k, left, cycle;
-        bit         testing, strobe, aborted;
+        logic [5:0] code, found;
+        int         k, left, cycle, done_cycle;
+        bit         testing, strobe, aborted, wrong, upward, high;
 
         target = code_target;
+        flip   = first_wrong;
+        wrong  = first_wrong;
+        done_cycle = FIRST_DONE;
         @(negedge clk);
         #($urandom(seed) % 10000);
         en    = 1'b1;
@@ -91,7 +101,7 @@ module gamutbias_ctrl_tb;
         k    = 5;
         left    = 0;
         aborted = 1'b0;
-        for (cycle = 1; cycle <= FIRST_DONE + 3 && !aborted; cycle++) begin
+        for (cycle = 1; cycle <= FIRST_DONE + RETEST_ADD + 3 && !aborted; cycle++) begin
             @(posedge clk);
 
             // reference sequencer
@@ -107,15 +117,40 @@ module gamutbias_ctrl_tb;
                 TEST: begin
                     left--;
                     if (left == 0) begin
-                        if (code > target[5:0]) code[k] = 1'b0;
+                        if ((code > target[5:0]) ^ wrong) code[k] = 1'b0;
+                        wrong = 1'b0;
                         k--;
                         if (k >= 0) begin
                             step    = TRY;
                             code[k] = 1'b1;
+                        end else if (code[0] && code != 6'd63) begin
+                            step   = RETRY;
+                            found  = code;
+                            upward = 1'b1;
+                            code   = code + 6'd1;
+                        end else if (!code[0] && code != 6'd0) begin
+                            step   = RETRY;
+                            found  = code;
+                            upward = 1'b0;
                         end else begin
                             step = FINAL;
                             left = 4;
                         end
+                        if (step == RETRY) done_cycle = FIRST_DONE + RETEST_ADD;
+                    end
+                end
+                RETRY: begin
+                    step = RETEST;
+                    left = 3;
+                end
+                RETEST: begin
+                    left--;
+                    if (left == 0) begin
+                        high = code > target[5:0];
+                        if (upward) code = high ? found : found + 6'd1;
+                        else        code = high ? found - 6'd1 : found;
+                        step = FINAL;
+                        left = 4;
                     end
                 end
                 FINAL: begin
@@ -124,9 +159,9 @@ module gamutbias_ctrl_tb;
                 end
                 default: ;
             endcase
-            testing = step == TEST;
+            testing = step == TEST || step == RETEST;
             strobe  = testing && left == 1;
-            check((step == DONE) == (cycle >= FIRST_DONE), $sformatf("sequence length, cycle %0d", cycle));
+            check((step == DONE) == (cycle >= done_cycle), $sformatf("sequence length, cycle %0d", cycle));
 
             if (abort_cycle == cycle) begin
                 #(1000 + $urandom(seed) % int'(PERIOD - 2000));
@@ -147,7 +182,9 @@ module gamutbias_ctrl_tb;
                 check_outputs(testing, code, step == DONE, $sformatf("cycle %0d, second half", cycle));
             end
         end
-        if (!aborted)
+        // After a wrong first decision the re-test mends only a code one step
+        // from the null, such as 31 for 32, and the reference checks the rest.
+        if (!aborted && (!first_wrong || target == 31 || target == 32))
             check(trim === target[5:0], $sformatf("final code %0d for target %0d", trim, target));
     endtask
 
@@ -189,9 +226,23 @@ module gamutbias_ctrl_tb;
             power_down();
         end
 
+        // a wrong first decision, which only the re-test of the found
+        // code's boundary can mend (31|32 is decided by bit 5)
+        for (i = 0; i < 8; i++) begin
+            case (i)
+                0: code_target = 32;
+                1: code_target = 31;
+                2: code_target = 33;
+                3: code_target = 30;
+                default: code_target = $urandom(seed) % 64;
+            endcase
+            wake(code_target, 0, 1'b0, 1'b1);
+            power_down();
+        end
+
         // resets by en and by ready at random points
         for (i = 0; i < 12; i++) begin
-            wake($urandom(seed) % 64, 1 + $urandom(seed) % (FIRST_DONE + 2), i[0]);
+            wake($urandom(seed) % 64, 1 + $urandom(seed) % (FIRST_DONE + RETEST_ADD + 2), i[0]);
             en    = 1'b1;
             ready = 1'b1;
             power_down();

@@ -366,3 +366,32 @@ The wake testbench first wrote the probe's code with `shell echo 31 >
 probe_trim`. ngspice takes the redirection for its own output, so the file
 was created empty, the co-simulation wrapper found no code in it and ended
 the run. Fix: ngspice's own `echo 31 > probe_trim`, which writes the file.
+
+## 43. TEST read a step high because of charge injected into d1
+
+Entry 40 blamed the unsettled loop. With TRY lengthened to two cycles the
+wake-up at tt and -40 C made exactly the same decisions, so settling was not
+the cause. On entering TEST, d1 stepped up by 0.72 mV and o1 then ran down
+by 1.1 mV within 3 us before the real offset took over, which put ota_out
+70 to 90 mV above pg at every strobe. The half-step switch on d1 (W/L 1/2)
+formed its channel from d1, and the Miller switches (W 2) dumped their charge
+onto nc, which dragged ota_out by 20 mV. Code 31, with a settled residue
+of -2 uV at tt, was rejected and the search ended on 30 at +48 uV. Fix: the
+half-step, trim and Miller switches are minimum devices, the input-short
+switches 1 um and the hold switch 0.84 um wide. d1 now steps 0.15 mV, the
+error left is about 0.3 LSB at a one-cycle strobe and under 0.1 LSB at the
+two- and three-cycle strobes, and all four wake-ups (tt at 27 and -40 C,
+slow_cold, fast_hot) ended on the code nearest the null.
+
+## 44. Pre-charging the amplifier's inputs stopped the core
+
+The start-up overshoot (vptat to 230 % of final at tt and -40 C) comes from
+the 7 pF of gate on each of the amplifier's inputs. The core current needs
+about 10 us to lift them, and in that time the first stage reads the core
+as starved. Two pre-charges were tried. A 1 uA pull-up on each emitter set
+nb I R1 above na, and the amplifier held pg at 1.75 V for good. Shorting na
+to nb during the kick with a 0.4 uA pull-up left a 48 mV step between them
+when the kick ended, and the amplifier pulled pg to 1.1 V, so the kick
+started again and ready fell. Both were removed. The overshoot lasts about
+10 us, start-up is 100.6 us at slow_cold and 66.6 us at tt, and the ready
+latch holds through it.
