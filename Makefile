@@ -22,7 +22,7 @@ CROSSED_CORNERS := $(shell awk '/^\[/ { in_corner = ($$1 == "[[corner]]") } \
 # -----------------------------------------------------------------------------
 all: wake
 
-wake: cosim
+wake: cosim layout
 	@mkdir -p $(BUILD)
 	signoff sim signoff/gamutbias.toml wake --corner tt --samples 0 | tee $(BUILD)/wake_tt.txt
 	@tclsh tests/show_wake.tcl $(BUILD)/wake_tt.txt
@@ -91,7 +91,7 @@ pending:
 
 # Two corners run at once, each on one core, so that two simulations at most
 # share the machine whatever -j the caller gave.
-crossed: cosim
+crossed: cosim layout
 	rm -rf $(CROSSED_DIR) && mkdir -p $(CROSSED_DIR)
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory -j2 $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_DIR)/$(corner)/sim.log); \

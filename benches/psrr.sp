@@ -14,6 +14,13 @@ xtailc 0 ibias_ccia ota_vg ota_tail
 xtaili 0 ibias_int  ota_vg ota_tail
 btemp temp_probe 0 v = temper
 
+* Starting values near the closed-loop point. Without them the operating
+* point failed at fast_hot and fell back to a transient one with vptat 14 %
+* low, still inside the live-core window.
+.nodeset v(xa.pg)=0.42 v(xa.xcore.na)=0.9 v(xa.xcore.nb)=0.9 v(xa.xcore.vbase)=0.28
++ v(xa.xcore.nbias)=0.5 v(xa.xcore.vstr)=0.85 v(xa.xcore.det)=0 v(xa.xcore.o1)=0.85
++ v(xa.xcore.d1)=0.85 v(vptat)=0.108
+
 .control
 set num_threads=1
 op

@@ -16,7 +16,9 @@ set temperatures {-40 -10 27 55 85}
 # added at its input while cal is high, one Gaussian sample every 5 us, the
 # largest time step.
 # Each temperature takes the sequence from another point, so the five
-# calibrations see unlike noise.
+# calibrations see unlike noise. The sequence starts half a step off the
+# 5 us grid: a noise step that fell on the en edge at 10 us left two
+# breakpoints 1e-17 s apart, and ngspice stopped on too small a step.
 set noise_step 5e-6
 set recalibrated {}
 set index 0
@@ -25,8 +27,8 @@ foreach temp_c $temperatures {
     set density [macro::noise_density $folder noise_$tag $temp_c]
     set sigma [expr {$density / sqrt(2.0 * $noise_step)}]
     measure::figure noise_nv_rthz_$tag [expr {1e9 * $density}]
-    set noise [list $sigma $noise_step [expr {$index * 37e-6}]]
-    set table [measure::read_table [macro::run $folder ratio_$tag {} 1.1m $temp_c $noise]]
+    set noise [list $sigma $noise_step [expr {$noise_step / 2.0 + $index * 37e-6}]]
+    set table [measure::read_table [macro::run $folder ratio_$tag {} 1.0m $temp_c $noise]]
     lappend recalibrated $temp_c [ratio::reading $table $vdd $temp_c]
     incr index
 }

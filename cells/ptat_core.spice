@@ -150,7 +150,9 @@ xm_root vbase vbase vss   vss sky130_fd_pr__nfet_01v8 w=500 l=8 ad=145 as=145 pd
 * Loop OTA
 * -----------------------------------------------------------------------------
 
-* input short: inp takes B in normal operation and A in TEST
+* input short: inp takes B in normal operation and A in TEST. The switches
+* are 1 um wide: they carry no current, and at 4 um their charge moved the
+* inputs' common mode by 0.7 mV on entering TEST.
 xsb_n   inp   cal_b  nb  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsb_p   inp   cal    nb  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsa_n   inp   cal    na  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -181,7 +183,8 @@ xc_boost o1   nsink sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * bias mirror
 xm_nb   nbias nbias  vss  vss sky130_fd_pr__nfet_01v8 w=3.0 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 31 nA, tail at 600 nA
 
-* Miller compensation, opened in TEST
+* Miller compensation, opened in TEST. Minimum switches, because the charge
+* of a 2 um switch dragged ota_out by 20 mV through Cc when TEST began.
 xrz     o1    nz     vss  sky130_fd_pr__res_high_po w=0.35 l=1004
 xcc_n   nz    cc_en  nc   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcc_p   nz    cc_en_b nc  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

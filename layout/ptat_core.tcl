@@ -495,8 +495,8 @@ proc draw_ready_latch {x} {
     }]
 }
 
-# Trim DAC switches, each bit's units to o1 or d1 and the half-step unit to
-# d1 in TEST only
+# Trim DAC switches, each bit's units to o1 or d1, and the half-step unit to
+# d1 in TEST and to o1 otherwise
 proc draw_dac_switches {x} {
     set devices {}
     foreach bit {5 4 3 2 1 0} {

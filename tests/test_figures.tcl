@@ -106,6 +106,43 @@ test ratio-missing {a missing reading fails at 100 %} {
     ratio::error_pct $readings
 } 100
 
+# A record to 1 ms at 1 us with done at done_at (none when empty), vptat at
+# low until done_at + 50 us and at high after, and the trim at code 41.
+proc synthetic_ratio_run {done_at low high {last 1000}} {
+    set names {time v(done) v(vptat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
+    foreach name $names {
+        set column($name) {}
+    }
+    for {set step 0} {$step <= $last} {incr step} {
+        set t [expr {$step * 1e-6}]
+        lappend column(time) $t
+        lappend column(v(done)) [expr {$done_at ne "" && $t >= $done_at ? 1.8 : 0.0}]
+        lappend column(v(vptat)) [expr {$done_at ne "" && $t >= $done_at + 50e-6 ? $high : $low}]
+        foreach bit {5 4 3 2 1 0} level {1 0 1 0 0 1} {
+            lappend column(v(trim$bit)) [expr {1.8 * $level}]
+        }
+    }
+    set table {}
+    foreach name $names {
+        dict set table $name $column($name)
+    }
+    return $table
+}
+
+test ratio-reading {vptat is read 30 us after done, before a later step} {
+    set reading [ratio::reading [synthetic_ratio_run 800e-6 0.1085 0.2170] 1.8 27]
+    list [near [dict get $reading vptat] 0.1085 1e-9] [dict get $reading code]
+} {1 41}
+test ratio-reading-short {a record that ends before the reading has none} {
+    dict get [ratio::reading [synthetic_ratio_run 800e-6 0.1085 0.1085 820] 1.8 27] code
+} -1
+test ratio-reading-no-done {a run whose done never rises has no reading} {
+    dict get [ratio::reading [synthetic_ratio_run "" 0.1085 0.1085] 1.8 27] vptat
+} {}
+test ratio-reading-dead {a dead core has no reading} {
+    dict get [ratio::reading [synthetic_ratio_run 800e-6 0.002 0.002] 1.8 27] code
+} -1
+
 # -----------------------------------------------------------------------------
 # Wake-up figures from a synthetic record
 # -----------------------------------------------------------------------------

@@ -54,4 +54,15 @@ test noise-no-core {insertion into a netlist without ptat_core is an error} {
     catch {macro::with_input_noise ".subckt other a b\n.ends other\n" 5e-5 1e-6 0}
 } 1
 
+# closed-loop state to node set
+test nodeset-lines {each node voltage becomes a .nodeset line, model nodes left out} {
+    macro::nodeset_from_state "* Intermediate Transient Solution\n.ic v(vptat) = 0.1085\n.ic v(xa.xcore.x3.#dbody) = 0.2\n.ic v(xa.pg) = 4.2e-01\n"
+} ".nodeset v(vptat)=0.1085\n.nodeset v(xa.pg)=4.2e-01"
+test nodeset-empty {a state with no node voltage is an error} {
+    catch {macro::nodeset_from_state "* Circuit: none\n"}
+} 1
+test nodeset-garbled {a garbled line is an error, not skipped} {
+    catch {macro::nodeset_from_state ".ic v(vptat) = \n.ic v(xa.pg) = 0.42\n"}
+} 1
+
 cleanupTests

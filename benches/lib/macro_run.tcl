@@ -181,6 +181,28 @@ proc macro::noise_density {folder name temp_c} {
     return [dict get [noise_figures $folder $name $temp_c] input]
 }
 
+# .nodeset lines from a state file that ngspice's wrnodev wrote (.ic lines).
+# Internal nodes of the device models, named with '#', are left out.
+proc macro::nodeset_from_state {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\*.*)?$} $line]} {
+            continue
+        }
+        if {![regexp {^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$} $line -> node value]
+            || ![string is double -strict $value]} {
+            error "macro: unreadable line in a state file: $line"
+        }
+        if {[string first # $node] < 0} {
+            lappend lines ".nodeset v($node)=$value"
+        }
+    }
+    if {![llength $lines]} {
+        error "macro: the state file holds no node voltage"
+    }
+    return [join $lines \n]
+}
+
 # Both densities at 1 kHz in V/sqrt(Hz): input, the amplifier's referred to
 # its input as above, and vptat, the whole noise at vptat.
 proc macro::noise_figures {folder name temp_c} {
@@ -200,19 +222,43 @@ proc macro::noise_figures {folder name temp_c} {
         lappend devices "[string tolower $load].msky130_fd_pr__pfet_01v8"
     }
 
-    set deck "* $name\n$header\n$netlist\n"
-    append deck ".include [file join $root cells gamutbias.spice]\n"
-    append deck ".include [file join $root benches lib fixture.spice]\n"
-    append deck "vsupply vdd 0 dc {vdd} ac 1\n"
-    append deck ".include [file join $root benches lib static.spice]\n"
-    append deck "ben en_src 0 v = v(vdd)\n"
-    append deck "vtail ota_vg_src 0 0.5\nxvg ota_vg ota_vg_src drive\n"
-    append deck "xtailc 0 ibias_ccia ota_vg ota_tail\nxtaili 0 ibias_int ota_vg ota_tail\n"
-    # Starting values near the closed-loop point, because a failed operating
-    # point falls back to a transient one that can leave the core dead.
-    append deck ".nodeset v(xa.pg)=0.42 v(xa.xcore.na)=0.9 v(xa.xcore.nb)=0.9 v(xa.xcore.vbase)=0.28\n"
-    append deck "+ v(xa.xcore.nbias)=0.5 v(xa.xcore.vstr)=0.85 v(xa.xcore.det)=0 v(xa.xcore.o1)=0.85\n"
-    append deck "+ v(xa.xcore.d1)=0.85 v(vptat)=0.108\n"
+    set circuit "$header\n$netlist\n"
+    append circuit ".include [file join $root cells gamutbias.spice]\n"
+    append circuit ".include [file join $root benches lib fixture.spice]\n"
+    append circuit "vsupply vdd 0 dc {vdd} ac 1\n"
+    append circuit ".include [file join $root benches lib static.spice]\n"
+    append circuit "ben en_src 0 v = v(vdd)\n"
+    append circuit "vtail ota_vg_src 0 0.5\nxvg ota_vg ota_vg_src drive\n"
+    append circuit "xtailc 0 ibias_ccia ota_vg ota_tail\nxtaili 0 ibias_int ota_vg ota_tail\n"
+
+    file mkdir $folder
+    write_text [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+    # The operating point starts from the state that the closed loop reaches
+    # in a transient from power-up. The static operating point of the
+    # extracted core failed at some samples and fell back to a transient one
+    # with the core half dead.
+    set settle "* ${name}_settle\n$circuit"
+    append settle ".control\ntran 0.5u 400u 0 5u\nlet vptat_end = v(vptat)\[length(v(vptat)) - 1\]\n"
+    append settle "echo \"vptat_settled = \$&vptat_end\"\nwrnodev ${name}_state.txt\n.endc\n.end\n"
+    write_text [file join $folder ${name}_settle.sp] $settle
+    file delete -force [file join $folder ${name}_state.txt]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b ${name}_settle.sp > ${name}_settle.log 2>@1} message]
+    cd $here
+    set log [read_text [file join $folder ${name}_settle.log]]
+    if {$status || [regexp -line {^\s*Error} $log]
+        || ![regexp -line {^vptat_settled = (\S+)} $log -> settled]
+        || ![file exists [file join $folder ${name}_state.txt]]} {
+        error "macro: the closed loop did not settle in ${name}_settle, see [file join $folder ${name}_settle.log]"
+    }
+    if {![measure::core_alive $settled $temp_c]} {
+        error "macro: the core is not alive after ${name}_settle, see [file join $folder ${name}_settle.log]"
+    }
+    set nodeset [nodeset_from_state [read_text [file join $folder ${name}_state.txt]]]
+
+    set deck "* $name\n$circuit$nodeset\n"
     append deck ".control\nop\nlet vptat_op = v(vptat)\necho \"vptat_op = \$&vptat_op\"\n"
     append deck "noise v(vptat) vsupply dec 20 10 100k 1\nsetplot noise1\n"
     append deck "let first = 0 * onoise_spectrum\n"
@@ -224,8 +270,6 @@ proc macro::noise_figures {folder name temp_c} {
     append deck "echo \"noise_density = \$&density at \$&f_check\"\n"
     append deck "echo \"vptat_density = \$&vptat_density\"\n.endc\n.end\n"
 
-    file mkdir $folder
-    write_text [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
     write_text [file join $folder $name.sp] $deck
     set here [pwd]
     cd $folder
@@ -236,7 +280,8 @@ proc macro::noise_figures {folder name temp_c} {
         || ![regexp -line {^noise_density = (\S+) at (\S+)} $log -> density frequency]} {
         error "macro: no noise density from $name, see [file join $folder $name.log]"
     }
-    if {![regexp -line {^vptat_op = (\S+)} $log -> vptat] || ![measure::core_alive $vptat $temp_c]} {
+    if {![regexp -line {^vptat_op = (\S+)} $log -> vptat] || ![measure::core_alive $vptat $temp_c]
+        || abs($vptat / $settled - 1.0) > 0.01} {
         error "macro: the core is not at its operating point in $name, see [file join $folder $name.log]"
     }
     if {abs($frequency / 1000.0 - 1.0) > 1e-3 || !($density > 1e-9 && $density < 1e-5)} {

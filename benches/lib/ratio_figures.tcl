@@ -3,10 +3,11 @@
 # -----------------------------------------------------------------------------
 
 namespace eval ratio {
-    variable read_delay 100e-6
+    variable read_delay 30e-6
 }
 
-# vptat averaged over the 10 us before done + 100 us, with the trim code.
+# vptat averaged over the 10 us before done + 30 us, with the trim code. The
+# loop has settled through the four FINAL cycles before done rises.
 # vptat is "" when done never rose or the record ends too early.
 proc ratio::reading {table vdd temp_c} {
     variable read_delay

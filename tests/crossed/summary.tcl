@@ -34,7 +34,7 @@ set details {
     startup         {start_step_us start_ramp10u_us start_ramp1m_us code_step code_ramp10u code_ramp1m}
     compliance      {ccia_na int_na ccia_change_pct int_change_pct vptat_mv}
     psrr            {psrr_1k_db psrr_10k_db vptat_mv}
-    wake            {core_ready_us ready_us vref_mv function_error_pct ccia_na int_na offset_before_uv offset_after_uv trim_code idd_ua}
+    wake            {core_ready_us ready_us ready_falls vref_mv function_error_pct ccia_na int_na offset_before_uv offset_after_uv trim_code residue_uv residue_lsb step_31_32_uv idd_ua}
 }
 
 proc read_text {path} {

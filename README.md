@@ -117,12 +117,13 @@ doc/figures.md lists the figures of each run.
 ## Set-up
 
 Two commands are used. The tools come with the machine (ngspice 45 with
-Verilator for d_cosim, Icarus Verilog, OpenROAD-flow-scripts, the sky130A
-PDK under `$PDK_ROOT`) and `signoff`, the sign-off tool this project needs.
+Verilator for d_cosim, Icarus Verilog, Magic, OpenROAD-flow-scripts, the
+sky130A PDK under `$PDK_ROOT`) and `signoff`, the sign-off tool this project
+needs.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller's co-simulation library and runs the wake-up at tt, printing V_REF, the bias currents, the trim code and the time to done |
+| `make` | draws the PTAT core, builds the controller's co-simulation library and runs the wake-up at tt on the extracted core, printing V_REF, the bias currents, the trim code, the time to done and the offset left by the calibration |
 | `make test` | runs the unit tests of the project's measurements, then `signoff run` on every configuration in `signoff/`, and prints the open items of `signoff/pending` |
 | `make crossed` | runs the start-up, loop, compliance, supply rejection and wake-up benches once at nine crossed corners of the supply, temperature, process and passive ranges, outside CI, and writes `build/crossed/summary.md` |
 
@@ -138,15 +139,18 @@ calls `make test`.
 | `cells/` | one SPICE subcircuit a block, and the macro top `gamutbias.spice` |
 | `rtl/` | the controller and its co-simulation wrapper |
 | `benches/` | ngspice testbenches and their Tcl measurements |
+| `layout/` | the Magic script that draws the PTAT core into `build/layout`, and its plot |
 | `model/` | the λ code table generator |
 | `flow/` | the controller through the stock OpenROAD flow on sky130hd |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `tests/` | unit tests, the logic testbenches, planted faults, and the crossed-corner configuration |
 | `doc/` | datasheet, design review, design failures, plots and their generators |
 
 doc/crossed_corners.md records a run of `make crossed` with its misses and
 their causes.
 
-The plots in `doc/` are drawn by `tclsh doc/plots.tcl`, which needs gnuplot;
+The layout plot `doc/ptat_core_layout.png` is drawn by
+`$PYTHON_EXE layout/plot.py` with KLayout after `make layout`. The other
+plots in `doc/` are drawn by `tclsh doc/plots.tcl`, which needs gnuplot;
 `doc/collect_figures.tcl` and `doc/update_results.tcl` renew `doc/figures.md`
 and the results table above from the last sign-off run.

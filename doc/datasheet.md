@@ -37,26 +37,38 @@ The macro's pins are listed below.
 
 ## 3. Wake-up sequence
 
-The controller is reset while en or ready is low. ready rises when the core
-current passes half its nominal value and the loop regulates, which is
-detected as pg standing above the base-lift node (I_core times 2 Mohm, about
-0.23 V at tt). The release is synchronised by two flip-flops. The states
-follow, one clock cycle each unless counted.
+The controller is reset while en or ready is low. ready is a latch in the
+core. It is set once the sense copy shows half the core current and pg stands
+above vptat, which puts the amplifier's output sink in saturation, and it is
+cleared only by en or by a loss of the core current, so the search's own
+disturbances of pg cannot reset the controller. The release is synchronised
+by two flip-flops. The states follow, one clock cycle each unless counted.
 
 | State | Cycles | Loop | Amplifier inputs | Miller capacitor | Action |
 |---|---|---|---|---|---|
 | SYNC | 2 | closed | A, B | in | trim = 100000 |
 | SETTLE | 3 | closed | A, B | in | loop settles |
 | TRY(k) | 1 | closed | A, B | in | bit k of the trial code set |
-| TEST(k) | 1, 2 for k = 1, 0 | open, gate held | both at A | out | comparator strobed at mid-cycle of the last cycle, bit k kept when ota_out is below pg |
+| TEST(k) | 1, 2 for k = 1, 0 | open, gate held | both at A | out | bit k kept when ota_out is below pg at the strobe |
+| RETRY | 1 | closed | A, B | in | the found code's other boundary set: code + 1 for an odd code, the code itself for an even one |
+| RETEST | 3 | open, gate held | both at A | out | one code moved where the long test disagrees |
 | FINAL | 4 | closed | A, B | in | final code, loop settles |
 | DONE | | closed | A, B | in | done = 1 |
 
-Enable to done is therefore the start-up time to ready, two synchroniser
-cycles and 23 clock cycles, about 0.76 ms at 32.768 kHz. The figure below
-shows a wake-up at tt from the wake testbench (schematic, no mismatch): the
-loop opens for each TEST, the trial codes move vptat, and done rises after
-FINAL. It is drawn by `doc/plots.tcl` from the run's recorded waveforms.
+The comparator is strobed once a test, in the second half of its last cycle.
+Half a trim step is steered from o1 to d1 while the loop is open, so a test
+reads half a step low and the search ends on the code nearest the null
+rather than the highest code below it. The re-test covers the boundary of
+the found code that a one-cycle test of a higher bit decided (31 to 32 is
+decided by bit 5). Codes 0 and 63 skip it.
+
+Enable to done is the start-up time to ready, two synchroniser cycles and
+26 or 27 clock cycles, about 0.86 ms after ready at 32.768 kHz. The figure
+below shows a wake-up at tt from the wake testbench (extracted core, no
+mismatch): the loop opens for each test, the trial codes move vptat, and
+done rises after FINAL. After done the testbench forces codes 31 and 32 for
+four cycles each to measure the closed-loop trim step. It is drawn by
+`doc/plots.tcl` from the run's recorded waveforms.
 
 ![Wake-up at tt](wake_tt.png)
 
@@ -167,7 +179,38 @@ analysis, so the density is an estimate from .noise; the 1 kHz value
 includes some flicker noise and is taken as flat over the decisions'
 bandwidth.
 
-## 7. Verification status
+## 7. Drawn PTAT core
+
+ptat_core is drawn by `layout/ptat_core.tcl` in batch Magic from the kit's
+device generators, with its wiring placed by coordinates. Rows of devices
+alternate with channels of met3 tracks, and nets that leave a channel run on
+met4 spines over the rows. The core measures 266,860 µm², passes the kit's
+DRC with no error and matches its schematic in LVS, and its extraction
+(capacitance only) is the netlist that every testbench of the macro
+simulates.
+
+The matching is drawn as follows.
+
+| Devices | Arrangement |
+|---|---|
+| pnp 1:8 | 3 x 3 array, the unit in the centre |
+| R1, R2 | 134 µm unit segments interdigitated R2 R1 R2, a dummy at each end |
+| base resistors | two segments each in the order unit, eight, eight, unit, a dummy at each end |
+| precision copies A, B, vptat, I_P, I_N | four units of 20/10 each, in two rows of mirrored order, a dummy at each end of a row |
+| amplifier input pair and loads | two series devices a side, common centroid in two rows each, end dummies |
+| trim DAC | 8 x 8 units, each bit point-symmetric about the centre and bit 5 on a checkerboard, in a ring of dummies |
+| Miller and boost capacitors | MIMs beside the pnp array, over no device |
+
+Switching lines (cal, cc_en, their complements, the start-up and trim lines)
+keep 10 µm from the spines of the amplifier's high-impedance nodes and an
+empty track from them in every channel. The core's own loop, closed through
+a kit hold switch onto 2.5 pF as in the macro (testbench core_loop), has a
+phase margin of 65.9° to 69.9° on the extracted netlist at the three
+corners.
+
+![Drawn PTAT core](ptat_core_layout.png)
+
+## 8. Verification status
 
 Every binding row measured on transistors is met on the schematic at the
 three corners, with six mismatch samples where the row asks for them. The

@@ -395,3 +395,42 @@ when the kick ended, and the amplifier pulled pg to 1.1 V, so the kick
 started again and ready fell. Both were removed. The overshoot lasts about
 10 us, start-up is 100.6 us at slow_cold and 66.6 us at tt, and the ready
 latch holds through it.
+
+## 45. The drawn core calibrated three to fifteen codes off
+
+The first wake-ups on the extracted core ended on codes 16 to 28 at the
+three corners, with residues of 3 to 15 steps. The cc_en_b spine ran 4 um
+from d1's for 336 um and coupled 8.6 fF into it, so d1 took several
+millivolts at every entry into TEST. Once the spines were kept 10 um apart
+the codes improved but still sat three codes low, because bh, the half-step
+unit's drain, carried 22 fF of wiring and was dumped from about 0.3 V above
+d1 into it. Fix: the layout keeps every switching line (cal, cc_en, their
+complements, det, ok1, en, the trim lines) 10 um from the amplifier's
+high-impedance spines and an empty track from them in every channel, and the
+half-step unit is half a unit (two units in series) steered between o1 and
+d1, so bh never moves by more than a few millivolts. The extracted wake-ups
+then ended on code 31 at every corner and temperature tried, with residues
+from -0.77 to +0.13 steps.
+
+## 46. Benches that named the core's devices failed on the extraction
+
+The noise testbench read the first stage's noise by instance name, and the
+first-stage search took a load's drain from the fourth field of its line.
+Magic names the devices X0, X1 and so on and writes drain and source in
+either order, so the noise deck stopped on a missing vector and the search
+found no loads. Fix: noise is a command testbench that finds the first stage
+by its nets, and a load is any pfet on d1 with d1 or o1 at either end. The
+planted start-up fault patched only the schematic, which the extracted core
+no longer follows; it now patches the schematic and the drawing alike.
+
+## 47. The noise source stopped the first calibration of every sample
+
+On the extracted core, 16 of 18 V_PTAT ratio runs stopped in their first
+wake-up (-40 C) with "timestep too small" at 10 us. The seeded noise source
+of that wake-up started its 5 us steps at time zero, so one of its
+breakpoints fell on the en edge at 10 us, and rounding left two breakpoints
+about 1e-17 s apart. The deck still stopped with the noise removed from the
+amplifier's input and the source's steps kept, and ran to the end with the
+steps started 2.5 us later. Fix: every noise sequence starts half a step off
+the 5 us grid. The bench reported each stop as a failed run, not as a
+figure.
