@@ -113,71 +113,77 @@ take steps of 0.0175 %/°C so that the table spans the specified 0.25 to
 
 ## 5. Electrical characteristics
 
-The figures below come from one `signoff run signoff/gamutbias.toml` on the
-schematic netlist, with estimated wire loads and no extracted layout, in the
-clean-clone CI run recorded in the README. The
-corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.7 V, −40 °C, resistors and
-capacitors high) and fast_hot (ff, 1.9 V, 85 °C, low). Where a row is held
-with mismatch, six fixed-seed samples were run at each corner besides the
-nominal run. doc/figures.md lists every run's figures.
+The figures below come from the sign-off run of `signoff run
+signoff/gamutbias.toml` recorded in the README, on the extracted PTAT core
+(capacitance only) with the other blocks as schematics with estimated wire
+loads. The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.7 V, −40 °C,
+resistors and capacitors high) and fast_hot (ff, 1.9 V, 85 °C, low). Where a
+row is held with mismatch, six fixed-seed samples were run at each corner
+besides the nominal run. Figures of the last sign-off run lists every run's
+figures.
 
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
 | V_REF, 0.30 %/°C code | 27 °C, tt | | 111.4 | | mV |
-| V_REF error against 112 mV (1 + 0.003 (T − 27)) | every corner and sample | | | 1.45 | % |
-| V_PTAT ratio error against T/300.15 K, −40 to 85 °C | worse of recalibrated and 27 °C code held, decision noise counted, 6 samples a corner | | | 0.282 | % |
-| V_PTAT ratio error, recalibrated at each temperature | 6 samples a corner | | | 0.282 | % |
-| V_PTAT ratio error, code held from 27 °C | at −40 and 85 °C, 6 samples a corner | | | 0.282 | % |
-| Loop offset before calibration | 6 samples a corner | | | 217 | µV |
-| Loop offset after calibration | 6 samples a corner | | | 81.7 | µV |
-| Trim LSB, input-referred | 27 °C, tt | | 46 | | µV |
-| Amplifier input noise density at 1 kHz, estimate from .noise | −40 to 85 °C, every corner | 92 | | 125 | nV/√Hz |
-| Offset left by the calibration | 6 samples a corner, in the mean step near the code | | | 1.75 | steps |
-| Closed-loop trim step from code 31 to 32 | 6 samples a corner | −117 | | 123 | µV |
-| Enable to done, V_REF within 0.1 % | every corner, and 6 samples a corner | 760.6 | | 821.6 | µs |
-| Core start-up to 1 % | en step, 10 µs and 1 ms ramps | | | 130.0 | µs |
-| ibias_ccia | 27 °C, tt | | 413.6 | | nA |
-| ibias_int | 27 °C, tt | | 206.8 | | nA |
-| Bias current change, 0.3 to 1.3 V | slow_cold | | | 0.14 | % |
-| Supply current, less delivered currents | tt, 1.8 V, 27 °C | | 1.85 | | µA |
-| Supply rejection of V_REF | 1 kHz, every corner | 53.8 | | | dB |
-| Supply rejection of V_REF | 10 kHz, every corner | 24.1 | | | dB |
-| Loop phase margin | every corner | 76.7 | | | deg |
-| Trim code under a 20 ms supply ramp, against the en step | slow_cold | | | 1 | LSB |
+| V_REF error against 112 mV (1 + 0.003 (T − 27)) | every corner and sample | | | 1.60 | % |
+| V_PTAT ratio error against T/300.15 K, −40 to 85 °C | worse of recalibrated and 27 °C code held, decision noise counted, 6 samples a corner | | | PR_WORST | % |
+| V_PTAT ratio error, recalibrated at each temperature | 6 samples a corner | | | PR_RECAL | % |
+| V_PTAT ratio error, code held from 27 °C | at −40 and 85 °C, 6 samples a corner | | | PR_HELD | % |
+| Loop offset before calibration | 6 samples a corner | | | 438 | µV |
+| Loop offset after calibration | 6 samples a corner | | | 31.2 | µV |
+| Offset left by the calibration, in the local trim step | 6 samples a corner | −0.81 | | 0.61 | steps |
+| Closed-loop trim step from code 31 to 32 | 6 samples a corner | 21.3 | | 52.1 | µV |
+| Trim step, input-referred | nominal, tt (slow_cold, fast_hot) | | 38.8 (32.6, 46.4) | | µV |
+| Amplifier input noise density at 1 kHz, estimate from .noise | −40 to 85 °C, every corner and sample | NZ_LO | | NZ_HI | nV/√Hz |
+| Enable to done, V_REF within 0.1 % | every corner and sample | 882.6 | | 913.2 | µs |
+| Core start-up to 1 % | en step, 10 µs and 1 ms ramps | | | 89.8 | µs |
+| ibias_ccia | 27 °C, tt | | 402.6 | | nA |
+| ibias_int | 27 °C, tt | | 201.3 | | nA |
+| Bias current change, 0.3 to 1.3 V | slow_cold | | | 0.15 | % |
+| Supply current, less delivered currents | tt, 1.8 V, 27 °C | | 1.63 | | µA |
+| Supply rejection of V_REF | 1 kHz, every corner | 49.4 | | | dB |
+| Supply rejection of V_REF | 10 kHz, every corner | 23.1 | | | dB |
+| Loop phase margin | every corner | 64.0 | | | deg |
+| Loop crossover | every corner | 11.0 | | 13.3 | kHz |
+| Trim code under a 20 ms supply ramp, against the en step | slow_cold | | | SR_LSB | LSB |
 
 The offsets are the closed-loop difference between the amplifier's inputs.
 Before calibration the trim is at mid-scale; after calibration it holds the
-code found. The offset left by the calibration is given in the mean closed-
-loop step between the code found and the nearer of codes 31 and 32, which
-the wake testbench forces for four cycles each after done; the step from 31
-to 32 itself shows the M-2M DAC's carry, negative (non-monotonic) in 13 of
-18 samples. The supply rejection at 10 kHz misses its 30 dB stretch goal.
-The noise density is an estimate from .noise of the closed loop, because
-ngspice has no periodic noise analysis (section 6).
+code found. The offset left by the calibration is also given in the local
+step, the mean closed-loop step between the code found and the nearer of
+codes 31 and 32, which the wake testbench forces for four cycles each after
+done. The step from 31 to 32 is the DAC's major carry, positive in every run.
+The supply rejection at 10 kHz misses its 30 dB stretch goal. The noise
+density is an estimate from .noise of the closed loop, because ngspice has no
+periodic noise analysis (section 6).
 
 ## 6. Calibration over temperature
 
-The trim step is a ratio of the core current and scales with absolute
-temperature, while the amplifier's offset is a threshold mismatch and barely
-moves. A code found at one temperature therefore leaves a residue at another.
-The V_PTAT ratio row is judged on the worse of two cases: the macro
-recalibrated at each of −40, −10, 27, 55 and 85 °C, and the 27 °C code held
-at −40 and 85 °C. In the six mismatch samples of each corner the held case
-reached 0.282 % and the recalibrated one 0.282 %, in the same sample
-(fast_hot sample 4) (`ptat_ratio`, error_pct,
-error_held_pct and error_recal_pct). Toggling en recalibrates, but it removes
-V_REF and both bias currents for about 0.8 ms, so a converting ADC must
-pause.
+The amplifier's offset is a threshold mismatch and barely moves with
+temperature, so the trim DAC is fed from a temperature-flat root: the pnp
+base currents, which fall with temperature, and a copy of the first stage's
+load current, which rises, sum in the DAC's root diode. The input-referred
+step then holds within 1.5 % at tt and fast_hot and 4 % at slow_cold from −40
+to 85 °C, and a code found at one temperature still holds at another. The
+V_PTAT ratio row is judged on the worse of two cases: the macro recalibrated
+at each of −40, −10, 27, 55 and 85 °C, and the 27 °C code held at −40 and
+85 °C. Over the six mismatch samples of each corner the recalibrated case
+reached PR_RECAL % and the held case PR_HELD % (`ptat_ratio`, error_pct,
+error_recal_pct and error_held_pct). Toggling en recalibrates, but it
+removes V_REF and both bias currents for about 0.9 ms, so a converting ADC
+must pause.
 
 The decision noise of the calibration is counted in those figures by
 simulation. At each temperature the amplifier's input-referred noise density
-is taken from .noise of the closed loop at 1 kHz (92 to 125 nV/√Hz from −40
-to 85 °C over the corners), and a seeded Gaussian source of that density is placed in
-series with the amplifier's input in the bench's own copy of the netlist,
-live only while the loop is open for TEST. ngspice has no periodic noise
-analysis, so the density is an estimate from .noise; the 1 kHz value
-includes some flicker noise and is taken as flat over the decisions'
-bandwidth.
+is taken from .noise of the closed loop at 1 kHz (NZ_LO to NZ_HI nV/√Hz from
+−40 to 85 °C over the corners and samples), and a seeded Gaussian source of
+that density is placed in series with the amplifier's input in the bench's
+own copy of the netlist, live only while the loop is open for TEST. ngspice
+has no periodic noise analysis, so the density is an estimate from .noise;
+the 1 kHz value includes some flicker noise and is taken as flat over the
+decisions' bandwidth. A one-cycle decision then sees about 20 µV rms, half
+a step. The two last bits integrate three times as long and the re-test of
+the found code's boundary five times as long, which lowers it by √3 and √5.
 
 ## 7. Drawn PTAT core
 
@@ -212,19 +218,21 @@ corners.
 
 ## 8. Verification status
 
-Every binding row measured on transistors is met on the schematic at the
-three corners, with six mismatch samples where the row asks for them. The
-items below are open and stand in `signoff/pending`.
+Every binding row measured on transistors is met at the three corners on the
+extracted PTAT core, with six mismatch samples where the row asks for them.
+The items below are open and stand in `signoff/pending`.
 
 | Item | State |
 |---|---|
 | Verilog-A model, λ fit and its three tests | not built, so shunt_ratio_error and model_agreement are not measured |
-| PTAT core layout, DRC, LVS and extraction | drawn and clean only for a reworked core that is not yet the sign-off netlist; every figure here is from the schematic |
-| Planted faults in the model and the layout | not in the sign-off configuration |
-| Supply rejection at 10 kHz | 24.1 dB against the 30 dB stretch goal |
-| Trim DAC carry, calibration residue, flat trim root, boundary re-test, latched ready, supply and start-up targets | open in the sign-off netlist; built and simulated in the reworked core, whose start-up still overshoots at −40 °C |
-| Crossed corners | start-up on the 10 µs ramp reads 152.0 µs at ff, 1.7 V, −40 °C and 152.2 µs at tt with passives high, against 150 µs (doc/crossed_corners.md) |
+| Planted fault in the model | not built |
+| Supply rejection at 10 kHz | 23.1 dB against the 30 dB stretch goal |
+| CI time | CI_STATE |
+| Crossed corners | X_STATE |
 
-The controller passes its self-checking testbench (6533 checks), the reset
-test in Icarus and the stock OpenROAD flow on sky130hd with no violation and
-positive setup and hold slack at the slow and fast corners.
+The drawn core passes its own configuration (DRC, LVS, extraction and the
+core's loop at three corners), and its planted layout fault, a base resistor
+joined to the wrong base net, fails LVS. The controller passes its
+self-checking testbench (8767 checks, a wrong first decision planted among
+them), the reset test in Icarus and the stock OpenROAD flow on sky130hd with
+no violation and positive setup and hold slack at the slow and fast corners.

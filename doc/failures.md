@@ -434,3 +434,31 @@ amplifier's input and the source's steps kept, and ran to the end with the
 steps started 2.5 us later. Fix: every noise sequence starts half a step off
 the 5 us grid. The bench reported each stop as a failed run, not as a
 figure.
+
+## 48. The noise operating point left the core half dead
+
+In one mismatch sample at tt the .noise deck's operating point on the
+extracted core failed through gmin and source stepping and fell back to a
+transient one with vptat at 55 mV against 109 mV, and the live-core check
+stopped the V_PTAT ratio bench. The seven node values of the deck's node set
+were no longer enough. Fix: the bench first runs the static closed loop from
+power-up for 400 us, writes every node voltage with wrnodev, and starts the
+operating point of the .noise deck from all of them; the run fails unless
+that operating point lies within 1 % of the settled vptat. The supply
+rejection deck, whose printed vptat at fast_hot came from the same kind of
+fallback, got a node set too.
+
+## 49. Under a 20 ms supply ramp the reworked core calibrated a starved amplifier
+
+At slow_cold the reworked core's amplifier has no headroom below about
+1.6 V. Its loads need 1.07 V of gate drive, so at 1.4 V d1 and o1 sit at
+0.34 V, level with the tail, and the first stage has no gain. pg then
+settles at a floor of about 0.19 V, set by the second stage against the
+sink, while vptat is 49 mV. The ready comparator of the rework compares pg
+with vptat and took that as regulation: ready rose at vdd = 1.41 V, the
+search ran on a dead amplifier and ended on code 0 against 31 for the en step
+(row slow_ramp_code, 31 LSB against 1). The first cut compared pg with its
+base-lift node, about 0.2 V, which the rework removed. Not fixed: a
+regulation detector that holds at every corner is still to be designed (for
+example one that checks the first stage's headroom, d1 against the tail),
+and the row is listed as open.
