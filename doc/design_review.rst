@@ -91,7 +91,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - ptat_ratio reads vptat 30 us after done and stops at 1 ms, and its held-code runs skip the search and stop at 0.5 ms. CI's time and CPU are recorded in the README.
      - The CI run's time.
-     - CI_RESULT
+     - A clean-clone CI run took 82.5 minutes on 8 cores and 426 CPU-minutes, against a budget of 150 CPU-minutes (listed as open); the wake-up at tt takes 69 s of CPU alone on the extracted core.
    * - R11
      - V_REF's nominal and V_CT depend on open choices (DTMOST length, R_P).
      - moderate
@@ -107,21 +107,21 @@ Figures of the last sign-off run. Results of earlier netlists say so.
    * - S1
      - A 20 ms supply ramp with en high lets ready rise while the amplifier is railed, so the code is found on an unregulated core and kept.
      - serious
-     - ready also requires pg above vptat, so the second stage's sink has headroom, and the start-up kick to have ended; ready is then latched (L6).
+     - ready also requires the start-up kick to have ended and pg to stand above a reference, so that the second stage's sink has headroom: in the first cut the base-lift node, in the rework vptat, which sits below the starved amplifier's pg floor at slow_cold; ready is then latched (L6).
      - The project's row slow_ramp_code (bench slow_ramp) at slow_cold.
-     - SR_RESULT
+     - Not met on the reworked core: ready rises at vdd = 1.41 V with the amplifier starved and the code ends at 0 against 31 for the en step (Design failures, entry 49); listed as open. The first cut, comparing pg with its base-lift node, gave code 30 against 31 with ready at 1.61 V.
    * - S2
      - The V_PTAT row recalibrates at every temperature and hides the drift of a running macro.
      - serious
      - error_pct is the worse of the recalibrated case and the 27 C code held at -40 and 85 C, so the locked row judges both, and the trim DAC's root is flat in temperature (L3).
      - ptat_ratio at every corner with 6 samples.
-     - PR_RESULT
+     - Not met: error_pct 0.128 to 0.357 % over 18 samples, three above 0.3 % (tt sample 4 0.357 %, fast_hot sample 2 0.350 %, slow_cold sample 2 0.347 %), each from one step of residue between two temperatures in the recalibrated case; the held case reads 0.128 to 0.270 % (Design failures, entry 50). Listed as open. The first cut, on its schematic, read 0.282 % worst.
    * - S3
      - Calibration decision noise is missing from the budget.
      - moderate
      - Counted in error_pct by simulation (C4).
      - ptat_ratio at every corner with 6 samples.
-     - NZ_RESULT
+     - .noise gives 90.5 to 129.4 nV/sqrt(Hz) input-referred at 1 kHz from -40 to 85 C over the 18 samples, about 20 uV rms for a one-cycle decision; it is counted in error_pct (S2).
    * - L1
      - The calibration lands off the null: in 5 of 21 wake-ups of the first cut the offset after calibration was worse than before, each ending on code 31.
      - serious
@@ -157,7 +157,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - ready is latched: set on core current and regulation, cleared only by en or a loss of core current. The wake bench counts ready's falls with en high and fails the run on any.
      - wake at every corner with 6 samples (ready_falls); the crossed corners.
-     - No fall in 21 wake-ups. X_FALLS
+     - No fall in the 21 wake-ups of the sign-off run, nor in the nine of the crossed corners.
    * - C1
      - The M-2M ladder's 31 to 32 step is about 2 LSB at 1 sigma.
      - serious
@@ -193,4 +193,4 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - `make crossed` runs loop_stability, startup, compliance, psrr and wake once at nine crossings, outside CI (gamutbias at crossed corners).
      - make crossed.
-     - X_RESULT
+     - Extracted core: every row met at every crossing except the supply rejection at 10 kHz (stretch goal, 22.2 to 26.9 dB) and the supply current away from typical passives and temperature (up to 2.23 uA, binding nothing); every code 31, residues -0.80 to +0.08 steps, no fall of ready. The startup bench printed no figure at ff, 1.7 V, -40 C, because the TEST entry dips vptat inside its 1 % window; read with the window ending 1 us earlier, 99.5 us (listed as open). The first cut's 152 us misses at ff, 1.7 V, -40 C and tt with passives high are now 99.5 and 80.4 us.

@@ -68,7 +68,7 @@ set handle [open $script w]
 puts $handle [string map [list @SCRATCH@ $scratch @DOC@ [file join $root doc]] {
 set terminal pngcairo size 800,560 font "sans,10" noenhanced
 set output "@DOC@/wake_tt.png"
-set multiplot layout 2,1 title "Wake-up at tt, 1.8 V, 27 C (schematic)"
+set multiplot layout 2,1 title "Wake-up at tt, 1.8 V, 27 C (extracted PTAT core)"
 set xlabel "time (ms)"
 set ylabel "mV"
 set yrange [0:130]

@@ -126,15 +126,15 @@ figures.
 |---|---|---|---|---|---|
 | V_REF, 0.30 %/°C code | 27 °C, tt | | 111.4 | | mV |
 | V_REF error against 112 mV (1 + 0.003 (T − 27)) | every corner and sample | | | 1.60 | % |
-| V_PTAT ratio error against T/300.15 K, −40 to 85 °C | worse of recalibrated and 27 °C code held, decision noise counted, 6 samples a corner | | | PR_WORST | % |
-| V_PTAT ratio error, recalibrated at each temperature | 6 samples a corner | | | PR_RECAL | % |
-| V_PTAT ratio error, code held from 27 °C | at −40 and 85 °C, 6 samples a corner | | | PR_HELD | % |
+| V_PTAT ratio error against T/300.15 K, −40 to 85 °C | worse of recalibrated and 27 °C code held, decision noise counted, 6 samples a corner | | | 0.357 | % |
+| V_PTAT ratio error, recalibrated at each temperature | 6 samples a corner | | | 0.357 | % |
+| V_PTAT ratio error, code held from 27 °C | at −40 and 85 °C, 6 samples a corner | | | 0.270 | % |
 | Loop offset before calibration | 6 samples a corner | | | 438 | µV |
 | Loop offset after calibration | 6 samples a corner | | | 31.2 | µV |
 | Offset left by the calibration, in the local trim step | 6 samples a corner | −0.81 | | 0.61 | steps |
 | Closed-loop trim step from code 31 to 32 | 6 samples a corner | 21.3 | | 52.1 | µV |
 | Trim step, input-referred | nominal, tt (slow_cold, fast_hot) | | 38.8 (32.6, 46.4) | | µV |
-| Amplifier input noise density at 1 kHz, estimate from .noise | −40 to 85 °C, every corner and sample | NZ_LO | | NZ_HI | nV/√Hz |
+| Amplifier input noise density at 1 kHz, estimate from .noise | −40 to 85 °C, every corner and sample | 90.5 | | 129.4 | nV/√Hz |
 | Enable to done, V_REF within 0.1 % | every corner and sample | 882.6 | | 913.2 | µs |
 | Core start-up to 1 % | en step, 10 µs and 1 ms ramps | | | 89.8 | µs |
 | ibias_ccia | 27 °C, tt | | 402.6 | | nA |
@@ -145,7 +145,7 @@ figures.
 | Supply rejection of V_REF | 10 kHz, every corner | 23.1 | | | dB |
 | Loop phase margin | every corner | 64.0 | | | deg |
 | Loop crossover | every corner | 11.0 | | 13.3 | kHz |
-| Trim code under a 20 ms supply ramp, against the en step | slow_cold | | | SR_LSB | LSB |
+| Trim code under a 20 ms supply ramp, against the en step | slow_cold | | | 31 | LSB |
 
 The offsets are the closed-loop difference between the amplifier's inputs.
 Before calibration the trim is at mid-scale; after calibration it holds the
@@ -153,9 +153,12 @@ code found. The offset left by the calibration is also given in the local
 step, the mean closed-loop step between the code found and the nearer of
 codes 31 and 32, which the wake testbench forces for four cycles each after
 done. The step from 31 to 32 is the DAC's major carry, positive in every run.
-The supply rejection at 10 kHz misses its 30 dB stretch goal. The noise
-density is an estimate from .noise of the closed loop, because ngspice has no
-periodic noise analysis (section 6).
+Two figures miss their limits: the V_PTAT ratio (0.357 % against 0.3 %, in
+three of 18 samples) and the trim code under a 20 ms supply ramp (31 LSB
+against 1 LSB); section 8 gives their causes. The supply rejection at 10 kHz
+misses its 30 dB stretch goal. The noise density is an estimate from .noise
+of the closed loop, because ngspice has no periodic noise analysis
+(section 6).
 
 ## 6. Calibration over temperature
 
@@ -168,14 +171,14 @@ to 85 °C, and a code found at one temperature still holds at another. The
 V_PTAT ratio row is judged on the worse of two cases: the macro recalibrated
 at each of −40, −10, 27, 55 and 85 °C, and the 27 °C code held at −40 and
 85 °C. Over the six mismatch samples of each corner the recalibrated case
-reached PR_RECAL % and the held case PR_HELD % (`ptat_ratio`, error_pct,
+reached 0.357 % and the held case 0.270 % (`ptat_ratio`, error_pct,
 error_recal_pct and error_held_pct). Toggling en recalibrates, but it
 removes V_REF and both bias currents for about 0.9 ms, so a converting ADC
 must pause.
 
 The decision noise of the calibration is counted in those figures by
 simulation. At each temperature the amplifier's input-referred noise density
-is taken from .noise of the closed loop at 1 kHz (NZ_LO to NZ_HI nV/√Hz from
+is taken from .noise of the closed loop at 1 kHz (90.5 to 129.4 nV/√Hz from
 −40 to 85 °C over the corners and samples), and a seeded Gaussian source of
 that density is placed in series with the amplifier's input in the bench's
 own copy of the netlist, live only while the loop is open for TEST. ngspice
@@ -218,17 +221,20 @@ corners.
 
 ## 8. Verification status
 
-Every binding row measured on transistors is met at the three corners on the
-extracted PTAT core, with six mismatch samples where the row asks for them.
-The items below are open and stand in `signoff/pending`.
+Every binding row measured on transistors except the V_PTAT ratio is met at
+the three corners on the extracted PTAT core, with six mismatch samples where
+the row asks for them. The items below are open and stand in
+`signoff/pending`.
 
 | Item | State |
 |---|---|
+| V_PTAT ratio | 0.357 % worst (tt sample 4) against 0.3 %; three of 18 samples read above it, each with one step of residue between two temperatures, and the held code reads at most 0.270 % |
+| Trim code under a 20 ms supply ramp (project row) | code 0 against 31 at slow_cold: ready rises at 1.41 V on a starved amplifier |
 | Verilog-A model, λ fit and its three tests | not built, so shunt_ratio_error and model_agreement are not measured |
 | Planted fault in the model | not built |
 | Supply rejection at 10 kHz | 23.1 dB against the 30 dB stretch goal |
-| CI time | CI_STATE |
-| Crossed corners | X_STATE |
+| CI time | 82.5 minutes on 8 cores and 426 CPU-minutes in the recorded run, against a budget of 150 CPU-minutes |
+| Crossed corners | every binding row met at nine crossings of process, supply, temperature and passives (the supply current, which binds only at tt, reaches 2.23 µA away from typical); the 10 kHz stretch goal is missed everywhere; at ff, 1.7 V, −40 °C the startup bench printed no figure, because the TEST entry dips vptat inside its 1 % window (99.5 µs read by hand) |
 
 The drawn core passes its own configuration (DRC, LVS, extraction and the
 core's loop at three corners), and its planted layout fault, a base resistor

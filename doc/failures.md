@@ -462,3 +462,20 @@ base-lift node, about 0.2 V, which the rework removed. Not fixed: a
 regulation detector that holds at every corner is still to be designed (for
 example one that checks the first stage's headroom, d1 against the tail),
 and the row is listed as open.
+
+## 50. The V_PTAT ratio missed 0.3 % in two mismatch samples
+
+On the extracted core the recalibrated case read 0.357 % at tt sample 4 and
+0.347 % at slow_cold sample 2, where the held code read 0.254 % and
+0.259 %. Both samples carry about 0.25 % of ratio error from mismatch
+before any residue, and the calibration then put one step of residue
+between two temperatures: at tt sample 4 the 27 C reference ended on code
+36 at -24.5 uV where 35 lay about 17 uV on the other side, and -40 C ended on
+35 at +12.4 uV; at slow_cold sample 2, -40 C ended on 39 at +35 uV where 40
+was at -2.3 uV. One step of residue between 27 and -40 C is worth about
+0.09 %. The codes that decide those boundaries come from one-cycle tests
+(the 35|36 and 39|40 boundaries are decided by bits 2 and 3), and the
+re-test of the other boundary of the found code did not move them under the
+decision noise and the test's residual bias of up to 0.3 LSB. Not fixed: a
+smaller step or a second re-test at the final code, and a smaller
+mismatch term, are candidates; the row is listed as open.
