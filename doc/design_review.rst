@@ -47,7 +47,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
    * - R3
      - Offset spread exceeds the 6-bit trim range with lvt inputs.
      - serious
-     - nfet_01v8 input pair, two devices of W/L 20/20 in series a side, with lifted pnp bases; trim LSB 33 to 53 uV over the corners; two cycles for the last two decisions.
+     - nfet_01v8 input pair, two devices of W/L 20/20 in series a side, with lifted pnp bases; a trim step of 32.6 uV (slow_cold) to 46.4 uV (fast_hot) in the nominal runs; two cycles for the last two decisions.
      - offset_before_cal and offset_after_cal with mismatch at every corner, trim code printed.
      - wake, nominal and 6 samples a corner: offset before calibration 27.5 to 438 uV, after 0.03 to 31.2 uV against 400 uV; codes 31 to 44.
    * - R4
@@ -163,7 +163,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - Binary-weighted units of W/L 2.5/8, each its own device, drawn in common centroid (about 0.2 LSB at 1 sigma); lumping a bit into one wide device had put 0.6 LSB of systematic error at the carry.
      - wake at every corner with 6 samples (step_31_32_uv).
-     - 21.3 to 52.1 uV, positive in all 21 runs, against mean steps of 21 to 53 uV; the smallest, 0.64 of its local step, at slow_cold sample 6. First cut -117 to +123 uV.
+     - 21.3 to 52.1 uV, positive in all 21 runs; the smallest, at slow_cold sample 6, is 0.65 of that corner's nominal step of 32.6 uV. First cut -117 to +123 uV.
    * - C2
      - Early bits decide a quarter of the code boundaries, 31|32 by bit 5.
      - serious
