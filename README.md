@@ -69,25 +69,24 @@ measured because the model is not built.
 | trim code under a 20 ms supply ramp with en high, against the en-step code | at most 1 | 31 | LSB | slow_cold | 31 | 31 | missed on the schematic |
 <!-- results end -->
 
-The run ends in SIGNOFF OPEN. Every row measured on transistors is met. The
-V_PTAT ratio row now takes the worse of a recalibration at each temperature
-and the 27 C code held over the range, with the calibration's decision noise
-simulated from .noise, and the wake-up prints the residue of each
-calibration and the closed-loop step from code 31 to 32. The open items in
-`signoff/pending` are the Verilog-A model (so the two model rows are not
-measured), the faults planted in the model and the layout, the drawn core's
-own configuration, the 10 kHz supply rejection, which misses its stretch
-goal, the two crossed corners where start-up passes 150 us, and the cases of
-the design review that the sign-off netlist still carries (the M-2M DAC's
-carry, the calibration residue, the PTAT trim root, the boundary re-test,
-ready's latch, the supply and start-up targets).
+The run ends in SIGNOFF OPEN. Every locked row measured on transistors is met
+except the V_PTAT ratio, which reads 0.357 % against 0.3 % in three of its 18
+mismatch samples: those samples carry about 0.25 % of mismatch error, and one
+step of calibration residue between two temperatures adds the rest. The
+project's own row for a 20 ms supply ramp misses too, because the ready
+detector takes a starved amplifier at 1.41 V for a regulating one. The V_PTAT
+ratio row takes the worse of a recalibration at each temperature and the 27 C code
+held over the range, with the calibration's decision noise simulated from
+.noise, and every wake-up prints its residue, the closed-loop step from code
+31 to 32 and the falls of ready. The other open items in `signoff/pending`
+are the Verilog-A model (so the two model rows are not measured) and its
+planted fault, the 10 kHz supply rejection, which misses its stretch goal, a
+start-up case at one crossed corner whose figure the bench could not read,
+and the CI budget. The design failures list gives the cause of each miss.
 
-A reworked core that answers those review cases (a trim root flat in
-temperature from the pnp base currents, unit-source trim DAC, latched ready,
-boundary re-test, cheaper bias branches) is drawn in Magic, clean in DRC and
-LVS, and kept in the repository's history. It is not the sign-off netlist
-yet: its last runs still overshoot at start-up at -40 C and decide some trial
-codes before its loop settles (doc/failures.md, entries 26 to 40).
+The drawn PTAT core has its own configuration, `signoff/ptat_core.toml`,
+which ends in SIGNOFF PASS: DRC, LVS, extraction, the core's loop margin at
+the three corners, and a planted layout fault that LVS catches.
 
 ## Run time
 
