@@ -97,7 +97,9 @@ would need to finish inside CI's limit. The crossed-corner target ran on the
 same machine at a lower priority for most of that time, so the CPU figure
 includes some slowing from the shared memory and caches. The budget is not
 met and stands in `signoff/pending`. The results table above is from that
-run.
+run. A second clean-clone run, with the documents of this tree and the
+machine otherwise idle, took 72.9 minutes (4374 s) and 414 CPU-minutes and
+printed the same figures.
 
 The extracted core made every whole-macro run about twice as costly as on
 the schematic: one 1.5 ms wake-up at tt took 69 s of CPU alone (151 s with
