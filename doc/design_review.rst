@@ -91,7 +91,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - ptat_ratio reads vptat 30 us after done and stops at 1 ms, and its held-code runs skip the search and stop at 0.5 ms. CI's time and CPU are recorded in the README.
      - The CI run's time.
-     - A clean-clone CI run took 82.5 minutes on 8 cores and 426 CPU-minutes, against a budget of 150 CPU-minutes (listed as open); the wake-up at tt takes 69 s of CPU alone on the extracted core.
+     - A clean-clone CI run took 82.5 minutes on 8 cores and 426 CPU-minutes, against a budget of 150 CPU-minutes (listed as open); the sign-off's wake deck at tt, run again by hand, takes 69 s of CPU alone on the extracted core.
    * - R11
      - V_REF's nominal and V_CT depend on open choices (DTMOST length, R_P).
      - moderate
@@ -137,7 +137,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
    * - L3
      - A held code drifts: the PTAT trim against a flat offset gave error_held_pct 0.282 % in the first cut.
      - serious
-     - The DAC's root diode is fed by the pnp base currents, which fall with temperature, and a copy of the first stage's load current; the input-referred LSB stays within 1.5 % at tt and fast_hot and 4 % at slow_cold from -40 to 85 C, against 22 % for a PTAT root.
+     - The DAC's root diode is fed by the pnp base currents, which fall with temperature, and a copy of the first stage's load current; in transient operating points of the schematic at codes 16 and 48 (design runs outside the sign-off) the input-referred LSB stayed within 1.5 % at tt and fast_hot and 4 % at slow_cold from -40 to 85 C, against 22 % for a PTAT root.
      - ptat_ratio (error_pct, error_recal_pct, error_held_pct).
      - See S2. At tt with no mismatch the code found was 31 at all five temperatures.
    * - L4
@@ -149,7 +149,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
    * - L5
      - Start-up has 13 % margin (130 us against 150 us at slow_cold on the 10 us ramp).
      - moderate
-     - nbias is fed directly, the sense and OTA-bias copies are small enough to follow pg within 1 us, o1 is tied to d1 while the kick lasts, and vbase is lifted during and after the kick. The kick still releases before the amplifier's 7 pF inputs are charged, so vptat overshoots to about 2.2 times final for 10 us at -40 C; two pre-charges of the inputs that were tried stopped the core (Design failures, entry 44).
+     - nbias is fed directly, the sense and OTA-bias copies are small enough to follow pg within 1 us, o1 is tied to d1 while the kick lasts, and vbase is lifted during and after the kick. The kick still releases before the amplifier's 7 pF inputs are charged, so vptat overshoots to about 2.2 times final for 10 us at -40 C (design runs of the wake deck at tt and slow_cold at -40 C on the schematic core); two pre-charges of the inputs that were tried stopped the core (Design failures, entry 44).
      - startup at every corner.
      - 89.8 us worst (slow_cold, en step), 83.2 us on the 10 us ramp, against the 110 us target.
    * - L6

@@ -102,12 +102,13 @@ machine otherwise idle, took 72.9 minutes (4374 s) and 414 CPU-minutes and
 printed the same figures.
 
 The extracted core made every whole-macro run about twice as costly as on
-the schematic: one 1.5 ms wake-up at tt took 69 s of CPU alone (151 s with
-eight runs beside it), against about 52 s for the first cut's schematic.
+the schematic. The sign-off's wake deck at tt (1.5 ms), run again by hand
+from its run folder with ngspice's `rusage`, took 69 s of CPU alone and 151 s
+with eight runs beside it, against about 52 s for the first cut's schematic.
 Its 1,560 coupling capacitors and 459 devices (dummies and the root diode's
 50 fingers among them) account for it; with every coupling capacitor moved
-to ground and the dummies left out the same run took 103 s under the same
-load, with the same figures to 0.001 µV, which shows the cost but is not
+to ground and the dummies left out, the same hand-run deck took 103 s under
+the same load, with the same figures to 0.001 µV, which shows the cost but is not
 what is signed off. About three quarters of each run is the evaluation of
 the devices at 10,854 time points, most of them forced by the clock's and
 the sampler's edges (eight a clock period). The V_PTAT ratio bench (18

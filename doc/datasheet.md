@@ -165,9 +165,10 @@ of the closed loop, because ngspice has no periodic noise analysis
 The amplifier's offset is a threshold mismatch and barely moves with
 temperature, so the trim DAC is fed from a temperature-flat root: the pnp
 base currents, which fall with temperature, and a copy of the first stage's
-load current, which rises, sum in the DAC's root diode. The input-referred
-step then holds within 1.5 % at tt and fast_hot and 4 % at slow_cold from −40
-to 85 °C, and a code found at one temperature still holds at another. The
+load current, which rises, sum in the DAC's root diode. In transient
+operating points of the core's schematic at codes 16 and 48 (design runs
+outside the sign-off), the input-referred step held within 1.5 % at tt and
+fast_hot and 4 % at slow_cold from −40 to 85 °C, and a code found at one temperature still holds at another. The
 V_PTAT ratio row is judged on the worse of two cases: the macro recalibrated
 at each of −40, −10, 27, 55 and 85 °C, and the 27 °C code held at −40 and
 85 °C. Over the six mismatch samples of each corner the recalibrated case
@@ -214,8 +215,8 @@ Switching lines (cal, cc_en, their complements, the start-up and trim lines)
 keep 10 µm from the spines of the amplifier's high-impedance nodes and an
 empty track from them in every channel. The core's own loop, closed through
 a kit hold switch onto 2.5 pF as in the macro (testbench core_loop), has a
-phase margin of 65.9° to 69.9° on the extracted netlist at the three
-corners.
+phase margin of 65.9° to 69.9° on the extracted netlist at the three corners
+in the CI run's `signoff run signoff/ptat_core.toml`.
 
 ![Drawn PTAT core](ptat_core_layout.png)
 

@@ -463,11 +463,12 @@ regulation detector that holds at every corner is still to be designed (for
 example one that checks the first stage's headroom, d1 against the tail),
 and the row is listed as open.
 
-## 50. The V_PTAT ratio missed 0.3 % in two mismatch samples
+## 50. The V_PTAT ratio missed 0.3 % in three mismatch samples
 
-On the extracted core the recalibrated case read 0.357 % at tt sample 4 and
-0.347 % at slow_cold sample 2, where the held code read 0.254 % and
-0.259 %. Both samples carry about 0.25 % of ratio error from mismatch
+On the extracted core the recalibrated case read 0.357 % at tt sample 4,
+0.350 % at fast_hot sample 2 and 0.347 % at slow_cold sample 2, where the
+held code read 0.254 %, 0.226 % and 0.259 %. The first and last were read
+run by run; both carry about 0.25 % of ratio error from mismatch
 before any residue, and the calibration then put one step of residue
 between two temperatures: at tt sample 4 the 27 C reference ended on code
 36 at -24.5 uV where 35 lay about 17 uV on the other side, and -40 C ended on
@@ -479,3 +480,19 @@ re-test of the other boundary of the found code did not move them under the
 decision noise and the test's residual bias of up to 0.3 LSB. Not fixed: a
 smaller step or a second re-test at the final code, and a smaller
 mismatch term, are candidates; the row is listed as open.
+
+## 51. Start-up figures lost at a crossed corner and to time limits
+
+At ff, 1.7 V, -40 C the startup testbench printed no start time on the
+extracted core, though the core settled within 1 % about 100 us after en.
+The window in which vptat must stay within 1 % ends at the interpolated
+moment the loop opens for the first TEST, and the entry into TEST pulls
+vptat down by about 5 % for 0.2 us, so the simulator's time points on that
+edge fell outside the band and reset the entry time. Not fixed in the
+testbench: the case is listed as open, with 99.5 us read by hand with the
+window ending 1 us earlier. In the same work, the 20 ms supply ramp ran out
+of its 40-minute limit and two crossed start-up runs out of the default
+30 minutes while the machine was shared, because every whole-macro run on
+the extracted core costs about twice as much. Fix: the limits are 120 minutes
+for the ramp and 60 for the start-up and V_PTAT ratio benches, and the two
+crossed start-up runs were repeated alone.
