@@ -496,3 +496,19 @@ of its 40-minute limit and two crossed start-up runs out of the default
 the extracted core costs about twice as much. Fix: the limits are 120 minutes
 for the ramp and 60 for the start-up and V_PTAT ratio benches, and the two
 crossed start-up runs were repeated alone.
+
+## 52. The V_PTAT ratio's mismatch term came from the pnps' XTI
+
+The part of entry 50's error that no calibration removed was traced in .op
+sweeps of the core alone, with the trim interpolated to a zero input offset
+at every temperature. With the kit's pnp mismatch switched off the ratio
+error stayed within 0.09 %, and with it on it reached 0.25 %. The kit's
+mismatch term for the pnp moves XTI together with IS, so the unit and the
+eight differ in the temperature exponent of their saturation currents. That
+adds VT dXTI ln(T/T0) to delta-VBE, which bends V_PTAT against T and which
+an offset trim at each temperature cannot see. Fix: four units a side (4:32
+in three rows of twelve, each 3x3 block with a unit of A at its centre),
+which halves the spread of dXTI. At a quarter of the current density the
+base resistors of 0.8 R1/ln 8 left +0.22 % at -40 C, so they were retuned to
+1.07 R1/ln 8 (0.07 % or less at tt, slow_cold and fast_hot, in the same .op
+sweeps without mismatch).
