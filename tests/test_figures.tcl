@@ -273,8 +273,8 @@ test wake-dead {a dead core fails every figure} {
 # -----------------------------------------------------------------------------
 
 # vptat rises linearly from 0 at 20 us to its settled value at 70 us; the loop
-# opens at t_open; en rises at 10 us.
-proc synthetic_start {t_open} {
+# opens at t_open; en rises at 10 us. A dip of 5 % can be put at one time.
+proc synthetic_start {t_open {dip_at -1}} {
     set settled [measure::vptat_expected 27]
     set names {time v(en) v(done) v(x1.ready) v(x1.loop_en) v(vptat)
         v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
@@ -289,7 +289,8 @@ proc synthetic_start {t_open} {
         lappend column(v(x1.loop_en)) [expr {$t >= $t_open && $t < $t_open + 10e-6 ? 0.0 : 1.8}]
         lappend column(v(done)) [expr {$t >= 900e-6 ? 1.8 : 0.0}]
         set ramp [expr {min(1.0, max(0.0, ($t - 20e-6) / 50e-6))}]
-        lappend column(v(vptat)) [expr {$settled * $ramp}]
+        set dip [expr {abs($t - $dip_at) < 1e-9 ? 0.95 : 1.0}]
+        lappend column(v(vptat)) [expr {$settled * $ramp * $dip}]
         foreach bit {5 4 3 2 1 0} level {0 1 1 1 1 1} {
             lappend column(v(trim$bit)) [expr {1.8 * $level}]
         }
@@ -309,6 +310,14 @@ test start-case-reference {a later reference shortens the start time} {
     set case [startup::case_figures [synthetic_start 300e-6] 27 1.8 40e-6]
     expr {round(1e6 * [dict get $case start])}
 } 30
+test start-edge-dip {a dip on the TEST entry edge, 0.5 us before the loop opens, is ignored} {
+    set case [startup::case_figures [synthetic_start 300e-6 299e-6] 27 1.8 en]
+    expr {abs(1e6 * [dict get $case start] - 60.0) <= 1.0}
+} 1
+test start-late-dip {a dip 10 us before the loop opens restarts the entry} {
+    set case [startup::case_figures [synthetic_start 300e-6 290e-6] 27 1.8 en]
+    expr {round(1e6 * [dict get $case start])}
+} 281
 test start-open-before-reference {a loop that opened before the ramp ended started at zero} {
     set case [startup::case_figures [synthetic_start 300e-6] 27 1.8 500e-6]
     dict get $case start

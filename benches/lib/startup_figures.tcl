@@ -4,6 +4,7 @@
 
 namespace eval startup {
     variable fail_time 1e6
+    variable guard     1e-6
 }
 
 proc startup::trim_code {times table at} {
@@ -28,9 +29,13 @@ proc startup::run_cases {folder prefix cases temp_c vdd} {
 
 # One case: a dict with start (seconds from the reference to vptat within 1 %
 # of its settled value, or "" for a dead core), order_ok, and code. The
-# settled value is taken over the 5 us before the first TEST opens the loop,
-# because from then on the SAR's trial codes move the core current on purpose.
+# settled value is taken over 5 us that end 1 us before the first TEST opens
+# the loop, because from then on the SAR's trial codes move the core current
+# on purpose. The guard keeps the switching edge of the TEST entry, which
+# dips vptat by a few percent for a fraction of a microsecond, out of the
+# window.
 proc startup::case_figures {table temp_c vdd reference} {
+    variable guard
     set times [measure::column $table time]
     set half  [expr {$vdd / 2.0}]
     set t_end [lindex $times end]
@@ -49,11 +54,14 @@ proc startup::case_figures {table temp_c vdd reference} {
     # When the loop opened before the supply finished its ramp, the core was
     # already regulating at the reference, so its start-up time is zero.
     set start ""
-    if {$reference ne "" && $t_open ne "" && $t_open - 5e-6 > [lindex $times 0]} {
-        set settled [measure::mean_between $times $vptat [expr {$t_open - 5e-6}] $t_open]
+    if {$t_open ne ""} {
+        set t_stop [expr {$t_open - $guard}]
+    }
+    if {$reference ne "" && $t_open ne "" && $t_stop - 5e-6 > [lindex $times 0]} {
+        set settled [measure::mean_between $times $vptat [expr {$t_stop - 5e-6}] $t_stop]
         if {[measure::core_alive $settled $temp_c]} {
-            if {$t_open - 5e-6 > $reference} {
-                set start [startup::entry_time $times $vptat $settled 0.01 $reference $t_open]
+            if {$t_stop - 5e-6 > $reference} {
+                set start [startup::entry_time $times $vptat $settled 0.01 $reference $t_stop]
             } else {
                 set start 0.0
             }
