@@ -29,55 +29,26 @@ xit0_n  trim0_b trim0  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xit0_p  trim0_b trim0  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * -----------------------------------------------------------------------------
-* pnp array, 4:32 common centroid
+* pnp array, 3x3 common centroid
 * -----------------------------------------------------------------------------
 
-* Three rows of twelve, the unit of A at the centre of each 3x3 block. The
-* kit's pnp mismatch moves XTI as well as IS, which bends V_PTAT against T
-* and no offset trim can remove. Four units a side halve it against 1:8.
-xq_a0  vss bu na  sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch A, block 0
-xq_a1  vss bu na  sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch A, block 1
-xq_a2  vss bu na  sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch A, block 2
-xq_a3  vss bu na  sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch A, block 3
-
-xq_b0  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b1  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b2  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b3  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b4  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b5  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b6  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b7  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b8  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b9  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b10 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b11 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b12 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b13 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b14 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b15 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b16 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b17 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b18 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b19 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b20 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b21 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b22 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b23 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b24 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b25 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b26 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b27 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b28 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b29 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b30 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
-xq_b31 vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch B
+* unit at the centre, eight around it
+xq_c  vss bu na  sky130_fd_pr__pnp_05v5_W3p40L3p40 $ centre, branch A
+xq_nw vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
+xq_n  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
+xq_ne vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
+xq_e  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
+xq_se vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
+xq_s  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
+xq_sw vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
+xq_w  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
 
 * base resistors
-* None leaves about +0.2 % at -40 C. With four units a side the best is
-* 1.07 R1/ln 8, 0.07 % or less at every corner without calibration.
-xrb_u bu vbase vss sky130_fd_pr__res_high_po w=0.35 l=275 $ 1.07 R1/ln 8, simulated best at the three corners
-xrb_8 b8 vbase vss sky130_fd_pr__res_high_po w=0.35 l=275 $ same, separate net for the eight
+* R1/ln 8 over-corrects the base-current term and none leaves about +0.2 %
+* at -40 C. 0.8 R1/ln 8 leaves 0.05 % or less at every corner without
+* calibration.
+xrb_u bu vbase vss sky130_fd_pr__res_high_po w=0.35 l=207.2 $ 0.8 R1/ln 8, simulated best at the three corners
+xrb_8 b8 vbase vss sky130_fd_pr__res_high_po w=0.35 l=207.2 $ same, separate net for the eight
 
 * -----------------------------------------------------------------------------
 * R1 and R2, 134.5 kohm unit segments

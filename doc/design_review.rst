@@ -35,7 +35,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
    * - R1
      - pnp base current: the unit and the eight run at different current densities, so their beta differ and dVBE gains UT ln(alpha1/alpha8), about 0.4 % of ratio error at -40 C.
      - serious
-     - A base resistor in the base net of branch A and a separate one in that of branch B, the value that left the least ratio error at the three corners: 0.8 R1/ln 8 with the 3 x 3 array, 1.07 R1/ln 8 with the 4:32 array (design failure 52).
+     - A base resistor in the unit's base net and a separate one in the eight's common base net, 0.8 R1/ln 8 each, the value that left the least ratio error at the three corners.
      - ptat_ratio at every corner.
      - First cut, ptat_ratio at tt with no mismatch: without base resistors +0.21 % at -40 C and -0.16 % at 85 C, with R1/ln 8 -0.18 % and +0.04 % (over-corrected). Sign-off run: see S2.
    * - R2

@@ -628,15 +628,15 @@ proc draw_base_resistors {x length} {
     return [expr {$row_left + $device_gap}]
 }
 
-# pnp array of four 3x3 blocks in a row, a unit of A at each block's centre
+# 3x3 pnp array, the single unit at the centre
 proc draw_pnp {x} {
     global row_base
     set pitch 7.7
     set emitter_x {2.2 3.35 4.5}
     set base_x    {1.2 2.725 3.975}
     for {set row 0} {$row < 3} {incr row} {
-        for {set column 0} {$column < 12} {incr column} {
-            set centre [expr {$row == 1 && $column % 3 == 1}]
+        for {set column 0} {$column < 3} {incr column} {
+            set centre [expr {$row == 1 && $column == 1}]
             set emitter [expr {$centre ? "na" : "ne8"}]
             set base    [expr {$centre ? "bu" : "b8"}]
             pnp xq_${row}_$column [expr {$x + $column * $pitch}] \
@@ -979,7 +979,7 @@ set y [row snakes_1 $y {
 }]
 set y [row core     $y {
     set x [draw_delta_resistors 0.0 134.2 4]
-    set x [draw_base_resistors $x 137.5]
+    set x [draw_base_resistors $x 103.6]
     set x [draw_pnp $x]
     draw_capacitors [expr {$x + 4.0}] {
         {xcc      59 59 nc  ota_out}

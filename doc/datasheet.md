@@ -203,7 +203,7 @@ The matching is drawn as follows.
 
 | Devices | Arrangement |
 |---|---|
-| pnp 4:32 (1:8) | three rows of twelve, four 3 x 3 blocks each with a unit of branch A at its centre |
+| pnp 1:8 | 3 x 3 array, the unit in the centre |
 | R1, R2 | 134 µm unit segments interdigitated R2 R1 R2, a dummy at each end |
 | base resistors | two segments each in the order unit, eight, eight, unit, a dummy at each end |
 | precision copies A, B, vptat, I_P, I_N | four units of 20/10 each, in two rows of mirrored order, a dummy at each end of a row |

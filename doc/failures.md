@@ -461,7 +461,8 @@ search ran on a dead amplifier and ended on code 0 against 31 for the en step
 base-lift node, about 0.2 V, which the rework removed. Not fixed: a
 regulation detector that holds at every corner is still to be designed (for
 example one that checks the first stage's headroom, d1 against the tail),
-and the row is listed as open.
+and the row is listed as open. Its attempts are kept in the record Trim
+code under a 20 ms supply ramp at slow_cold.
 
 ## 50. The V_PTAT ratio missed 0.3 % in three mismatch samples
 
@@ -488,9 +489,10 @@ extracted core, though the core settled within 1 % about 100 us after en.
 The window in which vptat must stay within 1 % ends at the interpolated
 moment the loop opens for the first TEST, and the entry into TEST pulls
 vptat down by about 5 % for 0.2 us, so the simulator's time points on that
-edge fell outside the band and reset the entry time. Not fixed in the
-testbench: the case is listed as open, with 99.5 us read by hand with the
-window ending 1 us earlier. In the same work, the 20 ms supply ramp ran out
+edge fell outside the band and reset the entry time. Fix: the window, and
+the 5 us over which the settled value is taken, end 1 us before the loop
+opens; a unit test puts a 5 % dip 0.5 us before the opening and another 10 us
+before it, which must restart the entry. In the same work, the 20 ms supply ramp ran out
 of its 40-minute limit and two crossed start-up runs out of the default
 30 minutes while the machine was shared, because every whole-macro run on
 the extracted core costs about twice as much. Fix: the limits are 120 minutes
@@ -506,9 +508,25 @@ error stayed within 0.09 %, and with it on it reached 0.25 %. The kit's
 mismatch term for the pnp moves XTI together with IS, so the unit and the
 eight differ in the temperature exponent of their saturation currents. That
 adds VT dXTI ln(T/T0) to delta-VBE, which bends V_PTAT against T and which
-an offset trim at each temperature cannot see. Fix: four units a side (4:32
-in three rows of twelve, each 3x3 block with a unit of A at its centre),
-which halves the spread of dXTI. At a quarter of the current density the
-base resistors of 0.8 R1/ln 8 left +0.22 % at -40 C, so they were retuned to
-1.07 R1/ln 8 (0.07 % or less at tt, slow_cold and fast_hot, in the same .op
-sweeps without mismatch).
+an offset trim at each temperature cannot see. Fix tried: four units a side
+(4:32), which met the ratio on the extracted core at the three corners
+(0.198 % worst) but slowed the start-up at slow_cold to about 150 us and
+was not kept (attempt 1 of the record V_PTAT ratio over temperature). The
+row stays open.
+
+## 53. The core's loop bench lost its loop gain at slow_cold
+
+With a first-stage headroom detector added to the drawn core (attempt 3 of
+the record Trim code under a 20 ms supply ramp at slow_cold), core_loop read
+a DC loop gain of -18.5 dB and no phase margin at slow_cold, while its op
+found the right point (vptat 84.1 mV, d1 0.62 V) and the schematic read
+59.8 dB and 70.7 deg. ngspice solves the AC analyses' operating point
+again, and from the nodesets Newton's method landed on the core's stalled
+point with the start-up kick on, which the check on the first op could not
+see. Solving every operating point by gmin stepping (option noopiter) gave
+69.1 deg there, but on the 3x3 core the same change put loop_stability at
+fast_hot on a point with vptat 14 % low (110.8 mV against 128 mV, inside the
+live-core window) and a phase margin of 89 deg. Not fixed: the detector was
+taken out and the benches were left as they were. The AC analyses' own
+operating point needs a check of its own (for example the DC loop gain)
+before the detector is drawn again.
