@@ -91,7 +91,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - ptat_ratio reads vptat 30 us after done and stops at 1 ms, and its held-code runs skip the search and stop at 0.5 ms. CI's time and CPU are recorded in the README.
      - The CI run's time.
-     - A clean-clone CI run took 82.5 minutes on 8 cores and 426 CPU-minutes, against a budget of 150 CPU-minutes (listed as open); the sign-off's wake deck at tt, run again by hand, takes 69 s of CPU alone on the extracted core.
+     - The last clean-clone CI run took 69.8 minutes on 8 cores and 404 CPU-minutes (82.5 minutes and 426 CPU-minutes in an earlier one), against a budget of 150 CPU-minutes (listed as open); the sign-off's wake deck at tt, run again by hand, takes 69 s of CPU alone on the extracted core.
    * - R11
      - V_REF's nominal and V_CT depend on open choices (DTMOST length, R_P).
      - moderate
@@ -109,13 +109,13 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - ready also requires the start-up kick to have ended and pg to stand above a reference, so that the second stage's sink has headroom: in the first cut the base-lift node, in the rework vptat, which sits below the starved amplifier's pg floor at slow_cold; ready is then latched (L6).
      - The project's row slow_ramp_code (bench slow_ramp) at slow_cold.
-     - Not met on the reworked core: ready rises at vdd = 1.41 V with the amplifier starved and the code ends at 0 against 31 for the en step (Design failures, entry 49); listed as open. The first cut, comparing pg with its base-lift node, gave code 30 against 31 with ready at 1.61 V.
+     - Not met on the reworked core: ready rises at vdd = 1.41 V with the amplifier starved and the code ends at 0 against 31 for the en step (Design failures, entry 49); listed as open. The first cut, comparing pg with its base-lift node, gave code 30 against 31 with ready at 1.61 V. A comparator of the first stage's headroom (d1 against tail) in the set path met the row on the schematic (code 30 against 31); it had been added to the 4:32 array of S2's attempt and was taken out with it (attempt record Trim code under a 20 ms supply ramp at slow_cold, attempt 3).
    * - S2
      - The V_PTAT row recalibrates at every temperature and hides the drift of a running macro.
      - serious
      - error_pct is the worse of the recalibrated case and the 27 C code held at -40 and 85 C, so the locked row judges both, and the trim DAC's root is flat in temperature (L3).
      - ptat_ratio at every corner with 6 samples.
-     - Not met: error_pct 0.128 to 0.357 % over 18 samples, three above 0.3 % (tt sample 4 0.357 %, fast_hot sample 2 0.350 %, slow_cold sample 2 0.347 %), each from one step of residue between two temperatures in the recalibrated case; the held case reads 0.128 to 0.270 % (Design failures, entry 50). Listed as open. The first cut, on its schematic, read 0.282 % worst.
+     - Not met: error_pct 0.128 to 0.357 % over 18 samples, three above 0.3 % (tt sample 4 0.357 %, fast_hot sample 2 0.350 %, slow_cold sample 2 0.347 %), each from one step of residue between two temperatures in the recalibrated case; the held case reads 0.128 to 0.270 % (Design failures, entry 50). Listed as open. The first cut, on its schematic, read 0.282 % worst. The mismatch term is the kit's XTI mismatch of the pnps (Design failures, entry 52); a 4:32 array met the row on the extracted core at the three corners (0.198 % worst, `signoff sim` of ptat_ratio at each corner) but slowed the start-up at slow_cold to about 150 us and was not kept (attempt record V_PTAT ratio over temperature, attempt 1).
    * - S3
      - Calibration decision noise is missing from the budget.
      - moderate
@@ -193,4 +193,4 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - `make crossed` runs loop_stability, startup, compliance, psrr and wake once at nine crossings, outside CI (gamutbias at crossed corners).
      - make crossed.
-     - Extracted core: every row met at every crossing except the supply rejection at 10 kHz (stretch goal, 22.2 to 26.9 dB) and the supply current away from typical passives and temperature (up to 2.23 uA, binding nothing); every code 31, residues -0.80 to +0.08 steps, no fall of ready. The startup bench printed no figure at ff, 1.7 V, -40 C, because the TEST entry dips vptat inside its 1 % window; read with the window ending 1 us earlier, 99.5 us (listed as open). The first cut's 152 us misses at ff, 1.7 V, -40 C and tt with passives high are now 99.5 and 80.4 us.
+     - Extracted core: every row met at every crossing except the supply rejection at 10 kHz (stretch goal, 22.2 to 26.9 dB) and the supply current away from typical passives and temperature (up to 2.23 uA, binding nothing); every code 31, residues -0.80 to +0.08 steps, no fall of ready. At ff, 1.7 V, -40 C the startup bench first printed no figure, because the TEST entry dips vptat inside its 1 % window; with the window ending 1 us before the loop opens it prints 99.5 us (run again alone at that corner). The first cut's 152 us misses at ff, 1.7 V, -40 C and tt with passives high are now 99.5 and 80.4 us.

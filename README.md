@@ -80,9 +80,12 @@ held over the range, with the calibration's decision noise simulated from
 .noise, and every wake-up prints its residue, the closed-loop step from code
 31 to 32 and the falls of ready. The other open items in `signoff/pending`
 are the Verilog-A model (so the two model rows are not measured) and its
-planted fault, the 10 kHz supply rejection, which misses its stretch goal, a
-start-up case at one crossed corner whose figure the bench could not read,
-and the CI budget. The design failures list gives the cause of each miss.
+planted fault, the 10 kHz supply rejection, which misses its stretch goal,
+and the CI budget. The design failures list gives the cause of each miss,
+and doc/attempts/ records the changes tried for the two open rows: a 4:32
+pnp array met the V_PTAT ratio but slowed the start-up, and a headroom
+detector for ready, built on that array, met the supply-ramp row on the
+schematic. Neither is in the design.
 
 The drawn PTAT core has its own configuration, `signoff/ptat_core.toml`,
 which ends in SIGNOFF PASS: DRC, LVS, extraction, the core's loop margin at
@@ -90,16 +93,16 @@ the three corners, and a planted layout fault that LVS catches.
 
 ## Run time
 
-A run of `.ci/run` on a clean clone of this tree took 82.5 minutes on the
-8-core machine (4948 s in `make test`) and 426 CPU-minutes (user and
-system time), against a budget of 150 CPU-minutes that a 2-core machine
-would need to finish inside CI's limit. The crossed-corner target ran on the
-same machine at a lower priority for most of that time, so the CPU figure
-includes some slowing from the shared memory and caches. The budget is not
-met and stands in `signoff/pending`. The results table above is from that
-run. A second clean-clone run, with the documents of this tree and the
-machine otherwise idle, took 72.9 minutes (4374 s) and 414 CPU-minutes and
-printed the same figures.
+A run of `.ci/run` on a clean clone of this tree (at commit 569a057, whose
+circuits and testbenches are those of this tree) took 69.8 minutes on the
+8-core machine (4190 s in `make test`) and 404 CPU-minutes (user and system
+time), against a budget of 150 CPU-minutes that a 2-core machine would need
+to finish inside CI's limit. A crossed-corner start-up run and short design
+runs shared the machine for part of that time. The budget is not met and
+stands in `signoff/pending`. The results table above is from that run. Two
+earlier clean-clone runs of the same circuits took 82.5 minutes (426
+CPU-minutes, with the crossed-corner target beside it) and 72.9 minutes
+(414 CPU-minutes, machine otherwise idle) and printed the same figures.
 
 The extracted core made every whole-macro run about twice as costly as on
 the schematic. The sign-off's wake deck at tt (1.5 ms), run again by hand

@@ -57,7 +57,7 @@ bold misses its limit.
 | Corner | Phase margin (deg) | Start-up (µs) | ccia compliance (%) | int compliance (%) | PSRR 1 kHz (dB) | Function error (%) | Enable to done (µs) | Offset after calibration (µV) | Residue (steps) | ready falls | Supply current (µA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ss_1v7_hot | 71.0 | 90.1 (rerun) | 0.087 | 0.100 | 50.9 | 0.14 | 913.2 | 2.5 | −0.08 | 0 | 1.90 |
-| ff_1v7_cold | 62.4 | **none printed** (99.5 by hand) | 0.117 | 0.137 | 50.3 | 0.93 | 882.6 | 19.7 | −0.42 | 0 | 1.28 |
+| ff_1v7_cold | 62.4 | 99.5 (rerun) | 0.117 | 0.137 | 50.3 | 0.93 | 882.6 | 19.7 | −0.42 | 0 | 1.28 |
 | ff_1v7_hot | 68.6 | 91.4 | 0.094 | 0.107 | 50.0 | 0.88 | 882.6 | 1.9 | −0.04 | 0 | 2.06 |
 | tt_rc_high | 71.8 | 80.4 | 0.096 | 0.113 | 49.4 | 0.56 | 913.2 | 9.8 | −0.25 | 0 | 1.43 |
 | tt_rc_low | 62.1 | 81.6 | 0.075 | 0.088 | 53.3 | 0.47 | 882.6 | 9.5 | −0.24 | 0 | 1.91 |
@@ -77,19 +77,20 @@ stretch goal at every corner.
 
 ### 4.1 Start-up at ff_1v7_cold
 
-The startup bench printed no start time at ff_1v7_cold in either run,
-because none of its three cases met its own definition. A start time is the
+In the recorded run the startup bench printed no start time at ff_1v7_cold,
+because none of its three cases met its own definition. A start time was the
 first moment after which vptat stays within 1 % of its value just before the
-loop opens for the first TEST, up to that opening. At this corner the
-entry into TEST pulls vptat down by about 5 % for 0.2 µs, and the simulator's
-time points inside that edge, at the interpolated opening time or just
-before it, fall outside the band. Read from the rerun's records with the
-window ending 1 µs before the opening, the core settles 99.5 µs after the
-en step, 97.0 µs after the 10 µs ramp and 33.0 µs after the 1 ms ramp, all
-within 150 µs, with the en-step code in every case. The bench is left as it
-is for now, and the case is listed as open: its window should end before
-the loop opens, and the dip itself, which reaches vptat through the
-drawing's coupling, is not yet understood.
+loop opens for the first TEST, up to that opening. At this corner the entry
+into TEST pulls vptat down by about 5 % for 0.2 µs, and the simulator's time
+points inside that edge fell outside the band. The bench's window and its
+settled value now end 1 µs before the loop opens (Design failures, entry
+51). Run again alone with that bench (`signoff sim tests/crossed/crossed.toml
+startup --corner ff_1v7_cold`), the core settles 99.5 µs after the en step,
+97.0 µs after the 10 µs ramp and 33.0 µs after the 1 ms ramp, all within
+150 µs, with the en-step code in every case. The figure in the table is from
+that run, and the other corners' start-up figures were read with the earlier
+window. The dip itself, which reaches vptat through the drawing's
+coupling, is not yet understood.
 
 ### 4.2 Supply current away from typical
 

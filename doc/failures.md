@@ -492,8 +492,9 @@ vptat down by about 5 % for 0.2 us, so the simulator's time points on that
 edge fell outside the band and reset the entry time. Fix: the window, and
 the 5 us over which the settled value is taken, end 1 us before the loop
 opens; a unit test puts a 5 % dip 0.5 us before the opening and another 10 us
-before it, which must restart the entry. In the same work, the 20 ms supply ramp ran out
-of its 40-minute limit and two crossed start-up runs out of the default
+before it, which must restart the entry. Run again alone at that corner, the
+bench printed 99.5 us. In the same work, the 20 ms supply ramp ran out of
+its 40-minute limit and two crossed start-up runs out of the default
 30 minutes while the machine was shared, because every whole-macro run on
 the extracted core costs about twice as much. Fix: the limits are 120 minutes
 for the ramp and 60 for the start-up and V_PTAT ratio benches, and the two
@@ -521,9 +522,9 @@ the record Trim code under a 20 ms supply ramp at slow_cold), core_loop read
 a DC loop gain of -18.5 dB and no phase margin at slow_cold, while its op
 found the right point (vptat 84.1 mV, d1 0.62 V) and the schematic read
 59.8 dB and 70.7 deg. ngspice solves the AC analyses' operating point
-again, and from the nodesets Newton's method landed on the core's stalled
-point with the start-up kick on, which the check on the first op could not
-see. Solving every operating point by gmin stepping (option noopiter) gave
+again, and from the nodesets Newton's method found another point there, at
+which the probe's injected current saw a few kilohms at pg, as it would with
+the start-up kick on. The check on the first op could not see it. Solving every operating point by gmin stepping (option noopiter) gave
 69.1 deg there, but on the 3x3 core the same change put loop_stability at
 fast_hot on a point with vptat 14 % low (110.8 mV against 128 mV, inside the
 live-core window) and a phase margin of 89 deg. Not fixed: the detector was

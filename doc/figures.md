@@ -58,7 +58,7 @@ A run named with a sample carries that mismatch sample.
 
 | Run | start_us | start_step_us | start_ramp10u_us | start_ramp1m_us | code_step | code_ramp10u | code_ramp1m |
 |---|---|---|---|---|---|---|---|
-| tt | 89.66 | 89.66 | 62.1 | 19.88 | 31 | 31 | 31 |
+| tt | 89.66 | 89.66 | 62.1 | 19.38 | 31 | 31 | 31 |
 | slow_cold | 89.75 | 89.75 | 83.15 | 38.17 | 30 | 31 | 30 |
 | fast_hot | 79.95 | 79.95 | 56.13 | 0 | 31 | 31 | 31 |
 

@@ -53,7 +53,8 @@ Results:
   set and clear inputs held still. The same 70 us run with the schematic
   core showed no fall. A clean CI run of the 4:32 core without the detector
   showed the same single-point fall at tt sample 3, so it is not the
-  detector's own.
+  detector's own, and that run's deck stopped at 100 us instead of 1.5 ms
+  showed no fall (attempt 1 of the record V_PTAT ratio over temperature).
 
 The detector had been built on the 4:32 pnp array (attempt 1 of the record
 V_PTAT ratio over temperature), and it was taken out together with that

@@ -40,14 +40,23 @@ Results, extracted core:
 - startup at slow_cold: vptat rang up to 0.2 V (2.4 times its final value)
   after the kick and entered its 1 % band only about 140 us after en, with
   150.6 us printed for the en step against the 150 us limit; the 3x3 core
-  reads 89.8 us.
+  reads 89.8 us. With the 4:32 array as a schematic the same bench printed
+  126.1 us, so the slower start-up comes from the array itself and the
+  drawing adds to it.
 - wake in a clean CI run: at tt sample 3 ready read 0 V at a single time
   point, 61.6 us, and 1.8 V on either side, with the latch's set and clear
   inputs still, which the bench counts as a fall. The CI run was stopped
-  there.
+  there. The same deck, run again from its folder with the stop time cut
+  from 1.5 ms to 100 us (and so another time grid), showed no fall, so the
+  fall belongs to the time points the simulator chose and not to the
+  circuit.
+
+In the same .op sweeps (core alone, schematic, 12 seeds at tt), a 2:16
+array with base resistors of 0.93 R1/ln 8 read up to 0.20 %, against
+0.25 % for the 3x3 array and 0.18 % for 4:32, before any residue.
 
 The 4:32 array was not kept. A second attempt must bring the start-up back
-under the row's limit with the larger emitter and base capacitance (for
-example 2:16, which would cut dXTI by 0.71, or a start-up kick retuned for
-the larger array), and make the wake's reading of ready proof against single
-time points.
+under the row's limit with the larger array's capacitance (for example with
+a start-up kick retuned for it, or 2:16, which cuts the spread of dXTI by
+0.71), and make the wake's simulation of the ready latch proof against a
+single time point's jump to its other state.
