@@ -38,11 +38,11 @@ Results, extracted core:
   0.189 % at fast_hot, recalibrated and held. The row was met.
 - ptat_core.toml: DRC, LVS and core_phase_margin passed (65.6 to 69.2 deg).
 - startup at slow_cold: vptat rang up to 0.2 V (2.4 times its final value)
-  after the kick and entered its 1 % band only about 140 us after en, with
-  150.6 us printed for the en step against the 150 us limit; the 3x3 core
-  reads 89.8 us. With the 4:32 array as a schematic the same bench printed
-  126.1 us, so the slower start-up comes from the array itself and the
-  drawing adds to it.
+  after the kick, and the bench's reading of the en-step record is 150.6 us
+  against the 150 us limit (the run was stopped before its ramp cases); the
+  3x3 core reads 89.8 us. With the 4:32 array as a schematic the same
+  bench printed 126.1 us, so the slower start-up comes from the array
+  itself and the drawing adds to it.
 - wake in a clean CI run: at tt sample 3 ready read 0 V at a single time
   point, 61.6 us, and 1.8 V on either side, with the latch's set and clear
   inputs still, which the bench counts as a fall. The CI run was stopped
