@@ -99,8 +99,9 @@ circuits and testbenches are those of this tree) took 69.8 minutes on the
 time), against a budget of 150 CPU-minutes that a 2-core machine would need
 to finish inside CI's limit. A crossed-corner start-up run and short design
 runs shared the machine for part of that time. The budget is not met and
-stands in `signoff/pending`. The results table above is from that run. Two
-earlier clean-clone runs of the same circuits took 82.5 minutes (426
+stands in `signoff/pending`. The results table above is from that run. A
+run on 84cf857, which changed only documents, took 71.5 minutes and 429
+CPU-minutes with the same figures. Two earlier clean-clone runs of the same circuits took 82.5 minutes (426
 CPU-minutes, with the crossed-corner target beside it) and 72.9 minutes
 (414 CPU-minutes, machine otherwise idle) and printed the same figures.
 

@@ -511,7 +511,7 @@ eight differ in the temperature exponent of their saturation currents. That
 adds VT dXTI ln(T/T0) to delta-VBE, which bends V_PTAT against T and which
 an offset trim at each temperature cannot see. Fix tried: four units a side
 (4:32), which met the ratio on the extracted core at the three corners
-(0.198 % worst) but slowed the start-up at slow_cold to about 150 us and
+(0.198 % worst, `signoff sim` of ptat_ratio at each corner) but slowed the start-up at slow_cold to about 150 us and
 was not kept (attempt 1 of the record V_PTAT ratio over temperature). The
 row stays open.
 
@@ -531,3 +531,28 @@ live-core window) and a phase margin of 89 deg. Not fixed: the detector was
 taken out and the benches were left as they were. The AC analyses' own
 operating point needs a check of its own (for example the DC loop gain)
 before the detector is drawn again.
+
+## 54. A 47:1 pfet pair tripped at a quarter of its intended threshold
+
+The first headroom detector for ready (slow-ramp attempt 3) compared d1 with
+tail through a pfet pair of W 20 against W 0.42 at L 4, meant to trip at
+nVT ln 47, about 0.1 V at -40 C. In .op sweeps of the core alone at ss,
+-40 C it tripped with 23.5 mV of headroom, at 1.47 V, where vptat was still
+21 % low. The narrow device does not follow the width ratio in weak
+inversion. Fix: a matched pair (W/L 2/4 each) over a 40:1 nfet mirror (W/L
+0.5/20 diode, 1/1 output), which tripped at 133.9 mV and 1.62 V in the same
+sweep.
+
+## 55. A single time point upset the ready latch in the wake
+
+In a clean CI run of the 4:32 core, the wake at tt sample 3 read ready at
+0 V at one time point, 61.6 us, just after a clock edge, and at 1.8 V on
+either side, while the latch's set and clear inputs held still; the bench
+counted a fall and failed function_typical. A latch that had really flipped
+would have stayed flipped with set_b high. The same deck run from its folder
+with the stop time cut from 1.5 ms to 100 us, which changes the time grid,
+showed no fall, so the simulator's solution at that one point jumped to the
+latch's other state. Not fixed: the 4:32 core was not kept, and the 3x3
+core shows no such point in any CI run; the wake's simulation of the latch
+needs a remedy that does not change what counts as a fall before a larger
+pnp array is tried again.
