@@ -91,7 +91,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - ptat_ratio reads vptat 30 us after done and stops at 1 ms, and its held-code runs skip the search and stop at 0.5 ms. CI's time and CPU are recorded in the README.
      - The CI run's time.
-     - The last clean-clone CI run took 69.8 minutes on 8 cores and 404 CPU-minutes (82.5 minutes and 426 CPU-minutes in an earlier one), against a budget of 150 CPU-minutes (listed as open); the sign-off's wake deck at tt, run again by hand, takes 69 s of CPU alone on the extracted core.
+     - The last two clean-clone CI runs took 69.8 and 71.5 minutes on 8 cores and 404 and 429 CPU-minutes (82.5 minutes and 426 CPU-minutes in an earlier one), against a budget of 150 CPU-minutes (listed as open); the sign-off's wake deck at tt, run again by hand, takes 69 s of CPU alone on the extracted core.
    * - R11
      - V_REF's nominal and V_CT depend on open choices (DTMOST length, R_P).
      - moderate
@@ -109,7 +109,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - ready also requires the start-up kick to have ended and pg to stand above a reference, so that the second stage's sink has headroom: in the first cut the base-lift node, in the rework vptat, which sits below the starved amplifier's pg floor at slow_cold; ready is then latched (L6).
      - The project's row slow_ramp_code (bench slow_ramp) at slow_cold.
-     - Not met on the reworked core: ready rises at vdd = 1.41 V with the amplifier starved and the code ends at 0 against 31 for the en step (Design failures, entry 49); listed as open. The first cut, comparing pg with its base-lift node, gave code 30 against 31 with ready at 1.61 V. A comparator of the first stage's headroom (d1 against tail) in the set path met the row on the schematic (code 30 against 31); it had been added to the 4:32 array of S2's attempt and was taken out with it (attempt record Trim code under a 20 ms supply ramp at slow_cold, attempt 3).
+     - Not met on the reworked core: ready rises at vdd = 1.41 V with the amplifier starved and the code ends at 0 against 31 for the en step (Design failures, entry 49); listed as open. The first cut, comparing pg with its base-lift node, gave code 30 against 31 with ready at 1.61 V. A comparator of the first stage's headroom (d1 against tail) in the set path met the row on the schematic (code 30 against 31, `signoff sim` of slow_ramp at slow_cold); it had been added to the 4:32 array of S2's attempt and was taken out with it (attempt record Trim code under a 20 ms supply ramp at slow_cold, attempt 3).
    * - S2
      - The V_PTAT row recalibrates at every temperature and hides the drift of a running macro.
      - serious

@@ -101,8 +101,9 @@ to finish inside CI's limit. A crossed-corner start-up run and short design
 runs shared the machine for part of that time. The budget is not met and
 stands in `signoff/pending`. The results table above is from that run. A
 run on 84cf857, which changed only documents, took 71.5 minutes and 429
-CPU-minutes with the same figures. Two earlier clean-clone runs of the same circuits took 82.5 minutes (426
-CPU-minutes, with the crossed-corner target beside it) and 72.9 minutes
+CPU-minutes with the same figures. Two earlier clean-clone runs of the same
+circuits took 82.5 minutes (426 CPU-minutes, with the crossed-corner target
+beside it) and 72.9 minutes
 (414 CPU-minutes, machine otherwise idle) and printed the same figures.
 
 The extracted core made every whole-macro run about twice as costly as on

@@ -234,16 +234,18 @@ the row asks for them. The items below are open and stand in
 | Verilog-A model, λ fit and its three tests | not built, so shunt_ratio_error and model_agreement are not measured |
 | Planted fault in the model | not built |
 | Supply rejection at 10 kHz | 23.1 dB against the 30 dB stretch goal |
-| CI time | 69.8 minutes on 8 cores and 404 CPU-minutes in the last clean-clone run, against a budget of 150 CPU-minutes |
+| CI time | 69.8 and 71.5 minutes on 8 cores and 404 and 429 CPU-minutes in the last two clean-clone runs, against a budget of 150 CPU-minutes |
 | Crossed corners | every binding row met at nine crossings of process, supply, temperature and passives (the supply current, which binds only at tt, reaches 2.23 µA away from typical); the 10 kHz stretch goal is missed everywhere |
 
 Two changes were tried for the open rows and not kept. Four pnp units a
 side (4:32) halve the pnps' mismatch in XTI, which no offset trim can see,
 and met the V_PTAT ratio on the extracted core at the three corners
 (0.198 % worst, `signoff sim` of ptat_ratio at each corner), but the larger
-array slowed the start-up at slow_cold to about 150 µs. A comparator of the
+array slowed the start-up at slow_cold to about 150 µs (`signoff sim` of
+startup at slow_cold). A comparator of the
 first stage's headroom in the set path of ready met the slow-ramp row on the
-schematic (code 30 against 31); it had been added to the 4:32 core and was
+schematic (code 30 against 31, `signoff sim` of slow_ramp at slow_cold with
+every block as a schematic); it had been added to the 4:32 core and was
 removed with it. Design failures 52 and 53 and the two attempt records give
 the details.
 
