@@ -15,14 +15,16 @@ CROSSED_BENCHES := loop_stability startup compliance psrr wake
 CROSSED_CORNERS := $(shell awk '/^\[/ { in_corner = ($$1 == "[[corner]]") } \
                        in_corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(CROSSED_CONFIG))
 
-.PHONY: all cosim wake layout test unit signoff pending crossed clean
+MODEL_OSDI  := $(BUILD)/model/gamutbias_vref.osdi
+
+.PHONY: all cosim model wake layout test unit signoff pending crossed clean
 
 # -----------------------------------------------------------------------------
 # Main job: wake-up at typical
 # -----------------------------------------------------------------------------
 all: wake
 
-wake: cosim layout
+wake: cosim layout model
 	@mkdir -p $(BUILD)
 	signoff sim signoff/gamutbias.toml wake --corner tt --samples 0 | tee $(BUILD)/wake_tt.txt
 	@tclsh tests/show_wake.tcl $(BUILD)/wake_tt.txt
@@ -60,6 +62,15 @@ $(COSIM_LIB): $(RTL)
 	mv $(COSIM_DIR)/.so $(COSIM_LIB)
 
 # -----------------------------------------------------------------------------
+# Verilog-A model of V_REF
+# -----------------------------------------------------------------------------
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/gamutbias_vref.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > $(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; exit 1; }
+
+# -----------------------------------------------------------------------------
 # Tests
 # -----------------------------------------------------------------------------
 test: unit signoff pending
@@ -67,7 +78,7 @@ test: unit signoff pending
 unit:
 	tclsh tests/run.tcl
 
-signoff: cosim layout
+signoff: cosim layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; \

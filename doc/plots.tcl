@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
 # -----------------------------------------------------------------------------
-# plots.tcl    datasheet plots from a wake-up run and the code table
+# plots.tcl    datasheet plots from a sign-off run
 # -----------------------------------------------------------------------------
 
 # Usage: tclsh doc/plots.tcl [WAKE_TABLE]
 # WAKE_TABLE defaults to the tt wake-up of the last sign-off run,
-# build/signoff/gamutbias/spec/wake/tt/wake.dat. Needs gnuplot. Writes
-# doc/wake_tt.png and doc/code_table.png.
+# build/signoff/gamutbias/spec/wake/tt/wake.dat, and the model's tables are
+# taken from the same run. Needs gnuplot. Writes doc/wake_tt.png,
+# doc/vref_codes.png and doc/shunt_error.png.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib measure.tcl]
@@ -49,23 +50,40 @@ foreach edge [wake::sample_times $table 1.8] {
 close $handle
 
 # -----------------------------------------------------------------------------
-# Code table
+# Model: V_REF of every code, and the shunt's ratio error at the best code
 # -----------------------------------------------------------------------------
 
-set handle [open [file join $root model code_table.txt] r]
-set codes [open [file join $scratch codes.txt] w]
-foreach line [split [read $handle] \n] {
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] == 6 && [string match steer* [lindex $fields 1]]} {
-        puts $codes "[lindex $fields 0] [lindex $fields 4]"
+source [file join $root model lambda_fit.tcl]
+set model [file join [file dirname [file dirname [file dirname $wake_path]]] model]
+set corners {tt slow_cold fast_hot}
+foreach corner $corners {
+    set table($corner) [lambda::read_table [file join $model $corner model_vref.txt]]
+}
+
+set handle [open [file join $scratch vref_codes.txt] w]
+foreach temp_c [dict get $table(tt) temps] {
+    set row [list $temp_c]
+    foreach code [lsort -integer [dict get $table(tt) codes]] {
+        lappend row [format %.6g [expr {1e3 * [lambda::vref_at $table(tt) $code $temp_c]}]]
     }
+    puts $handle [join $row " "]
 }
 close $handle
-close $codes
+
+foreach corner $corners {
+    set best [dict get [lambda::fit $table($corner) 0.003 0.0] best_code]
+    set handle [open [file join $scratch shunt_$corner.txt] w]
+    foreach temp_c [dict get $table($corner) temps] error [lambda::errors $table($corner) $best 0.003 0.0] {
+        puts $handle "$temp_c [format %.6g $error]"
+    }
+    close $handle
+    set best_code($corner) $best
+}
 
 set script [file join $scratch plots.gp]
 set handle [open $script w]
-puts $handle [string map [list @SCRATCH@ $scratch @DOC@ [file join $root doc]] {
+puts $handle [string map [list @SCRATCH@ $scratch @DOC@ [file join $root doc] \
+    @TT@ $best_code(tt) @SS@ $best_code(slow_cold) @FF@ $best_code(fast_hot)] {
 set terminal pngcairo size 800,560 font "sans,10" noenhanced
 set output "@DOC@/wake_tt.png"
 set multiplot layout 2,1 title "Wake-up at tt, 1.8 V, 27 C (extracted PTAT core)"
@@ -82,15 +100,23 @@ plot "@SCRATCH@/wake.txt" using 1:5 with lines title "ready", \
      "@SCRATCH@/wake.txt" using 1:($6 + 0.02) with lines title "loop_en", \
      "@SCRATCH@/wake.txt" using 1:4 with lines lw 2 title "done"
 unset multiplot
-set output "@DOC@/code_table.png"
-set title "TC of V_REF for each lambda code, network equation at tt"
-set xlabel "code (8 lam_sign + lam_mag)"
-set ylabel "%/C"
-set yrange [0.24:0.42]
-set xrange [-0.5:15.5]
+set output "@DOC@/vref_codes.png"
+set title "V_REF of every lambda code, Verilog-A model fitted at tt"
+set xlabel "temperature (C)"
+set ylabel "mV"
+set autoscale y
+set xrange [-40:85]
 set key off
 set grid
-plot "@SCRATCH@/codes.txt" using 1:2 with linespoints pt 7
+plot for [column = 2:9] "@SCRATCH@/vref_codes.txt" using 1:column with lines lc rgb "#1f5fa8", \
+     for [column = 10:17] "@SCRATCH@/vref_codes.txt" using 1:column with lines lc rgb "#b8451f"
+set output "@DOC@/shunt_error.png"
+set title "0.30 %/C shunt read against V_REF after a 27 C gain trim, best code, model"
+set ylabel "ratio error (%)"
+set key top center
+plot "@SCRATCH@/shunt_tt.txt" using 1:2 with lines lw 2 title "tt, code @TT@", \
+     "@SCRATCH@/shunt_slow_cold.txt" using 1:2 with lines lw 2 title "slow_cold, code @SS@", \
+     "@SCRATCH@/shunt_fast_hot.txt" using 1:2 with lines lw 2 title "fast_hot, code @FF@"
 }]
 close $handle
 exec gnuplot $script

@@ -24,6 +24,31 @@ proc macro::write_text {path text} {
     close $handle
 }
 
+# The sign-off header, at temp_c when given.
+proc macro::header_at {{temp_c ""}} {
+    set header [read_text [measure::env SIGNOFF_HEADER]]
+    if {$temp_c ne "" && ![regsub -line {^\.temp\s+.*$} $header ".temp $temp_c" header]} {
+        error "macro: the header sets no temperature"
+    }
+    return $header
+}
+
+# Writes deck as name.sp in folder, runs it and returns the log. Any exit
+# status, error line or aborted analysis is an error.
+proc macro::simulate {folder name deck} {
+    file mkdir $folder
+    write_text [file join $folder $name.sp] $deck
+    set here [pwd]
+    cd $folder
+    set status [catch {exec stdbuf -oL ngspice -b $name.sp > $name.log 2>@1} message]
+    cd $here
+    set log [read_text [file join $folder $name.log]]
+    if {$status || [regexp -line {^\s*Error} $log] || [regexp {simulation\(s\) aborted} $log]} {
+        error "macro: ngspice failed on $name, see [file join $folder $name.log]"
+    }
+    return $log
+}
+
 # -----------------------------------------------------------------------------
 # The core's loop amplifier in the bench's copy of the netlist
 # -----------------------------------------------------------------------------
@@ -120,12 +145,7 @@ proc macro::run {folder name params stop {temp_c ""} {noise ""}} {
     variable saved
     variable max_step
 
-    set header [read_text [measure::env SIGNOFF_HEADER]]
-    if {$temp_c ne ""} {
-        if {![regsub -line {^\.temp\s+.*$} $header ".temp $temp_c" header]} {
-            error "macro: the header sets no temperature"
-        }
-    }
+    set header [header_at $temp_c]
     set netlist [read_text [measure::env SIGNOFF_NETLIST]]
     if {$noise ne ""} {
         set netlist [with_input_noise $netlist {*}$noise]
@@ -149,18 +169,8 @@ proc macro::run {folder name params stop {temp_c ""} {noise ""}} {
     file mkdir $folder
     write_text [file join $folder .spiceinit] \
         "set num_threads=1\nset xtrtol=7\nset norefvalue\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-    write_text [file join $folder $name.sp] $deck
     file delete -force [file join $folder $name.dat]
-
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
-    cd $here
-
-    set log [read_text [file join $folder $name.log]]
-    if {$status || [regexp -line {^\s*Error} $log] || [regexp {simulation\(s\) aborted} $log]} {
-        error "macro: ngspice failed on $name, see [file join $folder $name.log]"
-    }
+    simulate $folder $name $deck
     set table [file join $folder $name.dat]
     if {![file exists $table]} {
         error "macro: ngspice wrote no table for $name"
@@ -203,15 +213,26 @@ proc macro::nodeset_from_state {text} {
     return [join $lines \n]
 }
 
+# The analog blocks held in their closed-loop state with their loads, as
+# text for a deck. enable is the line that drives en_src.
+proc macro::static_circuit {header netlist enable} {
+    variable root
+
+    set circuit "$header\n$netlist\n"
+    append circuit ".include [file join $root cells gamutbias.spice]\n"
+    append circuit ".include [file join $root benches lib fixture.spice]\n"
+    append circuit "vsupply vdd 0 dc {vdd} ac 1\n"
+    append circuit ".include [file join $root benches lib static.spice]\n"
+    append circuit "$enable\n"
+    append circuit "vtail ota_vg_src 0 0.5\nxvg ota_vg ota_vg_src drive\n"
+    append circuit "xtailc 0 ibias_ccia ota_vg ota_tail\nxtaili 0 ibias_int ota_vg ota_tail\n"
+    return $circuit
+}
+
 # Both densities at 1 kHz in V/sqrt(Hz): input, the amplifier's referred to
 # its input as above, and vptat, the whole noise at vptat.
 proc macro::noise_figures {folder name temp_c} {
-    variable root
-
-    set header [read_text [measure::env SIGNOFF_HEADER]]
-    if {![regsub -line {^\.temp\s+.*$} $header ".temp $temp_c" header]} {
-        error "macro: the header sets no temperature"
-    }
+    set header [header_at $temp_c]
     set netlist [read_text [measure::env SIGNOFF_NETLIST]]
     set stage [first_stage $netlist]
     set devices {}
@@ -222,14 +243,7 @@ proc macro::noise_figures {folder name temp_c} {
         lappend devices "[string tolower $load].msky130_fd_pr__pfet_01v8"
     }
 
-    set circuit "$header\n$netlist\n"
-    append circuit ".include [file join $root cells gamutbias.spice]\n"
-    append circuit ".include [file join $root benches lib fixture.spice]\n"
-    append circuit "vsupply vdd 0 dc {vdd} ac 1\n"
-    append circuit ".include [file join $root benches lib static.spice]\n"
-    append circuit "ben en_src 0 v = v(vdd)\n"
-    append circuit "vtail ota_vg_src 0 0.5\nxvg ota_vg ota_vg_src drive\n"
-    append circuit "xtailc 0 ibias_ccia ota_vg ota_tail\nxtaili 0 ibias_int ota_vg ota_tail\n"
+    set circuit [static_circuit $header $netlist "ben en_src 0 v = v(vdd)"]
 
     file mkdir $folder
     write_text [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -241,15 +255,9 @@ proc macro::noise_figures {folder name temp_c} {
     set settle "* ${name}_settle\n$circuit"
     append settle ".control\ntran 0.5u 400u 0 5u\nlet vptat_end = v(vptat)\[length(v(vptat)) - 1\]\n"
     append settle "echo \"vptat_settled = \$&vptat_end\"\nwrnodev ${name}_state.txt\n.endc\n.end\n"
-    write_text [file join $folder ${name}_settle.sp] $settle
     file delete -force [file join $folder ${name}_state.txt]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b ${name}_settle.sp > ${name}_settle.log 2>@1} message]
-    cd $here
-    set log [read_text [file join $folder ${name}_settle.log]]
-    if {$status || [regexp -line {^\s*Error} $log]
-        || ![regexp -line {^vptat_settled = (\S+)} $log -> settled]
+    set log [simulate $folder ${name}_settle $settle]
+    if {![regexp -line {^vptat_settled = (\S+)} $log -> settled]
         || ![file exists [file join $folder ${name}_state.txt]]} {
         error "macro: the closed loop did not settle in ${name}_settle, see [file join $folder ${name}_settle.log]"
     }
@@ -270,14 +278,8 @@ proc macro::noise_figures {folder name temp_c} {
     append deck "echo \"noise_density = \$&density at \$&f_check\"\n"
     append deck "echo \"vptat_density = \$&vptat_density\"\n.endc\n.end\n"
 
-    write_text [file join $folder $name.sp] $deck
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
-    cd $here
-    set log [read_text [file join $folder $name.log]]
-    if {$status || [regexp -line {^\s*Error} $log]
-        || ![regexp -line {^noise_density = (\S+) at (\S+)} $log -> density frequency]} {
+    set log [simulate $folder $name $deck]
+    if {![regexp -line {^noise_density = (\S+) at (\S+)} $log -> density frequency]} {
         error "macro: no noise density from $name, see [file join $folder $name.log]"
     }
     if {![regexp -line {^vptat_op = (\S+)} $log -> vptat] || ![measure::core_alive $vptat $temp_c]

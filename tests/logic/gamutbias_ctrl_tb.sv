@@ -9,9 +9,11 @@ module gamutbias_ctrl_tb;
     localparam real PERIOD = 30518.0;
 
     // cycles from the first clock edge after release, by the edge that starts them
-    localparam int FIRST_TRY  = 7;
-    localparam int FIRST_DONE = 25;
-    localparam int RETEST_ADD = 4;
+    localparam int FIRST_SYNC   = 2;
+    localparam int FIRST_SETTLE = 4;
+    localparam int FIRST_TRY    = 7;
+    localparam int FIRST_DONE   = 25;
+    localparam int RETEST_ADD   = 4;
 
     logic        clk = 1'b0;
     logic        en = 1'b0;
@@ -31,7 +33,15 @@ module gamutbias_ctrl_tb;
 
     gamutbias_ctrl dut (.*);
 
-    always #(PERIOD / 2) clk = ~clk;
+    // -------------------------------------------------------------------------
+    // Clock
+    // -------------------------------------------------------------------------
+
+    // A held clock skips its edges on the same grid, so it stops at its
+    // level and resumes with the edge it would have made.
+    bit clock_held = 1'b0;
+
+    always #(PERIOD / 2) if (!clock_held) clk = ~clk;
 
     // -------------------------------------------------------------------------
     // Comparator model
@@ -43,6 +53,22 @@ module gamutbias_ctrl_tb;
         cmp  <= (trim > target[5:0]) ^ flip;
         flip <= 1'b0;
     end
+
+    // -------------------------------------------------------------------------
+    // Output activity
+    // -------------------------------------------------------------------------
+
+    int loop_events   = 0;
+    int result_events = 0;
+    int strobes       = 0;
+    int releases      = 0;
+
+    always @(loop_en, cal, cc_en, cmp_clk) loop_events++;
+    always @(trim, done) result_events++;
+    always @(posedge cmp_clk) strobes++;
+
+    // The release itself has no output of its own, so it is watched inside.
+    always @(posedge dut.rst_n) releases++;
 
     // -------------------------------------------------------------------------
     // Checks
@@ -69,44 +95,99 @@ module gamutbias_ctrl_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Planned mode change
+    // -------------------------------------------------------------------------
+
+    typedef enum {RELEASE, SYNC, SETTLE, TRY, TEST, RETRY, RETEST, FINAL, DONE} step_t;
+    typedef enum {NO_CHANGE, EN_LOW, READY_LOW, CLOCK_STOP_HIGH, CLOCK_STOP_LOW} change_t;
+
+    // The change acts once, in cycle change_cycle of the state change_step
+    // (counted from 0, and of bit change_bit for TRY and TEST). A drop of en
+    // or ready starts change_offset periods after the rising edge of that
+    // cycle and lasts change_length periods. A clock stop lasts change_length
+    // whole periods.
+    change_t change        = NO_CHANGE;
+    step_t   change_step   = TEST;
+    int      change_bit    = 0;
+    int      change_cycle  = 0;
+    real     change_offset = 0.0;
+    real     change_length = 0.0;
+    bit      change_made   = 1'b0;
+
+    // Stops the clock at its level for change_length and checks that the
+    // state holds and that cmp_clk stays at cmp_level.
+    task automatic stop_clock(input bit testing, input logic [5:0] code, input bit finished,
+                              input logic cmp_level);
+        logic level;
+        int   loop_mark, result_mark;
+
+        level       = clk;
+        clock_held  = 1'b1;
+        loop_mark   = loop_events;
+        result_mark = result_events;
+        repeat ($rtoi(2 * change_length)) begin
+            #(PERIOD / 2);
+            check(clk === level && cmp_clk === cmp_level,
+                  $sformatf("cmp_clk %b with the clock stopped %s", cmp_level, level ? "high" : "low"));
+            check_outputs(testing, code, finished,
+                          $sformatf("state held with the clock stopped %s", level ? "high" : "low"));
+        end
+        check(loop_events == loop_mark && result_events == result_mark,
+              "no output moved with the clock stopped");
+        clock_held = 1'b0;
+        change     = NO_CHANGE;
+    endtask
+
+    // -------------------------------------------------------------------------
     // One wake-up, checked cycle by cycle
     // -------------------------------------------------------------------------
 
-    // Releases reset at a random point of the cycle, then checks the outputs
-    // in both halves of every cycle against a reference sequencer. A nonzero
-    // abort_cycle drops en, or ready when abort_by_ready is set, at a random
-    // point of that cycle and checks the reset values.
-    typedef enum {WAIT, TRY, TEST, RETRY, RETEST, FINAL, DONE} step_t;
-
-    task automatic wake(input int code_target, input int abort_cycle, input bit abort_by_ready,
-                        input bit first_wrong = 1'b0);
-        step_t      step;
-        logic [5:0] code, found;
-        int         k, left, cycle, done_cycle;
-        bit         testing, strobe, aborted, wrong, upward, high;
-
-        target = code_target;
-        flip   = first_wrong;
-        wrong  = first_wrong;
-        done_cycle = FIRST_DONE;
+    // Releases reset at a random point of the low half of a cycle.
+    task automatic release_reset;
         @(negedge clk);
         #($urandom(seed) % 10000);
         en    = 1'b1;
         ready = 1'b1;
         #1;
         check_reset_values("reset values just after release");
+    endtask
 
-        step = WAIT;
+    // Checks the outputs in both halves of every cycle from the first clock
+    // edge after release against a reference sequencer. A nonzero
+    // abort_cycle drops en, or ready when abort_by_ready is set, at a random
+    // point of that cycle and checks the reset values. A planned change acts
+    // where it is placed, and a drop returns with interrupted set once en
+    // and ready are high again.
+    task automatic follow(input int code_target, input int abort_cycle, input bit abort_by_ready,
+                          input bit first_wrong, output bit interrupted);
+        step_t      step, last_step;
+        logic [5:0] code, found;
+        int         k, last_k, left, cycle, done_cycle, step_cycle, loop_mark, result_mark,
+                    strobe_mark;
+        bit         testing, strobe, aborted, wrong, upward, high, here;
+
+        target = code_target;
+        flip   = first_wrong;
+        wrong  = first_wrong;
+        done_cycle = FIRST_DONE;
+
+        step = RELEASE;
         code = 6'b100000;
         k    = 5;
-        left    = 0;
-        aborted = 1'b0;
-        for (cycle = 1; cycle <= FIRST_DONE + RETEST_ADD + 3 && !aborted; cycle++) begin
+        left = 0;
+        step_cycle  = 0;
+        aborted     = 1'b0;
+        interrupted = 1'b0;
+        for (cycle = 1; cycle <= FIRST_DONE + RETEST_ADD + 3 && !aborted && !interrupted; cycle++) begin
             @(posedge clk);
+            last_step = step;
+            last_k    = k;
 
             // reference sequencer
             case (step)
-                WAIT: if (cycle == FIRST_TRY) begin
+                RELEASE: if (cycle == FIRST_SYNC) step = SYNC;
+                SYNC:    if (cycle == FIRST_SETTLE) step = SETTLE;
+                SETTLE: if (cycle == FIRST_TRY) begin
                     step    = TRY;
                     code[k] = 1'b1;
                 end
@@ -163,6 +244,15 @@ module gamutbias_ctrl_tb;
             strobe  = testing && left == 1;
             check((step == DONE) == (cycle >= done_cycle), $sformatf("sequence length, cycle %0d", cycle));
 
+            // place of the planned change
+            step_cycle = step == last_step && k == last_k ? step_cycle + 1 : 0;
+            here = change != NO_CHANGE && step == change_step && step_cycle == change_cycle &&
+                   (k == change_bit || !(step == TRY || step == TEST));
+            if (here) begin
+                change_made = 1'b1;
+                strobe_mark = strobes;
+            end
+
             if (abort_cycle == cycle) begin
                 #(1000 + $urandom(seed) % int'(PERIOD - 2000));
                 if (abort_by_ready) ready = 1'b0;
@@ -172,20 +262,84 @@ module gamutbias_ctrl_tb;
                 #(PERIOD * (1 + $urandom(seed) % 3));
                 check_reset_values("reset values held");
                 aborted = 1'b1;
+            end else if (here && (change == EN_LOW || change == READY_LOW)) begin
+                // the outputs just before the drop, then the reset values
+                #(change_offset * PERIOD - 1);
+                check(cmp_clk === (strobe && change_offset > 0.5),
+                      $sformatf("cmp_clk before the drop in %s", step.name()));
+                check_outputs(testing, code, step == DONE, $sformatf("outputs before the drop in %s", step.name()));
+                if (change == EN_LOW) en    = 1'b0;
+                else                  ready = 1'b0;
+                #1;
+                check_reset_values($sformatf("reset values at once after the drop in %s", step.name()));
+                loop_mark   = loop_events;
+                result_mark = result_events;
+                #(change_length * PERIOD - 2);
+                check_reset_values("reset values at the end of the drop");
+                en    = 1'b1;
+                ready = 1'b1;
+                #1;
+                check_reset_values("reset values just after the return");
+                check(loop_events == loop_mark && result_events == result_mark,
+                      "no output moved while en or ready was low");
+                change      = NO_CHANGE;
+                interrupted = 1'b1;
             end else begin
                 #(PERIOD / 4);
                 check(cmp_clk === 1'b0, $sformatf("cmp_clk low in cycle %0d, first half", cycle));
                 check_outputs(testing, code, step == DONE, $sformatf("cycle %0d, first half", cycle));
 
-                #(PERIOD / 2);
+                if (here && change == CLOCK_STOP_HIGH) stop_clock(testing, code, step == DONE, 1'b0);
+
+                @(negedge clk);
+                #(PERIOD / 4);
                 check(cmp_clk === strobe, $sformatf("cmp_clk in cycle %0d, second half", cycle));
                 check_outputs(testing, code, step == DONE, $sformatf("cycle %0d, second half", cycle));
+
+                // cmp_clk stays high through a stop in the low half of a strobe cycle
+                if (here && change == CLOCK_STOP_LOW) stop_clock(testing, code, step == DONE, strobe);
+
+                if (here && (change_step == TEST || change_step == RETEST))
+                    check(strobes - strobe_mark == strobe, "one comparator strobe in a strobe cycle only");
             end
         end
         // After a wrong first decision the re-test mends only a code one step
         // from the null, such as 31 for 32, and the reference checks the rest.
-        if (!aborted && (!first_wrong || target == 31 || target == 32))
+        if (!aborted && !interrupted && (!first_wrong || target == 31 || target == 32))
             check(trim === target[5:0], $sformatf("final code %0d for target %0d", trim, target));
+    endtask
+
+    task automatic wake(input int code_target, input int abort_cycle, input bit abort_by_ready,
+                        input bit first_wrong = 1'b0);
+        bit interrupted;
+
+        release_reset();
+        follow(code_target, abort_cycle, abort_by_ready, first_wrong, interrupted);
+    endtask
+
+    // One wake-up through a planned change, then a power-down. A drop
+    // restarts the calibration, which must run its whole count again.
+    task automatic wake_through(input change_t kind, input step_t step, input int bit_index,
+                                input int cycle, input real offset, input real length,
+                                input int code_target);
+        bit interrupted;
+
+        change        = kind;
+        change_step   = step;
+        change_bit    = bit_index;
+        change_cycle  = cycle;
+        change_offset = offset;
+        change_length = length;
+        change_made   = 1'b0;
+
+        release_reset();
+        follow(code_target, 0, 1'b0, 1'b0, interrupted);
+        check(change_made, $sformatf("%s reached in %s", kind.name(), step.name()));
+        if (interrupted) follow(code_target, 0, 1'b0, 1'b0, interrupted);
+        check(!interrupted && done === 1'b1 && trim === code_target[5:0],
+              $sformatf("done with code %0d after %s", code_target, kind.name()));
+        change = NO_CHANGE;
+        power_down();
     endtask
 
     task automatic power_down;
@@ -196,13 +350,52 @@ module gamutbias_ctrl_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Short en pulse from power-down
+    // -------------------------------------------------------------------------
+
+    // The pulse starts start ns after a rising clock edge. ready either stays
+    // high, so that en alone holds the reset, or is set after en and cleared
+    // with it as the core's latch is.
+    task automatic en_pulse(input real start, input real width, input bit ready_follows);
+        int loop_mark, result_mark, release_mark;
+
+        ready = ~ready_follows;
+        @(posedge clk);
+        #(start);
+        check_reset_values("power-down before a short en pulse");
+        loop_mark    = loop_events;
+        result_mark  = result_events;
+        release_mark = releases;
+
+        en = 1'b1;
+        if (ready_follows) begin
+            #(width / 2);
+            ready = 1'b1;
+            #(width / 2);
+        end else begin
+            #(width);
+        end
+        en = 1'b0;
+        if (ready_follows) ready = 1'b0;
+
+        repeat (8) begin
+            #(PERIOD / 2);
+            check_reset_values("reset values after a short en pulse");
+        end
+        check(loop_events == loop_mark && result_events == result_mark,
+              $sformatf("no output moved for an en pulse of %0.0f ns", width));
+        check(releases == release_mark, $sformatf("no release for an en pulse of %0.0f ns", width));
+    endtask
+
+    // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
 
     initial begin
-        int i, code_target;
+        int i, code_target, loop_mark, result_mark;
+        logic [5:0] kept;
 
-        // lambda decode, in reset and after a wake-up
+        // lambda decode in reset
         for (i = 0; i < 16; i++) begin
             {lam_sign, lam_mag} = i[3:0];
             #10;
@@ -265,13 +458,61 @@ module gamutbias_ctrl_tb;
         end
         power_down();
 
-        // steer follows the inputs with done high
-        wake(11, 0, 1'b0);
-        for (i = 0; i < 16; i++) begin
-            {lam_sign, lam_mag} = i[3:0];
-            #10;
-            check(steer === 16'd1 << i, $sformatf("steer for lambda code %0d after done", i));
+        // en pulses shorter than a period from power-down, some across a
+        // rising edge, which sets only the first synchroniser flop
+        for (i = 0; i < 7; i++) begin
+            case (i)
+                0: en_pulse(PERIOD / 4, 50.0, 1'b0);
+                1: en_pulse(PERIOD / 4, PERIOD / 2, 1'b0);
+                2: en_pulse(PERIOD / 4, PERIOD - 500, 1'b0);
+                3: en_pulse(PERIOD - 100, 50.0, 1'b0);
+                4: en_pulse(PERIOD - 100, PERIOD / 2, 1'b0);
+                5: en_pulse(PERIOD - 100, PERIOD - 500, 1'b0);
+                default: en_pulse(PERIOD / 4, PERIOD - 500, 1'b1);
+            endcase
         end
+        wake(44, 0, 1'b0);
+        power_down();
+
+        // en low for less than a period during the search (offset and
+        // length in periods)
+        //           change           state   bit cycle offset length target
+        wake_through(EN_LOW,          TRY,    4,  0,    0.125, 0.05,  37);
+        wake_through(EN_LOW,          TEST,   3,  0,    0.75,  0.5,   42);
+        wake_through(EN_LOW,          TEST,   0,  1,    0.6,   0.85,  21);
+        wake_through(EN_LOW,          RETEST, 0,  2,    0.8,   0.5,   32);
+
+        // brown-outs: ready low, then high again
+        wake_through(READY_LOW,       SETTLE, 0,  1,    0.3,   0.4,   29);
+        wake_through(READY_LOW,       TEST,   2,  0,    0.7,   3.5,   13);
+        wake_through(READY_LOW,       TEST,   1,  1,    0.9,   0.5,   50);
+        wake_through(READY_LOW,       RETEST, 0,  2,    0.75,  0.6,   31);
+        wake_through(READY_LOW,       FINAL,  0,  3,    0.55,  2.3,   6);
+        wake_through(READY_LOW,       DONE,   0,  1,    0.2,   1.7,   58);
+
+        // clock stopped in TEST, in strobe cycles and in a cycle without one
+        wake_through(CLOCK_STOP_HIGH, TEST,   4,  0,    0.0,   8.0,   37);
+        wake_through(CLOCK_STOP_LOW,  TEST,   4,  0,    0.0,   8.0,   37);
+        wake_through(CLOCK_STOP_HIGH, TEST,   1,  0,    0.0,   20.0,  26);
+        wake_through(CLOCK_STOP_LOW,  TEST,   1,  0,    0.0,   20.0,  26);
+        wake_through(CLOCK_STOP_HIGH, TEST,   0,  1,    0.0,   8.0,   26);
+        wake_through(CLOCK_STOP_LOW,  TEST,   0,  1,    0.0,   8.0,   26);
+
+        // lambda changes after done, with the clock running
+        wake(11, 0, 1'b0);
+        kept        = trim;
+        loop_mark   = loop_events;
+        result_mark = result_events;
+        for (i = 0; i < 48; i++) begin
+            #($urandom(seed) % int'(PERIOD));
+            {lam_sign, lam_mag} = i < 16 ? i[3:0] : $urandom(seed) % 16;
+            #1;
+            check(steer === 16'd1 << {lam_sign, lam_mag},
+                  $sformatf("steer for lambda code %0d after done", {lam_sign, lam_mag}));
+            check(done === 1'b1 && trim === kept, "done and trim kept through a lambda change");
+        end
+        check(loop_events == loop_mark, "no loop signal moved through the lambda changes");
+        check(result_events == result_mark, "trim and done still through the lambda changes");
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);

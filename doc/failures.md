@@ -556,3 +556,46 @@ latch's other state. Not fixed: the 4:32 core was not kept, and the 3x3
 core shows no such point in any CI run; the wake's simulation of the latch
 needs a remedy that does not change what counts as a fall before a larger
 pnp array is tried again.
+
+## 56. The static testbenches steered no λ code
+
+The closed-loop testbenches that hold the controls static (psrr, compliance,
+noise) selected their λ code with B-sources of the form
+`(steer_index == 3) * v(vdd)`. In ngspice 45 that comparison gave 0 for
+every code, so all sixteen steering switches were open and R_top carried no
+current: supply rejection and noise were simulated without the CTAT path.
+It was found when the model's operating points at code 3 showed V_CT at
+0.523 V, the DTMOST's unloaded value, at −40 °C. Fix: each code has a dc
+level set by numparam (`steer_index == 3 ? 1 : 0`, which ngspice evaluates
+correctly), and the steering source multiplies it by v(vdd). With the CTAT
+path in, supply rejection at slow_cold moved from 49.41 to 49.64 dB at
+1 kHz and from 23.06 to 22.92 dB at 10 kHz (`signoff sim` of psrr at
+slow_cold); compliance did not move.
+
+## 57. Operating points scattered by the default tolerance
+
+The first model bench read V_REF from operating points of the whole analog,
+one a code, each seeded with the node values of a settled transient, at
+ngspice's default reltol of 1e-3. At fast_hot one point (code 6 at 70 °C)
+stood 0.09 % off the model while its neighbours in code and temperature
+agreed within 0.01 %, half the 0.2 % of the model agreement row, because
+Newton's method may stop anywhere inside that tolerance. Tightening reltol
+to 1e-5 led to entry 58. Fix: see entry 58.
+
+## 58. A seeded operating point converged to a false point
+
+With reltol at 1e-5, the operating point of code 15 at fast_hot and −40 °C
+failed Newton's method from the settled node values, failed gmin stepping
+and fell back to a transient operating point, which ended with the start-up
+kick on (det at 1.89 V), vptat 13 % low and the amplifier's inputs 105 mV
+apart: the false point of the design review's finding M3. In a deck that
+solved the codes in turn, the codes after it started from that state. The
+three checks refused the point. Fix: no operating point is solved. Each
+temperature is one transient from en rising, in which the loop settles at
+code 3 for 250 µs and every code is then held for 20 µs and read 0.5 µs
+before the next edge, 17 times the slowest time constant of the network
+(about 1.1 µs, R_P and the P ladder with the 800 fF sampler). The
+transient follows the closed loop through each change of code. At the
+default reltol its readings at fast_hot, −40 °C agreed with a run at 1e-5
+within 1e-7 of V_REF at every code. Each reading is also refused if V_REF
+or vptat moved by more than 0.01 % over the 5 µs before it.
