@@ -90,6 +90,11 @@ puts "## Start-up (bench startup)"
 puts ""
 table $spec startup {start_us start_step_us start_ramp10u_us start_ramp1m_us code_step code_ramp10u code_ramp1m}
 table $spec slow_ramp {code_error_lsb code_step code_ramp20m}
+puts "## Model (bench model)"
+puts ""
+puts "The Verilog-A model, fitted at each corner; TCs in %/C from the model."
+puts ""
+table $spec model {ratio_error_pct vref_disagree_pct best_code tc_pct_code0 tc_pct_code3 tc_pct_code7 tc_pct_code8 tc_pct_code15 vref27_mv_code3}
 puts "## Loop, supply rejection, noise and compliance"
 puts ""
 table $spec loop_stability {phase_margin_deg crossover_hz loop_gain_dc_db}

@@ -10,8 +10,11 @@ only the specification and the plan. They worked concrete cases through it
 (headroom, range, stability and start-up at the worst corner, the logic's
 sequences, the CPU time of the longest run) and reported the faults they
 could show. A second reading of the plan added three cases (S1 to S3), and a
-review of the first cut added L1 to L6 and C1 to C5. The
-table below keeps each finding, its fix and the run that covers it.
+review of the first cut added L1 to L6 and C1 to C5. A reading of the drawn
+core and of a clean-clone CI run added D1 to D6, and a review of the changes
+planned after it added M1 to M5. The table below keeps each finding, its
+fix and the run that covers it. A finding whose fix is not yet in the design
+says so.
 
 2. Findings
 ===========
@@ -194,3 +197,69 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - `make crossed` runs loop_stability, startup, compliance, psrr and wake once at nine crossings, outside CI (gamutbias at crossed corners).
      - make crossed.
      - Extracted core: every row met at every crossing except the supply rejection at 10 kHz (stretch goal, 22.2 to 26.9 dB) and the supply current away from typical passives and temperature (up to 2.23 uA, binding nothing); every code 31, residues -0.80 to +0.08 steps, no fall of ready. At ff, 1.7 V, -40 C the startup bench first printed no figure, because the TEST entry dips vptat inside its 1 % window; with the window ending 1 us before the loop opens it prints 99.5 us (run again alone at that corner). The first cut's 152 us misses at ff, 1.7 V, -40 C and tt with passives high are now 99.5 and 80.4 us.
+   * - D1
+     - The 3x3 pnp pair cannot meet the V_PTAT row: tt sample 4 reads 0.357 %, and two more samples exceed 0.3 %, because the kit's pnp card ties XTI to the IS mismatch.
+     - serious
+     - Not yet fixed. The fix is the 4:32 array that met the row in attempt 1 of the V_PTAT ratio record (0.198 % worst), with a ring of dummy units and the budget line of M1.
+     - ptat_ratio at every corner with 6 samples.
+     - ptat_ratio in the CI run of this tree, 3x3 core: 0.128 to 0.357 % (tt sample 4), three of 18 samples above 0.3 %; the row stays open.
+   * - D2
+     - The 4:32 array's start-up overshoots: vptat rang to 2.4 times its final value after the kick and reached 1 % of final at 150.6 us at slow_cold on the extraction.
+     - serious
+     - Not yet fixed. The array is not in the design; the kick must be sized for its capacitance before it is.
+     - startup at every corner, on the 4:32 array once drawn.
+     - The 3x3 core of this run: start-up at most 89.8 us (slow_cold) against 150 us.
+   * - D3
+     - A single time point of ready at 0 V on the 4:32 extraction (61.6 us at tt sample 3) with the latch's set and clear inputs still.
+     - moderate
+     - Not yet fixed. The cause is to be named from the latch's internal nodes before the 4:32 array returns (design failure 55).
+     - wake at every corner with 6 samples (ready_falls).
+     - The 3x3 core of this run: no fall of ready in any of the 21 wake-ups.
+   * - D4
+     - TEST entry dips vptat by about 5 % for 0.2 us at ff, 1.7 V, -40 C, and the residues at cold corners lean negative (-0.77 to -0.81 of the 31 to 32 step).
+     - moderate
+     - Not yet fixed. The coupling path is to be found in the extracted netlist and respaced or shielded.
+     - wake at every corner with 6 samples (residues); the crossed corners.
+     - Residues over the 21 wake-ups of the CI run of this tree: -0.81 to +0.61 of the local step, mean -0.12. The coupling path was not looked for.
+   * - D5
+     - The slow supply ramp starts the calibration on a starved amplifier: slow_ramp at slow_cold ends on code 0 against 31, because ready rises at 1.41 V.
+     - serious
+     - Not yet fixed. The first-stage headroom detector of the slow-ramp record's third attempt goes into ready's set path, drawn on the new core.
+     - slow_ramp at slow_cold (slow_ramp_code).
+     - slow_ramp at slow_cold in the CI run of this tree: code 0 against 31 (code_error_lsb 31); the row stays open.
+   * - D6
+     - CI's cost sits in two benches: ptat_ratio took about 133 of 200 CPU-minutes, and the 20 ms ramp of slow_ramp ran 13.4 minutes alone as the run's last job.
+     - moderate
+     - Not yet fixed. The held-code readings are to come from a forced code at a settled operating point, and the ramp bench is to be made cheaper without changing what it shows.
+     - The clean-clone CI run recorded in the README.
+     - CI run of this tree: 84.1 minutes and 469 CPU-minutes on 8 cores. Its ptat_ratio runs spanned 347 run-minutes and its wake runs 62, and the single slow_ramp run took 18.5 minutes.
+   * - M1
+     - 2:16 is no fallback, and 4:32 needs its budget line: sigma of the ratio error from the pnp pair at -40 C is 0.139 % (1:8), 0.098 % (2:16) and 0.070 % (4:32), and 2:16 leaves 0.29 % by a root sum of squares.
+     - serious
+     - The plan's V_PTAT budget has a pnp line, and the array is 4:32 only; the residue line is to be read on it. Not yet in the design (see D1).
+     - ptat_ratio at every corner with 6 samples, on the 4:32 array once drawn.
+     - Not yet run on the 4:32 array in the sign-off.
+   * - M2
+     - The 1 ms row no longer leaves room for a 150 us start-up: done comes 28 periods after the first clock edge that sees ready, so a ready after 119.7 us misses the row.
+     - serious
+     - Not yet fixed. The SYNC state, which repeats the two-flop release, is to go once the loop is shown settled at the first TEST without it.
+     - wake at every corner with 6 samples (ready_us); logic_bench.
+     - The 3x3 core of this run: enable to done 882.6 to 913.2 us and ready 20.1 to 40.1 us at every corner and sample (wake, ready_us and core_ready_us).
+   * - M3
+     - The model can fit and compare a false operating point: a DC sweep over temperature at tt on the extracted core, started near the closed loop at -40 C, left the loop from -20 C on (vptat 51 to 62 mV against about 100 mV, inputs up to 18 mV apart).
+     - serious
+     - The model testbench solves no operating point from scratch. Each of its 12 temperatures is one transient from en rising that settles the loop at code 3 and then holds every code in turn; a reading is refused when the amplifier's inputs are more than 0.1 mV apart, the kick is on, vptat is more than 0.5 % off the settled value, or V_REF is still moving. A seeded operating point did converge to a false point once (fast_hot, -40 C, code 15, design failure 58), which led to this method. The unit tests plant the review's false point in a run's table and show that it is refused.
+     - model at every corner; unit tests (test_model.tcl, doubts-false and doubts-false-planted).
+     - model in the CI run of this tree: no reading refused at any corner, and the model agreed with the transistors within 0.018 % (tt), 0.024 % (slow_cold) and 0.021 % (fast_hot); the model fault (code 3 wired to the N ladder) read 6.6 to 7.6 % and failed the row. The unit tests pass.
+   * - M4
+     - The lambda fit's grid and the code table's low end: a 5 C grid from -40 C has no 27 C point, and the two lowest P codes are 0.0175 %/C apart, so a 0.259 %/C shunt reads 0.71 % at -40 C.
+     - moderate
+     - The fit interpolates V_REF to 27 C by a quadratic through the three nearest rows when the table has no 27 C row, and its unit tests compare a table with and without that row. The model's table is in steps of 1 C with 27 C in it. The datasheet gives the worst error midway between neighbouring codes for every part of the span.
+     - model at every corner; unit tests (test_lambda_fit.tcl, fit-no-27); the datasheet's section on choosing a code.
+     - Shunt ratio error at the best code (code 3 at every corner) 0.018, 0.052 and 0.062 %. Midway between neighbouring codes: up to 0.71 % between codes 7, 6 and 5 and up to 0.54 % between codes 0 and 8, 0.46 % or less elsewhere (datasheet, section 4.1).
+   * - M5
+     - 150 CPU-minutes cannot hold with the model and a larger array: CI took 200 to 429 CPU-minutes by machine.
+     - moderate
+     - The model's transistor side is 12 transients of 570 us, about 4.7 CPU-minutes a corner. The rest of the fix (ptat_ratio's held readings) is not yet made (see D6).
+     - The clean-clone CI run recorded in the README.
+     - CI run of this tree: 84.1 minutes and 469 CPU-minutes on 8 cores, against 150 CPU-minutes; the model's runs at the three corners spanned 19.5 run-minutes, and its planted fault, run again at the three corners, 7.8 minutes. The budget stays open.

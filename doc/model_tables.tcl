@@ -87,6 +87,41 @@ for {set index 1} {$index < [llength $order]} {incr index} {
 set step_table [join $lines \n]
 
 # -----------------------------------------------------------------------------
+# Parameters shared by every code at tt
+# -----------------------------------------------------------------------------
+
+set units {
+    ln_ratio  {1 ""}      xti_split {1 ""}       v_offset {1e6 µV}
+    i_p27     {1e9 nA}    i_n27     {1e9 nA}     i_d27    {1e9 nA}
+    r_p_side  {1e-3 kohm} r_n_side  {1e-3 kohm}  res_tc1  {1e6 ppm/°C}
+    res_tc2   {1e6 ppm/°C²} vct_27  {1e3 mV}     i_dtm27  {1e9 nA}
+    vct_g0    {1e3 mV}    vct_eta   {1 ""}       n_dtm    {1 ""}
+}
+set shared {}
+foreach line [split [slurp [file join $spec model tt model_parameters.txt]] \n] {
+    if {[regexp {^code0 (.*)$} $line -> fields]} {
+        foreach field $fields {
+            lassign [split $field =] key value
+            if {[dict exists $units $key]} {
+                dict set shared $key $value
+            }
+        }
+    }
+}
+set lines {}
+lappend lines "| Parameter | Value at tt | Unit |"
+lappend lines "|---|---|---|"
+dict for {key scale_unit} $units {
+    if {![dict exists $shared $key]} {
+        puts stderr "model_tables: no $key in the parameters at tt"
+        exit 1
+    }
+    lassign $scale_unit scale unit
+    lappend lines "| $key | [format %.5g [expr {$scale * [dict get $shared $key]}]] | $unit |"
+}
+set parameter_table [join $lines \n]
+
+# -----------------------------------------------------------------------------
 # Into the datasheet
 # -----------------------------------------------------------------------------
 
@@ -106,6 +141,7 @@ set path [file join $root doc datasheet.md]
 set text [slurp $path]
 set text [replace_block $text "model codes" $code_table]
 set text [replace_block $text "model steps" $step_table]
+set text [replace_block $text "model parameters" $parameter_table]
 set handle [open $path w]
 puts -nonewline $handle $text
 close $handle

@@ -57,23 +57,23 @@ source [file join $root model lambda_fit.tcl]
 set model [file join [file dirname [file dirname [file dirname $wake_path]]] model]
 set corners {tt slow_cold fast_hot}
 foreach corner $corners {
-    set table($corner) [lambda::read_table [file join $model $corner model_vref.txt]]
+    set vref_table($corner) [lambda::read_table [file join $model $corner model_vref.txt]]
 }
 
 set handle [open [file join $scratch vref_codes.txt] w]
-foreach temp_c [dict get $table(tt) temps] {
+foreach temp_c [dict get $vref_table(tt) temps] {
     set row [list $temp_c]
-    foreach code [lsort -integer [dict get $table(tt) codes]] {
-        lappend row [format %.6g [expr {1e3 * [lambda::vref_at $table(tt) $code $temp_c]}]]
+    foreach code [lsort -integer [dict get $vref_table(tt) codes]] {
+        lappend row [format %.6g [expr {1e3 * [lambda::vref_at $vref_table(tt) $code $temp_c]}]]
     }
     puts $handle [join $row " "]
 }
 close $handle
 
 foreach corner $corners {
-    set best [dict get [lambda::fit $table($corner) 0.003 0.0] best_code]
+    set best [dict get [lambda::fit $vref_table($corner) 0.003 0.0] best_code]
     set handle [open [file join $scratch shunt_$corner.txt] w]
-    foreach temp_c [dict get $table($corner) temps] error [lambda::errors $table($corner) $best 0.003 0.0] {
+    foreach temp_c [dict get $vref_table($corner) temps] error [lambda::errors $vref_table($corner) $best 0.003 0.0] {
         puts $handle "$temp_c [format %.6g $error]"
     }
     close $handle

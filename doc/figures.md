@@ -66,6 +66,16 @@ A run named with a sample carries that mismatch sample.
 |---|---|---|---|
 | slow_cold | 31 | 31 | 0 |
 
+## Model (bench model)
+
+The Verilog-A model, fitted at each corner; TCs in %/C from the model.
+
+| Run | ratio_error_pct | vref_disagree_pct | best_code | tc_pct_code0 | tc_pct_code3 | tc_pct_code7 | tc_pct_code8 | tc_pct_code15 | vref27_mv_code3 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.0177 | 0.01837 | 3 | 0.3227 | 0.3 | 0.2496 | 0.3362 | 0.4068 | 111.4 |
+| slow_cold | 0.05241 | 0.02445 | 3 | 0.3225 | 0.2996 | 0.2488 | 0.3364 | 0.409 | 111.8 |
+| fast_hot | 0.06199 | 0.02139 | 3 | 0.323 | 0.3009 | 0.2514 | 0.3362 | 0.4038 | 110.9 |
+
 ## Loop, supply rejection, noise and compliance
 
 | Run | phase_margin_deg | crossover_hz | loop_gain_dc_db |
@@ -76,9 +86,9 @@ A run named with a sample carries that mismatch sample.
 
 | Run | psrr_1k_db | psrr_10k_db |
 |---|---|---|
-| tt | 51.25 | 24.06 |
-| slow_cold | 49.41 | 23.06 |
-| fast_hot | 52.07 | 25.53 |
+| tt | 51.38 | 24 |
+| slow_cold | 49.64 | 22.92 |
+| fast_hot | 52.16 | 25.49 |
 
 The noise bench has no row, so the sign-off does not run it; the V_PTAT
 ratio bench above takes its noise densities from .noise at every
