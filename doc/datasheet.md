@@ -2,7 +2,6 @@
 
 ## 1. Description
 
-
 gamutbias generates the reference and the bias currents of a shunt
 current-sense ADC in a battery fuel gauge. The reference is
 V_REF = V_PTAT + V_CT/λ. V_PTAT is the ΔVBE of a pnp_05v5 pair with a 1:8
@@ -22,11 +21,10 @@ closes the loop and raises done.
 
 A Verilog-A model of V_REF (section 7), whose parameters are fitted from
 simulations of the blocks at each corner, gives V_REF for every code and
-temperature. It is the source of the code table and of the shunt ratio
+temperature. It gives the TCs of the λ code table and the shunt ratio
 error, and it agrees with the transistors within 0.2 %.
 
 ## 2. Pins
-
 
 The macro's pins are listed below.
 
@@ -43,7 +41,6 @@ The macro's pins are listed below.
 | trim[5:0] | output | code found by the calibration |
 
 ## 3. Wake-up sequence
-
 
 The controller is reset while en or ready is low. ready is a latch in the
 core. It is set once the sense copy shows half the core current and pg stands
@@ -177,8 +174,7 @@ neighbouring codes' TCs at tt, from the model at each corner.
 Where neighbouring codes are at most 0.0101 %/°C apart (codes 5 to 0 on the P
 side, 0.2849 to 0.3227 %/°C, and the whole N side, 0.3362 to 0.4068 %/°C at
 tt), a shunt midway between two codes is read within 0.46 % at every
-corner. The
-two lowest steps of the P side (codes 7, 6 and 5, 0.0176 %/°C apart) and the
+corner. The two lowest steps of the P side (codes 7, 6 and 5, 0.0176 %/°C apart) and the
 step between the sides (codes 0 and 8, 0.0135 %/°C) are wider, and a shunt
 midway is read with up to 0.71 %. There the error grows by about 0.08 % for
 each 0.001 %/°C between the shunt and the nearest code, so a shunt within
@@ -191,7 +187,6 @@ coefficients (`tclsh model/lambda_fit.tcl TABLE TC1 TC2`, TC1 in 1/°C and TC2
 in 1/°C²), which prints each code's worst error and the best code.
 
 ## 5. Electrical characteristics
-
 
 The figures below come from the sign-off run of `signoff run
 signoff/gamutbias.toml` recorded in the README, on the extracted PTAT core
@@ -270,7 +265,6 @@ The measured analog current is 199 nA below the sum of the budget. The
 branches were not measured one by one.
 
 ## 6. Calibration over temperature
-
 
 The amplifier's offset is a threshold mismatch and barely moves with
 temperature, so the trim DAC is fed from a temperature-flat root: the pnp
@@ -422,7 +416,6 @@ fast_hot with reltol, vntol and abstol halved moved ratio_error_pct by
 The testbench took 4.6 to 5.0 CPU-minutes a corner, 14 over the three, in `signoff sim` runs of the three corners side by side.
 
 ## 8. Drawn PTAT core
-
 
 ptat_core is drawn by `layout/ptat_core.tcl` in batch Magic from the kit's
 device generators, with its wiring placed by coordinates. Rows of devices
