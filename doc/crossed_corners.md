@@ -71,7 +71,11 @@ tt with typical passives only, 2 µA. Every calibration ended on code 31, the
 code of every start-up case was the en-step code, ready never fell with en
 high, and the closed-loop step from code 31 to 32 lay between 32.5 and
 48.1 µV. The supply rejection at 10 kHz (22.2 to 26.9 dB) missed its 30 dB
-stretch goal at every corner.
+stretch goal at every corner. These runs were made before the static
+testbenches' code steering was mended (Design failures, entry 56), so their
+supply rejection and compliance were simulated with every steering switch
+open; at slow_cold the mended testbench moved the supply rejection by 0.2 dB
+at 1 kHz and left compliance unchanged.
 
 ## 4. Misses
 
