@@ -18,8 +18,10 @@ proc fit::thermal_voltage {temp_c} {
     return [expr {$boltzmann * [kelvin $temp_c] / $charge}]
 }
 
+# A finite number, else an error
 proc fit::number {value what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+    if {![string is double -strict $value] || [catch {expr {double($value) - double($value)}} zero]
+        || $zero != 0.0} {
         error "fit: $what '$value' is not a number"
     }
     return [expr {double($value)}]

@@ -69,7 +69,7 @@ proc blocks::dtmost {folder temps currents ratio} {
     append body "bhigh 0 idtm_high i = [expr {sqrt($ratio)}] * pwl(temper, $feed)\n"
     append body "xlow  0 idtm_low  vct_low  dtmost_cell\n"
     append body "xhigh 0 idtm_high vct_high dtmost_cell\n"
-    oppoint::spiceinit $folder
+    macro::spiceinit $folder
     set table [sweep_deck $folder dtmost $body {v(vct_low) v(vct_high)}]
     return [at_temperatures $table $temps {v(vct_low) v(vct_high)}]
 }
@@ -104,7 +104,7 @@ proc blocks::network {folder temps} {
             lappend vectors v(vrefp$code) v(vrefn$code)
         }
     }
-    oppoint::spiceinit $folder
+    macro::spiceinit $folder
     set table [at_temperatures [sweep_deck $folder network $body $vectors] $temps $vectors]
 
     set result [dict create]

@@ -33,6 +33,18 @@ proc macro::header_at {{temp_c ""}} {
     return $header
 }
 
+# The run folder's own start-up file, one thread and the kit's behaviour,
+# with any further lines.
+proc macro::spiceinit {folder {extra ""}} {
+    file mkdir $folder
+    set lines "set num_threads=1\n"
+    if {$extra ne ""} {
+        append lines "$extra\n"
+    }
+    append lines "set ng_nomodcheck\nset ngbehavior=hsa\n"
+    write_text [file join $folder .spiceinit] $lines
+}
+
 # Writes deck as name.sp in folder, runs it and returns the log. Any exit
 # status, error line or aborted analysis is an error.
 proc macro::simulate {folder name deck} {
@@ -167,8 +179,7 @@ proc macro::run {folder name params stop {temp_c ""} {noise ""}} {
     append deck ".endc\n.end\n"
 
     file mkdir $folder
-    write_text [file join $folder .spiceinit] \
-        "set num_threads=1\nset xtrtol=7\nset norefvalue\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+    spiceinit $folder "set xtrtol=7\nset norefvalue"
     file delete -force [file join $folder $name.dat]
     simulate $folder $name $deck
     set table [file join $folder $name.dat]
@@ -246,7 +257,7 @@ proc macro::noise_figures {folder name temp_c} {
     set circuit [static_circuit $header $netlist "ben en_src 0 v = v(vdd)"]
 
     file mkdir $folder
-    write_text [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+    spiceinit $folder
 
     # The operating point starts from the state that the closed loop reaches
     # in a transient from power-up. The static operating point of the

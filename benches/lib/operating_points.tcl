@@ -34,12 +34,6 @@ namespace eval oppoint {
     }
 }
 
-proc oppoint::spiceinit {folder} {
-    file mkdir $folder
-    macro::write_text [file join $folder .spiceinit] \
-        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-}
-
 # Vectors of a probe, each with its sign
 proc oppoint::terms {expression} {
     set terms {}
@@ -149,7 +143,7 @@ proc oppoint::run {folder name temp_c codes} {
     append deck "tran 0.5u [format %.9g [dict get $times stop]] 0 5u\n"
     append deck "wrdata $name.dat [join $vectors { }]\n.endc\n.end\n"
 
-    spiceinit $folder
+    macro::spiceinit $folder
     file delete -force [file join $folder $name.dat]
     macro::simulate $folder $name $deck
     return [points [measure::read_table [file join $folder $name.dat]] $codes $times]

@@ -88,7 +88,7 @@ Icarus (logic_bench), cycle by cycle.
 | en pulse shorter than one clock period, from power-down | The reset is never released, because the release needs two rising clock edges with en and ready high. Every output keeps its reset value and done stays low. |
 | en low during calibration, for any time | Every output returns to its reset value at once, and a comparator strobe in progress is cut short. The calibration starts again from SYNC at the first rising edge after en returns, and done rises after the full count. |
 | ready falls during calibration (a brown-out), then rises | As for en low. A fall of ready after done also clears done and the trim code, and the macro recalibrates. |
-| λ code changed after done | steer follows at once, since the decoder is combinational. done and the trim code stay, and the loop's controls do not move. V_REF settles to the new code with a time constant of about 1.2 µs (R_P with the 800 fF sampler) and is within 0.01 % of its new value 15 µs after the change (model testbench, section 7). |
+| λ code changed after done | steer follows at once, since the decoder is combinational. done and the trim code stay, and the loop's controls do not move. V_REF settles to the new code with a time constant of about 1.2 µs (R_P with the 800 fF sampler) and is within 0.01 % of its new value 15 µs after the change (model testbench, section 7, in the sign-off run). |
 | Clock stopped during TEST, then restarted | The state is held, and the sequence resumes and ends with the same code on the same count of rising edges. With the clock stopped high, cmp_clk stays low. With the clock stopped low in a strobe cycle, cmp_clk stays high until the next rising edge, so each test still has one strobe. |
 
 The analog side of a stopped clock was not simulated. While TEST lasts the
@@ -177,7 +177,8 @@ tt), a shunt midway between two codes is read within 0.46 % at every
 corner. The two lowest steps of the P side (codes 7, 6 and 5, 0.0176 %/°C apart) and the
 step between the sides (codes 0 and 8, 0.0135 %/°C) are wider, and a shunt
 midway is read with up to 0.71 %. There the error grows by about 0.08 % for
-each 0.001 %/°C between the shunt and the nearest code, so a shunt within
+each 0.001 %/°C between the shunt and the nearest code (the table's mid-step
+errors over their distance from the codes), so a shunt within
 about 0.006 %/°C of a code is read within 0.5 %. These figures are the
 model's, from the sign-off run.
 
@@ -327,7 +328,8 @@ With T in kelvin, T0 = 300.15 K, V_T = kT/q and s(T) = 1 + res_tc1 (T − T0)
 
 I_div is solved by four fixed-point passes, which settle it far below a
 microvolt of V_REF, since V_CT moves by about 450 kΩ times a change of the
-DTMOST current against the 8 MΩ of R_top. A code is given by side (+1 for
+DTMOST current (n_dtm V_T/i_dtm27 with the parameters fitted at tt) against
+the 8 MΩ of R_top. A code is given by side (+1 for
 lam_sign 0, −1 for 1), tap (h, the tap's height above vss at 27 °C) and
 r_top (R_top with the code's switch at 27 °C).
 
@@ -348,8 +350,8 @@ PTAT core, the other blocks as schematics).
 | r_p_side, r_n_side, res_tc1, res_tc2 | a copy of sum_network with every switch open and 100 nA in each chain | value at 27 °C, and a quadratic in temperature of the P side |
 
 r2_over_r1 is 2, the ratio of R2's unit segments to R1's, and is not
-fitted. The parameters fitted at tt in the sign-off run are given below. The fit
-residuals were at most 0.005 % for vptat, 0.008 % for the chain currents,
+fitted. The parameters fitted at tt in the sign-off run are given below. In
+that run the fit residuals over the three corners were at most 0.005 % for vptat, 0.008 % for the chain currents,
 0.08 % for V_CT and 0.0001 % for the resistors. The DTMOST feed follows
 the copy law within 0.56 %, which moves V_REF by far less, because it
 enters only through n_dtm V_T ln(I). ln_ratio and v_offset are coefficients of
@@ -401,7 +403,7 @@ table and show that it is refused.
 | vref_disagree_pct | the largest difference between the model and the transistors over 16 codes and 12 temperatures, with the trim at mid-scale on both sides |
 | best_code, tc_pct_codeN, vref27_mv_codeN | the best code, and each code's TC and V_REF at 27 °C from the model |
 
-The figures of the sign-off run are below.
+The figures of the sign-off run recorded in the README are below.
 
 | Corner | ratio_error_pct | vref_disagree_pct | best code |
 |---|---|---|---|
@@ -410,7 +412,8 @@ The figures of the sign-off run are below.
 | fast_hot | 0.062 | 0.021 | 3 |
 
 The stepped transient at the default reltol of 1e-3 agreed with one at 1e-5
-within 1e-7 of V_REF at fast_hot, −40 °C, and the whole testbench at
+within 1e-7 of V_REF at fast_hot, −40 °C (a design run of that transient
+alone, outside CI), and the whole testbench at
 fast_hot with reltol, vntol and abstol halved moved ratio_error_pct by
 0.00004 % and vref_disagree_pct by 0.00002 % (`signoff sim`, outside CI).
 The testbench took 4.6 to 5.0 CPU-minutes a corner, 14 over the three, in `signoff sim` runs of the three corners side by side.

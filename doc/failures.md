@@ -599,3 +599,27 @@ transient follows the closed loop through each change of code. At the
 default reltol its readings at fast_hot, −40 °C agreed with a run at 1e-5
 within 1e-7 of V_REF at every code. Each reading is also refused if V_REF
 or vptat moved by more than 0.01 % over the 5 µs before it.
+
+## 59. Simulator messages attributed to the wrong code
+
+The first model testbench read which code's operating point had needed a
+transient fallback from the order of lines in ngspice's log. The log
+interleaved ngspice's notes (standard error, unbuffered) with the
+testbench's own echo lines (standard output, buffered), so the notes of
+code 15's failure appeared before code 15's block and were blamed on code 14,
+and a fresh deck for code 14 alone then converged. Fix: every ngspice run of the
+command testbenches goes through `stdbuf -oL`, as the sign-off's own runs do, so
+both streams keep their order.
+
+## 60. A stepped code read as still moving
+
+In the first stepped transient the check that V_REF had stopped moving
+refused code 8 at slow_cold and −40 °C (0.015 % over the last 5 µs of its
+step), although the network settles with a 1.2 µs time constant. The
+simulator had crossed the code's edge and the next 10 µs in steps of about
+5 µs, which left an error of 12 µV on V_REF that decayed only with that
+time constant, and the check compared against a point inside the decay.
+Fix: the code lines' pwl has a corner every microsecond over the 10 µs
+before each reading, which keeps the steps short there; the largest move
+over the last 5 µs fell to 0.002 %, and the readings moved by less than
+1e-5 of V_REF.
