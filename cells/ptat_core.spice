@@ -29,26 +29,92 @@ xit0_n  trim0_b trim0  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xit0_p  trim0_b trim0  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * -----------------------------------------------------------------------------
-* pnp array, 3x3 common centroid
+* pnp array, 4:32 common centroid in a ring of dummies
 * -----------------------------------------------------------------------------
 
-* unit at the centre, eight around it
-xq_c  vss bu na  sky130_fd_pr__pnp_05v5_W3p40L3p40 $ centre, branch A
-xq_nw vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
-xq_n  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
-xq_ne vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
-xq_e  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
-xq_se vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
-xq_s  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
-xq_sw vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
-xq_w  vss b8 ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ ring, branch B
+* Three rows of twelve, four 3x3 blocks with a unit of A at each centre. The
+* kit's pnp mismatch moves XTI with IS, which bends V_PTAT over temperature
+* where no offset trim can reach it. Four units a side halve that against 1:8.
+xq_a0   vss bu  na  sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch A, block 0
+xq_a1   vss bu  na  sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch A, block 1
+xq_a2   vss bu  na  sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch A, block 2
+xq_a3   vss bu  na  sky130_fd_pr__pnp_05v5_W3p40L3p40 $ branch A, block 3
+
+xq_b0   vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b1   vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b2   vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b3   vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b4   vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b5   vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b6   vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b7   vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b8   vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b9   vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b10  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b11  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b12  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b13  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b14  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b15  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b16  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b17  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b18  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b19  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b20  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b21  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b22  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b23  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b24  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b25  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b26  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b27  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b28  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b29  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b30  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_b31  vss b8  ne8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* ring of 34 dummy units, every terminal on vss
+xq_d0   vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d1   vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d2   vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d3   vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d4   vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d5   vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d6   vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d7   vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d8   vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d9   vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d10  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d11  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d12  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d13  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d14  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d15  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d16  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d17  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d18  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d19  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d20  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d21  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d22  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d23  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d24  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d25  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d26  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d27  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d28  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d29  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d30  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d31  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d32  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq_d33  vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * base resistors
-* R1/ln 8 over-corrects the base-current term and none leaves about +0.2 %
-* at -40 C. 0.8 R1/ln 8 leaves 0.05 % or less at every corner without
+* None leaves about +0.2 % at -40 C. At the quarter current density of four
+* units a side, 1.07 R1/ln 8 leaves 0.07 % or less at every corner before
 * calibration.
-xrb_u bu vbase vss sky130_fd_pr__res_high_po w=0.35 l=207.2 $ 0.8 R1/ln 8, simulated best at the three corners
-xrb_8 b8 vbase vss sky130_fd_pr__res_high_po w=0.35 l=207.2 $ same, separate net for the eight
+xrb_u bu vbase vss sky130_fd_pr__res_high_po w=0.35 l=275 $ 1.07 R1/ln 8, simulated best at the three corners
+xrb_8 b8 vbase vss sky130_fd_pr__res_high_po w=0.35 l=275 $ same, separate net for the eight
 
 * -----------------------------------------------------------------------------
 * R1 and R2, 134.5 kohm unit segments
@@ -113,14 +179,15 @@ xrs_r7  sr_6   sr_7   vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_r8  sr_7   sr     vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xm_r    nbias  pg     sr  vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 31 nA, small so its source follows pg within 1 us
 
-* Core-current sense, a third of a copy. vstr reaches about 0.85 V at tt once
-* the core carries its current, and it starts and ends the kick.
+* Core-current sense, just under half a copy. vstr reaches about 0.98 V at tt
+* once the core carries its current, and it starts and ends the kick. Five
+* source segments, not six, so that det trips before the kick has driven pg
+* far past its operating point.
 xrs_l1  vdd    sl_1   vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_l2  sl_1   sl_2   vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_l3  sl_2   sl_3   vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrs_l4  sl_3   sl_4   vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xrs_l5  sl_4   sl_5   vss sky130_fd_pr__res_high_po w=0.35 l=1507
-xrs_l6  sl_5   sl     vss sky130_fd_pr__res_high_po w=0.35 l=1507
+xrs_l5  sl_4   sl     vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xm_l    vstr   pg     sl  vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same W/L as the copies, a twentieth of the area
 xrdt1   vstr   rdt1   vss sky130_fd_pr__res_high_po w=0.35 l=1507
 xrdt2   rdt1   rdt2   vss sky130_fd_pr__res_high_po w=0.35 l=1507
@@ -310,9 +377,9 @@ xc_su   det   vdd    sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ det follows a supply
 xm_sk1  vdd   det    nsk vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_sk2  nsk   det    nse vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_se   nse   en     nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_kp1  pg    det    kp1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm_kp2  kp1   det    kp2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm_kp3  kp2   det    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_kp1  pg    det    kp1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 4, at 20 the drawn 4:32 core took 150 us to start at slow_cold
+xm_kp2  kp1   det    kp2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_kp3  kp2   det    vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * o1 is tied to d1 while the kick lasts. A dead core gives the amplifier no
 * input it can trust, and its second stage, far stronger than the kick, held
@@ -349,8 +416,10 @@ xm_pnb  nbias en_b   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * pg is compared with vptat instead (82 mV at slow_cold, where pg settles at
 * 0.28 V), which puts the sink into saturation before ready is allowed.
 
-* comparator bias, 3 nA reference and 6 nA tail from nbias
-xm_cr   cref  nbias  vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* comparator bias, 10 nA reference and 20 nA tails from nbias. cref drives
+* about 1 pF of long pfet gates; at 3 nA it took 100 us to settle at
+* slow_cold and held ready back until then.
+xm_cr   cref  nbias  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_cm   cref  cref   vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_ct   ctail cref   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -365,9 +434,23 @@ xm_co   cout  cdio   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 p
 * floating cout let ready pulse.
 xm_pco  cout  en     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* regulating rises once pg is above vptat
-xm_rgn  regulating cout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_rgp  regulating cref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* First-stage headroom. Under a slow supply ramp at slow_cold pg passes vptat
+* at about 1.4 V, while d1 and o1 still sit on the tail and the first stage
+* has no gain, so a search begun there ends on a wrong code. hout rises once
+* d1 stands about n VT ln 40 (0.1 V) above tail, where the 40:1 mirror gives.
+xm_ht   htail cref   vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 nA
+xm_hd1  hdio  d1     htail vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_htl  hout  tail   htail vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_hm   hdio  hdio   vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_ho   hout  hdio   vss   vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 40 times the diode
+xm_pho  hout  en_b   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no headroom in power-down
+xm_hgn  starved hout vss   vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_hgp  starved cref vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* regulating rises once pg is above vptat and the first stage has headroom
+xm_rgn  regulating cout    vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_rgh  regulating starved vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_rgp  regulating cref    vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ok1 rises once det has ended the kick, i.e. vstr shows half the core current
 xiq1_n  ok1   det    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -399,6 +482,13 @@ xlb_n1  held_b clear_b nb1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xlb_n2  nb1   held   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlb_p1  held_b clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlb_p2  held_b held  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Gate capacitance on both latch nodes. With only a few fF on them, a flip of
+* the latch moved less charge than the simulator's charge tolerance (10 fC),
+* so one accepted time point could hold the other state and reset the
+* controller; about 35 fF each puts a flip well inside the truncation check.
+xc_hq   vss   held   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc_hb   vdd   held_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xird_n  ready held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xird_p  ready held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -379,6 +379,26 @@ proc pnp {instance x y emitter base emitter_x base_x} {
     return $bbox
 }
 
+# Dummy pnp unit. A met1 strap from the emitter ties it to the base and
+# collector rings at the top of the cell.
+proc pnp_dummy {instance x y} {
+    if {$::counting} {
+        return [list $x $y [expr {$x + 1.0}] [expr {$y + 1.0}]]
+    }
+    set_box $x $y $x $y
+    getcell sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
+    identify $instance
+    set bbox [instance_bbox $instance]
+    grow_row $bbox
+    lassign $bbox x1 y1
+    set strap_x [expr {$x1 + 3.35}]
+    rect m1 [expr {$strap_x - 0.2}] [expr {$y1 + 4.6}] \
+            [expr {$strap_x + 0.2}] [expr {$y1 + 6.45}]
+    mcon_at $strap_x [expr {$y1 + 5.575}]
+    mcon_at $strap_x [expr {$y1 + 6.3}]
+    return $bbox
+}
+
 # MIM capacitor. The bottom plate leaves on a met3 tab and the top plate on
 # a met4 tab down to a met3 island, both below the capacitor.
 proc mim {instance w l x top bottom} {
@@ -434,9 +454,9 @@ proc draw_startup {x} {
         {xm_sk1  nfet_01v8 0.5  20   vdd   det   nsk}
         {xm_sk2  nfet_01v8 0.5  20   nsk   det   nse}
         {xm_se   nfet_01v8 0.42 1    nse   en    nbias}
-        {xm_kp1  nfet_01v8 0.5  20   pg    det   kp1}
-        {xm_kp2  nfet_01v8 0.5  20   kp1   det   kp2}
-        {xm_kp3  nfet_01v8 0.5  20   kp2   det   vss}
+        {xm_kp1  nfet_01v8 0.5  4    pg    det   kp1}
+        {xm_kp2  nfet_01v8 0.5  4    kp1   det   kp2}
+        {xm_kp3  nfet_01v8 0.5  4    kp2   det   vss}
         {xm_kon  nfet_01v8 0.42 1    o1    det   d1}
         {xm_kop  pfet_01v8 0.42 1    o1    ok1   d1}
         {xm_pcn  nfet_01v8 0.42 1    pcg   det   vss}
@@ -449,10 +469,10 @@ proc draw_startup {x} {
     }]
 }
 
-# Ready detector, pg against vptat
+# Ready detector, pg against vptat and the first stage's headroom
 proc draw_ready_comparator {x} {
     return [mos_list $x {
-        {xm_cr   nfet_01v8 0.5  20   cref       nbias vss}
+        {xm_cr   nfet_01v8 2    20   cref       nbias vss}
         {xm_cm   pfet_01v8 1    20   cref       cref  vdd}
         {xm_ct   pfet_01v8 2    20   ctail      cref  vdd}
         {xm_cg   pfet_01v8 2    4    cout       pg    ctail}
@@ -460,8 +480,17 @@ proc draw_ready_comparator {x} {
         {xm_cd   nfet_01v8 1    10   cdio       cdio  vss}
         {xm_co   nfet_01v8 1    10   cout       cdio  vss}
         {xm_pco  pfet_01v8 0.42 2    cout       en    vdd}
-        {xm_rgn  nfet_01v8 1    1    regulating cout  vss}
-        {xm_rgp  pfet_01v8 1    20   regulating cref  vdd}
+        {xm_ht   pfet_01v8 2    20   htail      cref  vdd}
+        {xm_hd1  pfet_01v8 2    4    hdio       d1    htail}
+        {xm_htl  pfet_01v8 2    4    hout       tail  htail}
+        {xm_hm   nfet_01v8 0.5  20   hdio       hdio  vss}
+        {xm_ho   nfet_01v8 1    1    hout       hdio  vss}
+        {xm_pho  nfet_01v8 0.42 2    hout       en_b  vss}
+        {xm_hgn  nfet_01v8 1    1    starved    hout  vss}
+        {xm_hgp  pfet_01v8 1    20   starved    cref  vdd}
+        {xm_rgn  nfet_01v8 1    1    regulating cout    vss}
+        {xm_rgh  nfet_01v8 1    1    regulating starved vss}
+        {xm_rgp  pfet_01v8 1    20   regulating cref    vdd}
     }]
 }
 
@@ -490,6 +519,8 @@ proc draw_ready_latch {x} {
         {xlb_n2  nfet_01v8 0.84 0.15 nb1     held       vss}
         {xlb_p1  pfet_01v8 0.84 0.15 held_b  clear_b    vdd}
         {xlb_p2  pfet_01v8 0.84 0.15 held_b  held       vdd}
+        {xc_hq   nfet_01v8 2    2    vss     held       vss}
+        {xc_hb   pfet_01v8 2    2    vdd     held_b     vdd}
         {xird_n  nfet_01v8 0.42 0.15 ready   held_b     vss}
         {xird_p  pfet_01v8 0.84 0.15 ready   held_b     vdd}
     }]
@@ -628,19 +659,28 @@ proc draw_base_resistors {x length} {
     return [expr {$row_left + $device_gap}]
 }
 
-# 3x3 pnp array, the single unit at the centre
+# pnp array of four 3x3 blocks in a row, a unit of A at each block's centre,
+# inside a ring of dummies. Rows 1 to 3 hold the pair; each takes its own x
+# for the emitter and base stubs, which pass over the rows beside it on met2.
 proc draw_pnp {x} {
     global row_base
     set pitch 7.7
-    set emitter_x {2.2 3.35 4.5}
-    set base_x    {1.2 2.725 3.975}
-    for {set row 0} {$row < 3} {incr row} {
-        for {set column 0} {$column < 3} {incr column} {
-            set centre [expr {$row == 1 && $column == 1}]
+    set emitter_x {- 2.2 3.35 4.5 -}
+    set base_x    {- 1.2 2.725 3.975 -}
+    set dummy 0
+    for {set row 0} {$row < 5} {incr row} {
+        for {set column 0} {$column < 14} {incr column} {
+            set x_unit [expr {$x + $column * $pitch}]
+            set y_unit [expr {$row_base + $row * $pitch}]
+            if {$row == 0 || $row == 4 || $column == 0 || $column == 13} {
+                pnp_dummy xq_d$dummy $x_unit $y_unit
+                incr dummy
+                continue
+            }
+            set centre [expr {$row == 2 && $column % 3 == 2}]
             set emitter [expr {$centre ? "na" : "ne8"}]
             set base    [expr {$centre ? "bu" : "b8"}]
-            pnp xq_${row}_$column [expr {$x + $column * $pitch}] \
-                [expr {$row_base + $row * $pitch}] $emitter $base \
+            pnp xq_${row}_$column $x_unit $y_unit $emitter $base \
                 [lindex $emitter_x $row] [lindex $base_x $row]
         }
     }
@@ -966,7 +1006,7 @@ set y [row snakes_1 $y {
     draw_snakes 0.0 10 {
         {xrs_l1 vdd   sl_1  1507}  {xrs_l2 sl_1  sl_2  1507}
         {xrs_l3 sl_2  sl_3  1507}  {xrs_l4 sl_3  sl_4  1507}
-        {xrs_l5 sl_4  sl_5  1507}  {xrs_l6 sl_5  sl    1507}
+        {xrs_l5 sl_4  sl    1507}
         {xrdt1  vstr  rdt1  1507}  {xrdt2  rdt1  rdt2  1507}
         {xrdt3  rdt2  rdt3  1507}  {xrdt4  rdt3  rdt4  1507}
         {xrdt5  rdt4  rdt5  1507}  {xrdt6  rdt5  rdt6  1507}
@@ -979,7 +1019,7 @@ set y [row snakes_1 $y {
 }]
 set y [row core     $y {
     set x [draw_delta_resistors 0.0 134.2 4]
-    set x [draw_base_resistors $x 103.6]
+    set x [draw_base_resistors $x 137.5]
     set x [draw_pnp $x]
     draw_capacitors [expr {$x + 4.0}] {
         {xcc      59 59 nc  ota_out}

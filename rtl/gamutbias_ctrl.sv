@@ -19,14 +19,13 @@ module gamutbias_ctrl (
 );
 
     typedef enum logic [2:0] {
-        SYNC   = 3'd0,
-        SETTLE = 3'd1,
-        TRY    = 3'd2,
-        TEST   = 3'd3,
-        FINAL  = 3'd4,
-        DONE   = 3'd5,
-        RETRY  = 3'd6,
-        RETEST = 3'd7
+        SETTLE = 3'd0,
+        TRY    = 3'd1,
+        TEST   = 3'd2,
+        FINAL  = 3'd3,
+        DONE   = 3'd4,
+        RETRY  = 3'd5,
+        RETEST = 3'd6
     } state_t;
 
     localparam logic [5:0] MID_CODE = 6'b100000;
@@ -67,8 +66,8 @@ module gamutbias_ctrl (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state     <= SYNC;
-            count     <= 2'd1;
+            state     <= SETTLE;
+            count     <= 2'd2;
             bit_index <= 3'd5;
             code      <= MID_CODE;
             testing   <= 1'b0;
@@ -77,15 +76,6 @@ module gamutbias_ctrl (
             upward    <= 1'b0;
         end else begin
             case (state)
-                SYNC: begin
-                    if (count == 2'd0) begin
-                        state <= SETTLE;
-                        count <= 2'd2;
-                    end else begin
-                        count <= count - 2'd1;
-                    end
-                end
-
                 SETTLE: begin
                     if (count == 2'd0) begin
                         state           <= TRY;

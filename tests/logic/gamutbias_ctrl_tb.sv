@@ -9,11 +9,14 @@ module gamutbias_ctrl_tb;
     localparam real PERIOD = 30518.0;
 
     // cycles from the first clock edge after release, by the edge that starts them
-    localparam int FIRST_SYNC   = 2;
-    localparam int FIRST_SETTLE = 4;
-    localparam int FIRST_TRY    = 7;
-    localparam int FIRST_DONE   = 25;
+    localparam int FIRST_SETTLE = 2;
+    localparam int FIRST_TRY    = 5;
+    localparam int FIRST_DONE   = 23;
     localparam int RETEST_ADD   = 4;
+
+    // rising edges from the first one with en and ready high to the one that
+    // raises done, in a wake-up with the re-test
+    localparam int WAKE_EDGES   = 26;
 
     logic        clk = 1'b0;
     logic        en = 1'b0;
@@ -71,6 +74,22 @@ module gamutbias_ctrl_tb;
     always @(posedge dut.rst_n) releases++;
 
     // -------------------------------------------------------------------------
+    // Wake-up length
+    // -------------------------------------------------------------------------
+
+    // Rising edges are counted from the first one with en and ready high, and
+    // done_edge keeps the count at the edge that raised done. This is kept
+    // apart from the reference sequencer, so that both must agree.
+    int ready_edges = 0;
+    int done_edge   = 0;
+
+    always @(posedge clk or negedge en or negedge ready)
+        if (en && ready) ready_edges++;
+        else             ready_edges = 0;
+
+    always @(posedge done) done_edge = ready_edges;
+
+    // -------------------------------------------------------------------------
     // Checks
     // -------------------------------------------------------------------------
 
@@ -98,7 +117,7 @@ module gamutbias_ctrl_tb;
     // Planned mode change
     // -------------------------------------------------------------------------
 
-    typedef enum {RELEASE, SYNC, SETTLE, TRY, TEST, RETRY, RETEST, FINAL, DONE} step_t;
+    typedef enum {RELEASE, SETTLE, TRY, TEST, RETRY, RETEST, FINAL, DONE} step_t;
     typedef enum {NO_CHANGE, EN_LOW, READY_LOW, CLOCK_STOP_HIGH, CLOCK_STOP_LOW} change_t;
 
     // The change acts once, in cycle change_cycle of the state change_step
@@ -178,6 +197,7 @@ module gamutbias_ctrl_tb;
         step_cycle  = 0;
         aborted     = 1'b0;
         interrupted = 1'b0;
+        done_edge   = 0;
         for (cycle = 1; cycle <= FIRST_DONE + RETEST_ADD + 3 && !aborted && !interrupted; cycle++) begin
             @(posedge clk);
             last_step = step;
@@ -185,8 +205,7 @@ module gamutbias_ctrl_tb;
 
             // reference sequencer
             case (step)
-                RELEASE: if (cycle == FIRST_SYNC) step = SYNC;
-                SYNC:    if (cycle == FIRST_SETTLE) step = SETTLE;
+                RELEASE: if (cycle == FIRST_SETTLE) step = SETTLE;
                 SETTLE: if (cycle == FIRST_TRY) begin
                     step    = TRY;
                     code[k] = 1'b1;
@@ -303,6 +322,13 @@ module gamutbias_ctrl_tb;
                     check(strobes - strobe_mark == strobe, "one comparator strobe in a strobe cycle only");
             end
         end
+
+        // codes 0 and 63 skip the re-test
+        if (!aborted && !interrupted)
+            check(done_edge - 1 == WAKE_EDGES - (done_cycle == FIRST_DONE ? RETEST_ADD : 0),
+                  $sformatf("done %0d rising edges after the first with en and ready high",
+                            done_edge - 1));
+
         // After a wrong first decision the re-test mends only a code one step
         // from the null, such as 31 for 32, and the reference checks the rest.
         if (!aborted && !interrupted && (!first_wrong || target == 31 || target == 32))

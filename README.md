@@ -10,7 +10,7 @@ by a SAR search each time the macro is enabled.
 
 ```
   en ─────────►┌──────────────── ptat_core ──────────────────┐── vptat (monitor)
-               │ pnp 3x3 (1:8), base resistors, R1/R2        │── ready
+               │ pnp 4:32 in dummies, base resistors, R1/R2  │── ready
                │ degenerated mirror: A, B, vptat, I_P, I_N   │
                │ loop OTA + 6-bit trim DAC, start-up          │
                └─┬───────────▲────────────▲─────────┬────┬────┘

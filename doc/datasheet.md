@@ -5,7 +5,7 @@
 gamutbias generates the reference and the bias currents of a shunt
 current-sense ADC in a battery fuel gauge. The reference is
 V_REF = V_PTAT + V_CT/λ. V_PTAT is the ΔVBE of a pnp_05v5 pair with a 1:8
-emitter ratio, forced across R1 by a loop amplifier and copied into resistor
+emitter ratio (four units against 32), forced across R1 by a loop amplifier and copied into resistor
 ladders of the same res_high_po material. V_CT is the source voltage of a
 minimum-length pfet_01v8 whose gate, drain and n-well are tied together
 (a dynamic-threshold MOSFET, DTMOST), fed with a PTAT current. A resistor R_top
@@ -43,16 +43,17 @@ The macro's pins are listed below.
 ## 3. Wake-up sequence
 
 The controller is reset while en or ready is low. ready is a latch in the
-core. It is set once the sense copy shows half the core current and pg stands
-above vptat, which puts the amplifier's output sink in saturation, and it is
-cleared only by en or by a loss of the core current, so the search's own
-disturbances of pg cannot reset the controller. The release is synchronised
-by two flip-flops. The states follow, one clock cycle each unless counted.
+core. It is set once the sense copy shows half the core current, pg stands
+above vptat, which puts the amplifier's output sink in saturation, and the
+first stage's d1 stands about 0.1 V above its tail, so that the amplifier has
+gain. It is cleared only by en or by a loss of the core current, so the
+search's own disturbances of pg cannot reset the controller. The release is
+synchronised by two flip-flops, and the controller starts in SETTLE. The
+states follow, one clock cycle each unless counted.
 
 | State | Cycles | Loop | Amplifier inputs | Miller capacitor | Action |
 |---|---|---|---|---|---|
-| SYNC | 2 | closed | A, B | in | trim = 100000 |
-| SETTLE | 3 | closed | A, B | in | loop settles |
+| SETTLE | 3 | closed | A, B | in | trim = 100000, loop settles |
 | TRY(k) | 1 | closed | A, B | in | bit k of the trial code set |
 | TEST(k) | 1, 2 for k = 1, 0 | open, gate held | both at A | out | bit k kept when ota_out is below pg at the strobe |
 | RETRY | 1 | closed | A, B | in | the found code's other boundary set: code + 1 for an odd code, the code itself for an even one |
@@ -67,8 +68,10 @@ rather than the highest code below it. The re-test covers the boundary of
 the found code that a one-cycle test of a higher bit decided (31 to 32 is
 decided by bit 5). Codes 0 and 63 skip it.
 
-Enable to done is the start-up time to ready, two synchroniser cycles and
-26 or 27 clock cycles, about 0.86 ms after ready at 32.768 kHz. The figure
+done rises 26 clock periods after the first rising edge that sees en and
+ready both high (22 for codes 0 and 63, which skip the re-test), so enable
+to done is the time to ready, the wait for that edge and about 0.79 ms at
+32.768 kHz. The figure
 below shows a wake-up at tt from the wake testbench (extracted core, no
 mismatch): the loop opens for each test, the trial codes move vptat, and
 done rises after FINAL. After done the testbench forces codes 31 and 32 for
@@ -86,7 +89,7 @@ Icarus (logic_bench), cycle by cycle.
 | Change | Behaviour |
 |---|---|
 | en pulse shorter than one clock period, from power-down | The reset is never released, because the release needs two rising clock edges with en and ready high. Every output keeps its reset value and done stays low. |
-| en low during calibration, for any time | Every output returns to its reset value at once, and a comparator strobe in progress is cut short. The calibration starts again from SYNC at the first rising edge after en returns, and done rises after the full count. |
+| en low during calibration, for any time | Every output returns to its reset value at once, and a comparator strobe in progress is cut short. The calibration starts again from SETTLE after the release that follows en's return, and done rises after the full count. |
 | ready falls during calibration (a brown-out), then rises | As for en low. A fall of ready after done also clears done and the trim code, and the macro recalibrates. |
 | λ code changed after done | steer follows at once, since the decoder is combinational. done and the trim code stay, and the loop's controls do not move. V_REF settles to the new code with a time constant of about 1.2 µs (R_P with the 800 fF sampler) and is within 0.01 % of its new value 15 µs after the change (model testbench, section 7, in the sign-off run). |
 | Clock stopped during TEST, then restarted | The state is held, and the sequence resumes and ends with the same code on the same count of rising edges. With the clock stopped high, cmp_clk stays low. With the clock stopped low in a strobe cycle, cmp_clk stays high until the next rising edge, so each test still has one strobe. |
@@ -432,13 +435,14 @@ The matching is drawn as follows.
 
 | Devices | Arrangement |
 |---|---|
-| pnp 1:8 | 3 x 3 array, the unit in the centre |
+| pnp 4:32 | four 3 x 3 blocks in a row, a unit of A at the centre of each, in a ring of 34 dummy units tied to vss |
 | R1, R2 | 134 µm unit segments interdigitated R2 R1 R2, a dummy at each end |
 | base resistors | two segments each in the order unit, eight, eight, unit, a dummy at each end |
 | precision copies A, B, vptat, I_P, I_N | four units of 20/10 each, in two rows of mirrored order, a dummy at each end of a row |
 | amplifier input pair and loads | two series devices a side, common centroid in two rows each, end dummies |
 | trim DAC | 8 x 8 units, each bit point-symmetric about the centre and bit 5 on a checkerboard, in a ring of dummies |
 | Miller and boost capacitors | MIMs beside the pnp array, over no device |
+| ready latch | a W/L 2/2 gate capacitor of about 35 fF on each of its two nodes |
 
 Switching lines (cal, cc_en, their complements, the start-up and trim lines)
 keep 10 µm from the spines of the amplifier's high-impedance nodes and an

@@ -623,3 +623,40 @@ Fix: the code lines' pwl has a corner every microsecond over the 10 µs
 before each reading, which keeps the steps short there; the largest move
 over the last 5 µs fell to 0.002 %, and the readings moved by less than
 1e-5 of V_REF.
+
+## 61. The latch's flip fell below the charge tolerance
+
+The single time point of entry 55 was found again by running the same wake
+at tt sample 3 on the same 4:32 extraction with the latch's nodes saved. At
+61.6 µs, after a 2.4 µs step, held read 0 V and held_b 1.8 V, with set_b at
+1.8 V, clear at 0 V and clear_b at 1.8 V: the latch's other stable state,
+while regulating crossed mid-rail on its way up and the set gate had not yet
+pulled set_b down. At the next point the rising regulating set the latch
+again. held and held_b carried 2 to 5 fF, so the flip moved a few fC of
+gate charge, below ngspice's charge tolerance (chgtol, 10 fC), and the
+truncation-error check accepted the point. The same deck with chgtol at
+0.1 fC showed no fall, at 51 % more time points. Fix: a W/L 2/2 nfet on
+held and a pfet on held_b as gate capacitors, about 35 fF each, so that a
+flip moves about 60 fC and the step is cut. On the same deck they removed the
+fall, at 0.3 % more time points, and done came at 892.7 µs instead of
+923.2 µs.
+
+## 62. The 4:32 array's kick released far from the operating point
+
+With the 4:32 array the core took 126.1 µs to start after an en step at
+slow_cold as a schematic (startup bench), and vptat rang to 2.5 times its
+final value. The sense copy's vstr lags the core current by several
+microseconds, so det released the kick at 42 µs with pg at 0.12 V against a
+final 0.35 V. After the release the emitter node of the 32 units, behind R1,
+trailed na by 0.10 to 0.13 V, so the amplifier read a starved core and held
+pg at vss from 46 to 82 µs while its o1 came back through the Miller
+capacitor. Tying o1 to d1 for longer, a smaller capacitor on det and a weaker
+pull-down on pg cut the ringing of the en step to 1.1 to 1.2 times final, but
+left the 10 µs supply ramp at 107 to 117 µs, and about 75 sizings of the
+existing kick fell on the same trade. Fix: the sense copy has five source
+segments instead of six, so det trips at a lower share of the core current,
+and the pull-down on pg is three W/L 0.5/4 nfets instead of 0.5/20, so the
+kick ends sooner. On the drawn core this read 87.6 µs at slow_cold after an
+en step (0.5/8 read 114.1 µs, 0.5/11 128.1 µs). vptat still rings to about
+twice its final value after the en step at slow_cold, because the kick and
+the o1 tie end on the same signal.
