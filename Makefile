@@ -102,7 +102,7 @@ pending:
 
 # Two corners run at once, each on one core, so that two simulations at most
 # share the machine whatever -j the caller gave.
-crossed: cosim layout
+crossed: cosim layout model
 	rm -rf $(CROSSED_DIR) && mkdir -p $(CROSSED_DIR)
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory -j2 $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_DIR)/$(corner)/sim.log); \

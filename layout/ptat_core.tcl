@@ -704,8 +704,10 @@ proc draw_capacitors {x capacitors} {
 # The amplifier's high-impedance nodes and the control lines that switch
 # while it integrates are kept apart. A cc_en_b spine 4 um from d1 coupled
 # 8.6 fF into it, which on entering TEST put a step of several millivolts on
-# the load's gate and moved the search by seven codes.
-set quiet_nets     {d1 o1 inp inn na nb nc nz tail bh ota_out pg}
+# the load's gate and moved the search by seven codes. cc_en beside vstr
+# (12.3 fF) pulled vstr down 81 mV on entering TEST, and vstr took vptat
+# 5 % down through 13.4 fF, so both are quiet nets too.
+set quiet_nets     {d1 o1 inp inn na nb nc nz tail bh ota_out pg vstr vptat}
 set switching_nets {cal cal_b cc_en cc_en_b det ok1 en en_b
                     trim5 trim4 trim3 trim2 trim1 trim0
                     trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b}

@@ -240,6 +240,27 @@ proc macro::static_circuit {header netlist enable} {
     return $circuit
 }
 
+# The operating point starts from the state that the closed loop reaches in
+# a transient from power-up. The static operating point of the extracted
+# core failed at some samples and fell back to a transient one with the core
+# half dead. Returns the .nodeset lines of the settled state and vptat at the
+# end of the transient; a dead core or a missing state is an error.
+proc macro::settled_state {folder name circuit temp_c} {
+    set settle "* ${name}_settle\n$circuit"
+    append settle ".control\ntran 0.5u 400u 0 5u\nlet vptat_end = v(vptat)\[length(v(vptat)) - 1\]\n"
+    append settle "echo \"vptat_settled = \$&vptat_end\"\nwrnodev ${name}_state.txt\n.endc\n.end\n"
+    file delete -force [file join $folder ${name}_state.txt]
+    set log [simulate $folder ${name}_settle $settle]
+    if {![regexp -line {^vptat_settled = (\S+)} $log -> settled]
+        || ![file exists [file join $folder ${name}_state.txt]]} {
+        error "macro: the closed loop did not settle in ${name}_settle, see [file join $folder ${name}_settle.log]"
+    }
+    if {![measure::core_alive $settled $temp_c]} {
+        error "macro: the core is not alive after ${name}_settle, see [file join $folder ${name}_settle.log]"
+    }
+    return [list [nodeset_from_state [read_text [file join $folder ${name}_state.txt]]] $settled]
+}
+
 # Both densities at 1 kHz in V/sqrt(Hz): input, the amplifier's referred to
 # its input as above, and vptat, the whole noise at vptat.
 proc macro::noise_figures {folder name temp_c} {
@@ -258,24 +279,7 @@ proc macro::noise_figures {folder name temp_c} {
 
     file mkdir $folder
     spiceinit $folder
-
-    # The operating point starts from the state that the closed loop reaches
-    # in a transient from power-up. The static operating point of the
-    # extracted core failed at some samples and fell back to a transient one
-    # with the core half dead.
-    set settle "* ${name}_settle\n$circuit"
-    append settle ".control\ntran 0.5u 400u 0 5u\nlet vptat_end = v(vptat)\[length(v(vptat)) - 1\]\n"
-    append settle "echo \"vptat_settled = \$&vptat_end\"\nwrnodev ${name}_state.txt\n.endc\n.end\n"
-    file delete -force [file join $folder ${name}_state.txt]
-    set log [simulate $folder ${name}_settle $settle]
-    if {![regexp -line {^vptat_settled = (\S+)} $log -> settled]
-        || ![file exists [file join $folder ${name}_state.txt]]} {
-        error "macro: the closed loop did not settle in ${name}_settle, see [file join $folder ${name}_settle.log]"
-    }
-    if {![measure::core_alive $settled $temp_c]} {
-        error "macro: the core is not alive after ${name}_settle, see [file join $folder ${name}_settle.log]"
-    }
-    set nodeset [nodeset_from_state [read_text [file join $folder ${name}_state.txt]]]
+    lassign [settled_state $folder $name $circuit $temp_c] nodeset settled
 
     set deck "* $name\n$circuit$nodeset\n"
     append deck ".control\nop\nlet vptat_op = v(vptat)\necho \"vptat_op = \$&vptat_op\"\n"

@@ -117,12 +117,17 @@ set errors   [dict create]
 foreach name $corners {
     set log [file join $folder $name sim.log]
     if {![file readable $log]} {
-        dict set errors $name "no sim.log"
+        dict lappend errors $name "no sim.log"
         continue
     }
     foreach line [split [read_text $log] \n] {
         if {[regexp {^row (\w+), ([^:]+): (\S+) (\S*) ?\((.*)\) at (\S+)$} $line -> row status value unit limit where]} {
             dict set verdicts $name $row [dict create status $status value $value limit $limit unit $unit]
+        } elseif {[regexp {^row (\w+), ([^:]+): (.*)$} $line -> row status reason]} {
+            # A row without a figure (not measured, or any other form) is
+            # shown as a miss with signoff's reason, never left out.
+            dict set verdicts $name $row [dict create status $status value - limit - unit "" reason $reason]
+            dict lappend errors $name "row $row, $status: $reason"
         } elseif {[regexp {^(\w+) (\w+): (.*)$} $line -> bench where figures] && $where eq $name} {
             foreach pair [split $figures ,] {
                 if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> figure value]} {
@@ -136,6 +141,15 @@ foreach name $corners {
     set path [file join $folder $name cpu.txt]
     if {[file readable $path] && [regexp -line {^\s*([0-9.]+)\s+([0-9.]+)\s*$} [read_text $path] -> user system]} {
         dict set cpu $name [expr {$user + $system}]
+    }
+}
+
+# A corner without a log, or with no row judged, or a row without a figure,
+# is a run that did not serve; the summary then fails, after printing all
+# that it read.
+foreach name $corners {
+    if {![dict exists $verdicts $name]} {
+        dict lappend errors $name "no row was judged"
     }
 }
 
@@ -257,3 +271,8 @@ foreach name $corners {
     }
 }
 puts "| total | [format %.0f $total] |"
+
+if {[dict size $errors] > 0} {
+    puts stderr "summary: [dict size $errors] of [llength $corners] corners have failed runs or rows without a figure"
+    exit 1
+}
