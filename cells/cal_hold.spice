@@ -76,6 +76,21 @@ xcl_n  clear loop_b vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xc_cl  clear vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * -----------------------------------------------------------------------------
+* Latch node capacitors
+* -----------------------------------------------------------------------------
+* Each node of both latches carries about 35 fF of nfet gate, so that a flip
+* moves some 50 fC. With the few fF of minimum devices alone a flip moved less
+* than the simulator's charge tolerance: in a clean CI run (V_PTAT ratio
+* testbench, fast_hot sample 4, -10 C) the latch flipped to its wrong state
+* within a single 15 ns step, 40 ns after deciding on a 275 mV overdrive.
+* With them the latch still splits within 30 ns of the strobe (same run),
+* against the 15 us that cmp is held before it is read.
+xc_oa  vss outa  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc_ob  vss outb  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc_q   vss cmp   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc_qb  vss cmp_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
 
