@@ -50,9 +50,9 @@ Figures of the last sign-off run. Results of earlier netlists say so.
    * - R3
      - Offset spread exceeds the 6-bit trim range with lvt inputs.
      - serious
-     - nfet_01v8 input pair, two devices of W/L 20/20 in series a side, with lifted pnp bases; a trim step of 32.6 uV (slow_cold) to 46.4 uV (fast_hot) in the nominal runs; two cycles for the last two decisions.
+     - nfet_01v8 input pair, two devices of W/L 20/20 in series a side, with lifted pnp bases; a trim step of about 38 to 51 uV; three cycles for the last two decisions.
      - offset_before_cal and offset_after_cal with mismatch at every corner, trim code printed.
-     - wake, nominal and 6 samples a corner: offset before calibration 27.5 to 438 uV, after 0.03 to 31.2 uV against 400 uV; codes 31 to 44.
+     - wake, nominal and 6 samples a corner: offset before calibration 4.0 to 880 uV, after 0.009 to 153.7 uV against 400 uV; codes 8 to 36; trim step 37.7 uV (slow_cold) to 50.9 uV (fast_hot) in the nominal runs.
    * - R4
      - A code held from 27 C leaves a residue at other temperatures, because the trim step scales with T and the offset does not.
      - serious
@@ -64,7 +64,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - ptat_core gives ready; the controller is reset while en or ready is low.
      - startup's en step, 10 us and 1 ms ramps with the controller; the logic bench's reset cases.
-     - startup: worst 89.8 us (slow_cold, en step); the ramp codes are within one of the en-step code at every corner (30, 31, 30 at slow_cold), and ready precedes done.
+     - startup: worst 86.4 us (fast_hot, 10 us ramp); the ramp codes are within one of the en-step code at every corner (30, 30, 30 at slow_cold), and ready precedes done.
    * - R6
      - Benches pass on a dead core.
      - serious
@@ -76,7 +76,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - Degenerated mirror (loop gain about 0.16 A_OTA); PMOS common-source second stage with a nulling resistor and a 7 pF MIM; C_hold from pg to vdd; B on the non-inverting input.
      - loop_phase_margin and psrr_1k at every corner; core_phase_margin on the core alone.
-     - loop_stability: 64.0 deg worst (fast_hot), 68.1 deg at slow_cold; core_loop 65.9 to 69.9 deg; psrr_1k 49.4 dB worst (slow_cold).
+     - loop_stability: 64.4 deg worst (fast_hot), 67.8 deg at slow_cold; core_loop 66.2 to 69.6 deg; psrr_1k 51.2 dB worst (slow_cold).
    * - R8
      - The summing equation ignored the tap voltage.
      - moderate
@@ -94,43 +94,43 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - ptat_ratio reads vptat 30 us after done and stops at 1 ms, and its held-code runs skip the search and stop at 0.5 ms. CI's time and CPU are recorded in the README.
      - The CI run's time.
-     - The last two clean-clone CI runs took 69.8 and 71.5 minutes on 8 cores and 404 and 429 CPU-minutes (82.5 minutes and 426 CPU-minutes in an earlier one), against a budget of 150 CPU-minutes (listed as open); the sign-off's wake deck at tt, run again by hand, takes 69 s of CPU alone on the extracted core.
+     - The clean-clone CI run recorded in the README took 64.1 minutes on 8 cores and 298 CPU-minutes while `make crossed` shared the machine, against a budget of 150 CPU-minutes (listed as open); earlier runs of the 3x3 core took 69.8 to 84.1 minutes and 404 to 469 CPU-minutes.
    * - R11
      - V_REF's nominal and V_CT depend on open choices (DTMOST length, R_P).
      - moderate
      - Minimum-length DTMOST, W 3 um; R_P scaled so that the 0.30 %/C code gives 112 mV at tt.
      - function_typical.
-     - wake at tt: V_REF 111.4 mV, function error 0.51 % against 2 %.
+     - wake at tt: V_REF 111.2 mV, function error 0.70 % against 2 %.
    * - R12
      - Smaller points of the sequence: mid-cycle strobe, power-up in any state, pfet pair well, sampling step.
      - low
      - Strobe in the second half of the last cycle of each test; Icarus reset test from an unknown state; an nfet pair is used, so no well question arises.
      - logic_bench and logic_reset.
-     - logic_bench: 8767 checks, 0 failures; logic_reset: 0 unknown outputs.
+     - logic_bench: 12433 checks, 0 failures; logic_reset: 0 unknown outputs.
    * - S1
      - A 20 ms supply ramp with en high lets ready rise while the amplifier is railed, so the code is found on an unregulated core and kept.
      - serious
-     - ready also requires the start-up kick to have ended and pg to stand above a reference, so that the second stage's sink has headroom: in the first cut the base-lift node, in the rework vptat, which sits below the starved amplifier's pg floor at slow_cold; ready is then latched (L6).
+     - ready also requires the start-up kick to have ended, pg to stand above vptat, and the first stage to have headroom: a pfet pair with gates on d1 and tail pulls regulating low through a 40:1 nfet mirror until d1 stands about 0.1 V above tail (attempt record Trim code under a 20 ms supply ramp at slow_cold, attempts 3 and 4); ready is then latched (L6).
      - The project's row slow_ramp_code (bench slow_ramp) at slow_cold.
-     - Not met on the reworked core: ready rises at vdd = 1.41 V with the amplifier starved and the code ends at 0 against 31 for the en step (Design failures, entry 49); listed as open. The first cut, comparing pg with its base-lift node, gave code 30 against 31 with ready at 1.61 V. A comparator of the first stage's headroom (d1 against tail) in the set path met the row on the schematic (code 30 against 31, `signoff sim` of slow_ramp at slow_cold); it had been added to the 4:32 array of S2's attempt and was taken out with it (attempt record Trim code under a 20 ms supply ramp at slow_cold, attempt 3).
+     - Met: code 30 under the ramp against 30 for the en step (0 LSB). On the reworked core without the headroom comparator ready had risen at vdd = 1.41 V with the amplifier starved and the code ended at 0 against 31 (Design failures, entry 49).
    * - S2
      - The V_PTAT row recalibrates at every temperature and hides the drift of a running macro.
      - serious
      - error_pct is the worse of the recalibrated case and the 27 C code held at -40 and 85 C, so the locked row judges both, and the trim DAC's root is flat in temperature (L3).
      - ptat_ratio at every corner with 6 samples.
-     - Not met: error_pct 0.128 to 0.357 % over 18 samples, three above 0.3 % (tt sample 4 0.357 %, fast_hot sample 2 0.350 %, slow_cold sample 2 0.347 %), each from one step of residue between two temperatures in the recalibrated case; the held case reads 0.128 to 0.270 % (Design failures, entry 50). Listed as open. The first cut, on its schematic, read 0.282 % worst. The mismatch term is the kit's XTI mismatch of the pnps (Design failures, entry 52); a 4:32 array met the row on the extracted core at the three corners (0.198 % worst, `signoff sim` of ptat_ratio at each corner) but slowed the start-up at slow_cold to about 150 us and was not kept (attempt record V_PTAT ratio over temperature, attempt 1).
+     - Met: error_pct 0.066 to 0.254 % over 18 samples, worst at slow_cold sample 5 with the 27 C code held (recalibrated at most 0.235 %, tt sample 5), above the 0.24 % aim that would leave a fifth of margin. The mismatch term is the kit's XTI mismatch of the pnps (Design failures, entry 52), halved by the 4:32 array (D1). The 3x3 core read up to 0.357 %.
    * - S3
      - Calibration decision noise is missing from the budget.
      - moderate
      - Counted in error_pct by simulation (C4).
      - ptat_ratio at every corner with 6 samples.
-     - .noise gives 90.5 to 129.4 nV/sqrt(Hz) input-referred at 1 kHz from -40 to 85 C over the 18 samples, about 20 uV rms for a one-cycle decision; it is counted in error_pct (S2).
+     - .noise gives 90.0 to 130.2 nV/sqrt(Hz) input-referred at 1 kHz from -40 to 85 C over the 18 samples, about 20 uV rms for a one-cycle decision; it is counted in error_pct (S2).
    * - L1
      - The calibration lands off the null: in 5 of 21 wake-ups of the first cut the offset after calibration was worse than before, each ending on code 31.
      - serious
      - Two causes were found: the M-2M carry (C1), and the search itself, which keeps the highest code that tests low and so leaves the residue between zero and one step. Half a step is steered from o1 to d1 during TEST, so the search ends on the nearest code. On the drawn core, the charge of the TEST switches and of switching lines coupled into d1 first put the codes 3 to 15 steps low (Design failures, entries 43 and 45); minimum switches and spacing in the drawing removed it. The wake bench prints the residue and the closed-loop 31 to 32 step of every run.
      - wake at every corner with 6 samples (residue_uv, residue_lsb, step_31_32_uv).
-     - Residue -27.5 to +31.2 uV over 21 runs, -0.81 to +0.61 of the local step; first cut +7 to +82 uV, up to 1.75 steps.
+     - Residue -26.6 to +153.7 uV over 21 runs, -0.48 to +3.96 of the local step; the +3.96 (slow_cold sample 5) is a wrong decision on a core not yet settled from the previous trial code (Design failures, entry 68), not yet mended. First cut +7 to +82 uV, up to 1.75 steps.
    * - L2
      - Decision noise of 19.7 uV rms a one-cycle decision (0.43 LSB) eats the V_PTAT margin.
      - serious
@@ -148,13 +148,13 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - The base currents lift vbase through the root diode (no base-lift copy), the OTA-bias copy draws a quarter of I_core, bias_dist's copy half with a 1:1 re-mirror, and a third-current copy senses start-up.
      - wake at tt (idd_ua).
-     - 1.631 uA at tt (1.609 to 1.644 uA over its 6 samples) against the 1.7 uA target.
+     - 1.667 uA at tt (1.659 to 1.679 uA over its 6 samples) against the 1.7 uA target.
    * - L5
      - Start-up has 13 % margin (130 us against 150 us at slow_cold on the 10 us ramp).
      - moderate
      - nbias is fed directly, the sense and OTA-bias copies are small enough to follow pg within 1 us, o1 is tied to d1 while the kick lasts, and vbase is lifted during and after the kick. The kick still releases before the amplifier's 7 pF inputs are charged, so vptat overshoots to about 2.2 times final for 10 us at -40 C (design runs of the wake deck at tt and slow_cold at -40 C on the schematic core); two pre-charges of the inputs that were tried stopped the core (Design failures, entry 44).
      - startup at every corner.
-     - 89.8 us worst (slow_cold, en step), 83.2 us on the 10 us ramp, against the 110 us target.
+     - 86.4 us worst (fast_hot, 10 us ramp), 85.6 us at slow_cold (en step), against the 110 us target.
    * - L6
      - The search's own transients can reset the controller through ready.
      - serious
@@ -166,19 +166,19 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - Binary-weighted units of W/L 2.5/8, each its own device, drawn in common centroid (about 0.2 LSB at 1 sigma); lumping a bit into one wide device had put 0.6 LSB of systematic error at the carry.
      - wake at every corner with 6 samples (step_31_32_uv).
-     - 21.3 to 52.1 uV, positive in all 21 runs; the smallest, at slow_cold sample 6, is 0.65 of that corner's nominal step of 32.6 uV. First cut -117 to +123 uV.
+     - 30.6 to 65.2 uV, positive in all 21 runs; the smallest, at slow_cold sample 2, is 0.81 of that corner's nominal step of 37.7 uV. First cut -117 to +123 uV.
    * - C2
      - Early bits decide a quarter of the code boundaries, 31|32 by bit 5.
      - serious
      - The controller re-tests the found code's other boundary (code + 1 when odd, the code itself when even) in a three-cycle test and moves one code when it disagrees; the logic bench plants a wrong first decision and checks that 31 and 32 are mended.
      - logic_bench.
-     - 8767 checks, no failure.
+     - 12433 checks, no failure.
    * - C3
      - The wake has two spare cycles, and the noise line had no budget.
      - serious
      - The re-test costs four cycles. The comparator is strobed once, in the last cycle of each test.
      - wake at every corner.
-     - Enable to done 882.6 us (tt, fast_hot) and 913.2 us (slow_cold) against 1000 us.
+     - Enable to done 821.6 us (tt, fast_hot) and 852.1 us (slow_cold) against 1000 us.
    * - C4
      - Both ways of counting the noise were wrong.
      - serious
@@ -196,55 +196,55 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - `make crossed` runs loop_stability, startup, compliance, psrr and wake once at nine crossings, outside CI (gamutbias at crossed corners).
      - make crossed.
-     - Extracted core: every row met at every crossing except the supply rejection at 10 kHz (stretch goal, 22.2 to 26.9 dB) and the supply current away from typical passives and temperature (up to 2.23 uA, binding nothing); every code 31, residues -0.80 to +0.08 steps, no fall of ready. At ff, 1.7 V, -40 C the startup bench first printed no figure, because the TEST entry dips vptat inside its 1 % window; with the window ending 1 us before the loop opens it prints 99.5 us (run again alone at that corner). The first cut's 152 us misses at ff, 1.7 V, -40 C and tt with passives high are now 99.5 and 80.4 us.
+     - Extracted core of this tree: every binding row met at every crossing; the supply rejection at 10 kHz (stretch goal) reads 22.0 to 27.1 dB, and the supply current away from typical passives and temperature reaches 2.24 uA (binding nothing); start-up 137.4 us worst (ff, 1.9 V, passives high, 85 C) against 150 us; every code 31 or 32, residues -0.61 to +0.29 steps, no fall of ready (record Gamutbias at crossed corners).
    * - D1
      - The 3x3 pnp pair cannot meet the V_PTAT row: tt sample 4 reads 0.357 %, and two more samples exceed 0.3 %, because the kit's pnp card ties XTI to the IS mismatch.
      - serious
-     - Not yet fixed. The fix is the 4:32 array that met the row in attempt 1 of the V_PTAT ratio record (0.198 % worst), with a ring of dummy units and the budget line of M1.
+     - The pair is 4:32, four 3x3 blocks in a row with a unit of A at each centre, inside a ring of 34 dummy units, with the base resistors retuned to 1.07 R1/ln 8 for the quarter current density (V_PTAT ratio record, second attempt).
      - ptat_ratio at every corner with 6 samples.
-     - ptat_ratio in the CI run of this tree, 3x3 core: 0.128 to 0.357 % (tt sample 4), three of 18 samples above 0.3 %; the row stays open.
+     - Met in the CI run of this tree: 0.066 to 0.254 % over the 18 samples (six draws), worst at slow_cold sample 5 with the code held (see S2). The first CI run of the 4:32 drawing read 0.359 % at slow_cold sample 6 and the second 0.471 % at fast_hot sample 4, both from wrong decisions of the search (Design failures, entries 64 and 67), mended before this run.
    * - D2
      - The 4:32 array's start-up overshoots: vptat rang to 2.4 times its final value after the kick and reached 1 % of final at 150.6 us at slow_cold on the extraction.
      - serious
-     - Not yet fixed. The array is not in the design; the kick must be sized for its capacitance before it is.
-     - startup at every corner, on the 4:32 array once drawn.
-     - The 3x3 core of this run: start-up at most 89.8 us (slow_cold) against 150 us.
+     - The sense copy has five source segments instead of six, so det ends the kick at a lower share of the core current, and the pull-down on pg is three W/L 0.5/4 nfets instead of 0.5/20, so the kick ends sooner (design failure 62). vptat still rises to about twice its final value during the release at slow_cold, because the kick and the o1 tie end on the same signal; the 1.2 times aim is not met.
+     - startup at every corner; wake at every corner with 6 samples (core_ready_us).
+     - Start-up 86.4 us worst at the three corners (85.6 us at slow_cold, en step) against the 110 us target; ready 39.6 to 50.9 us after en at slow_cold over its 7 wake-ups; at the crossings up to 137.4 us (ff, passives high). The peak of vptat during the release was not measured in the sign-off run; design runs at slow_cold read about twice the final value, so the 1.2 times aim is not met.
    * - D3
      - A single time point of ready at 0 V on the 4:32 extraction (61.6 us at tt sample 3) with the latch's set and clear inputs still.
      - moderate
-     - Not yet fixed. The cause is to be named from the latch's internal nodes before the 4:32 array returns (design failure 55).
-     - wake at every corner with 6 samples (ready_falls).
-     - The 3x3 core of this run: no fall of ready in any of the 21 wake-ups.
+     - The same wake at tt sample 3 on the same extraction, run with the latch's nodes saved, showed the latch in its other stable state at the one point (held 0 V, held_b 1.8 V, set_b high, clear low), after a 2.4 us step, and the rising regulating set it again at the next. The flip moved a few fC on nodes of 2 to 5 fF, below ngspice's charge tolerance of 10 fC, so the truncation check let the point stand (design failure 61). A W/L 2/2 gate capacitor of about 35 fF now sits on each latch node; on that deck it removed the fall at 0.3 % more time points. The wake still fails a run on any fall of ready.
+     - wake at every corner with 6 samples (ready_falls); the crossed corners.
+     - No fall of ready in the 21 wake-ups of the sign-off run nor in the nine of the crossed corners. The calibration comparator's latch showed the same kind of flip (Design failures, entry 67) and got the same mend.
    * - D4
      - TEST entry dips vptat by about 5 % for 0.2 us at ff, 1.7 V, -40 C, and the residues at cold corners lean negative (-0.77 to -0.81 of the 31 to 32 step).
      - moderate
-     - Not yet fixed. The coupling path is to be found in the extracted netlist and respaced or shielded.
+     - The coupling was found in the extraction (Design failures, entry 64): a cc_en track beside vstr (12.3 fF) pulled the core-current sense node 81 mV down on entering TEST, and vstr took vptat down through 13.4 fF (5.2 % in 2.4 ns at tt sample 1, design run of the ratio deck). vstr and vptat are now quiet nets, kept 10 um from every switching line; on the same deck vptat then dipped by 1.6 mV through nb, which the input switches move, and recovered within 200 ns, and ota_out was 0.3 mV off 1 us into TEST (5.4 mV before).
      - wake at every corner with 6 samples (residues); the crossed corners.
-     - Residues over the 21 wake-ups of the CI run of this tree: -0.81 to +0.61 of the local step, mean -0.12. The coupling path was not looked for.
+     - Residues over the 21 wake runs of the sign-off run: -0.48 to +3.96 of the local step, mean +0.31; without slow_cold sample 5 (a wrong decision on an unsettled core, entry 68, not yet mended) the other 20 lie within -0.48 to +1.44, mean +0.13. The aim of a mean within 0.2 of a step over all 21 is not met.
    * - D5
      - The slow supply ramp starts the calibration on a starved amplifier: slow_ramp at slow_cold ends on code 0 against 31, because ready rises at 1.41 V.
      - serious
-     - Not yet fixed. The first-stage headroom detector of the slow-ramp record's third attempt goes into ready's set path, drawn on the new core.
+     - The first-stage headroom comparator of the slow-ramp record's third attempt is in ready's set path and drawn: a pfet pair with gates on d1 and tail into a 40:1 nfet mirror pulls regulating low until d1 stands about 0.1 V above tail. Its bias was raised fourfold so that it does not hold ready back (design failure 63).
      - slow_ramp at slow_cold (slow_ramp_code).
-     - slow_ramp at slow_cold in the CI run of this tree: code 0 against 31 (code_error_lsb 31); the row stays open.
+     - Met: slow_ramp at slow_cold ends on code 30 against 30 for the en step (0 LSB).
    * - D6
      - CI's cost sits in two benches: ptat_ratio took about 133 of 200 CPU-minutes, and the 20 ms ramp of slow_ramp ran 13.4 minutes alone as the run's last job.
      - moderate
      - Not yet fixed. The held-code readings are to come from a forced code at a settled operating point, and the ramp bench is to be made cheaper without changing what it shows.
      - The clean-clone CI run recorded in the README.
-     - CI run of this tree: 84.1 minutes and 469 CPU-minutes on 8 cores. Its ptat_ratio runs spanned 347 run-minutes and its wake runs 62, and the single slow_ramp run took 18.5 minutes.
+     - CI run of this tree: 64.1 minutes and 298 CPU-minutes on 8 cores beside `make crossed`. Its ptat_ratio runs spanned 254 run-minutes and its wake runs 45, and the single slow_ramp run took 13.3 minutes.
    * - M1
      - 2:16 is no fallback, and 4:32 needs its budget line: sigma of the ratio error from the pnp pair at -40 C is 0.139 % (1:8), 0.098 % (2:16) and 0.070 % (4:32), and 2:16 leaves 0.29 % by a root sum of squares.
      - serious
-     - The plan's V_PTAT budget has a pnp line, and the array is 4:32 only; the residue line is to be read on it. Not yet in the design (see D1).
-     - ptat_ratio at every corner with 6 samples, on the 4:32 array once drawn.
-     - Not yet run on the 4:32 array in the sign-off.
+     - The plan's V_PTAT budget has a pnp line, and the array is 4:32. The residue line was read on it in the wake's step probe, and the trim step was kept: the residue stays within one step, and the budget leaves room without a seventh bit.
+     - ptat_ratio at every corner with 6 samples; wake at every corner with 6 samples (residue_lsb, lsb_uv).
+     - V_PTAT ratio met (S2, D1). The trim step on 4:32 is 43.2 uV at tt and 37.7 uV at slow_cold (38.8 and 32.6 uV on 3x3), about 0.10 % of the ratio a step, and the wakes' residues are within one step except slow_cold sample 5 (D4); no seventh bit.
    * - M2
      - The 1 ms row no longer leaves room for a 150 us start-up: done comes 28 periods after the first clock edge that sees ready, so a ready after 119.7 us misses the row.
      - serious
-     - Not yet fixed. The SYNC state, which repeats the two-flop release, is to go once the loop is shown settled at the first TEST without it.
-     - wake at every corner with 6 samples (ready_us); logic_bench.
-     - The 3x3 core of this run: enable to done 882.6 to 913.2 us and ready 20.1 to 40.1 us at every corner and sample (wake, ready_us and core_ready_us).
+     - The SYNC state is gone, so done rises 26 periods after the first clock edge that sees en and ready (22 for codes 0 and 63); the logic bench checks that count in 64 wake-ups. Without it the loop had settled at the first TEST within 0.021 of a step (wake at slow_cold, no mismatch, extracted core, design run: the amplifier's input difference 0.8 uV from its settled value at the same code after done, against a 37.6 uV step).
+     - wake at every corner with 6 samples (ready_us, core_ready_us); logic_bench; the crossed corners.
+     - Enable to done 821.6 to 852.1 us over the 21 wake-ups and at every crossing, against the 950 us target; ready 13.1 to 50.9 us after en; logic_bench 12433 checks, no failure.
    * - M3
      - The model can fit and compare a false operating point: a DC sweep over temperature at tt on the extracted core, started near the closed loop at -40 C, left the loop from -20 C on (vptat 51 to 62 mV against about 100 mV, inputs up to 18 mV apart).
      - serious
@@ -262,4 +262,4 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - The model's transistor side is 12 transients of 570 us, about 4.7 CPU-minutes a corner. The rest of the fix (ptat_ratio's held readings) is not yet made (see D6).
      - The clean-clone CI run recorded in the README.
-     - CI run of this tree: 84.1 minutes and 469 CPU-minutes on 8 cores, against 150 CPU-minutes; the model's runs at the three corners spanned 19.5 run-minutes, and its planted fault, run again at the three corners, 7.8 minutes. The budget stays open.
+     - CI run of this tree: 64.1 minutes and 298 CPU-minutes on 8 cores beside `make crossed`, against 150 CPU-minutes; the model's runs at the three corners spanned 11.4 run-minutes, and the planted faults, the model fault's three corners among them, took 7 minutes. The budget stays open.

@@ -43,11 +43,12 @@ corner given, including rows that the specification sets at one corner
 (supply_current at tt, compliance at slow_cold). Such figures are recorded
 here but bind nothing.
 
-The run recorded here shared the 8-core machine with a sign-off run, so its
-CPU time is not a measure of the target's cost. Two of its corners
-(ss_1v7_hot and ff_1v7_cold) ran their startup bench under a 30-minute limit
-and ran out of it; their startup bench was run again alone with the 60-minute
-limit of the configuration.
+The run recorded here is that of the core at commit 8e04888 (the 4:32 pnp
+array, the headroom comparator in ready's set path, vstr and vptat kept clear
+of the TEST lines, and the calibration comparator's latch capacitors). It
+shared the 8-core machine with a clean-clone CI run, so its CPU time (5,379 s
+over the nine corners, 57.5 minutes of wall time with two corners at once) is
+not a measure of the target's cost alone.
 
 ## 3. Results
 
@@ -56,60 +57,54 @@ bold misses its limit.
 
 | Corner | Phase margin (deg) | Start-up (µs) | ccia compliance (%) | int compliance (%) | PSRR 1 kHz (dB) | Function error (%) | Enable to done (µs) | Offset after calibration (µV) | Residue (steps) | ready falls | Supply current (µA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_1v7_hot | 71.0 | 90.1 (rerun) | 0.087 | 0.100 | 50.9 | 0.14 | 913.2 | 2.5 | −0.08 | 0 | 1.90 |
-| ff_1v7_cold | 62.4 | 99.5 (rerun) | 0.117 | 0.137 | 50.3 | 0.93 | 882.6 | 19.7 | −0.42 | 0 | 1.28 |
-| ff_1v7_hot | 68.6 | 91.4 | 0.094 | 0.107 | 50.0 | 0.88 | 882.6 | 1.9 | −0.04 | 0 | 2.06 |
-| tt_rc_high | 71.8 | 80.4 | 0.096 | 0.113 | 49.4 | 0.56 | 913.2 | 9.8 | −0.25 | 0 | 1.43 |
-| tt_rc_low | 62.1 | 81.6 | 0.075 | 0.088 | 53.3 | 0.47 | 882.6 | 9.5 | −0.24 | 0 | 1.91 |
-| ss_rc_low_cold | 57.4 | 90.0 | 0.101 | 0.116 | 52.5 | 0.11 | 913.2 | 26.2 | −0.80 | 0 | 1.66 |
-| ss_rc_low_hot | 66.1 | 82.7 | 0.081 | 0.092 | 53.0 | 0.08 | 913.2 | 0.4 | −0.01 | 0 | 2.23 |
-| ff_rc_high_hot | 73.0 | 134.9 | 0.081 | 0.096 | 48.1 | 0.92 | 882.6 | 3.7 | +0.08 | 0 | 2.01 |
-| ff_rc_high_cold | 68.5 | 76.1 | 0.117 | 0.138 | 49.3 | 0.92 | 882.6 | 8.2 | −0.17 | 0 | 1.16 |
+| ss_1v7_hot | 71.2 | 82.7 | 0.089 | 0.101 | 52.2 | 0.31 | 852.1 | 20.7 | −0.56 | 0 | 1.92 |
+| ff_1v7_cold | 62.2 | 70.5 | 0.117 | 0.137 | 52.1 | 1.12 | 852.1 | 17.1 | −0.33 | 0 | 1.31 |
+| ff_1v7_hot | 68.7 | 106.5 | 0.093 | 0.105 | 51.2 | 1.00 | 821.6 | 11.2 | +0.22 | 0 | **2.09** |
+| tt_rc_high | 71.6 | 95.0 | 0.092 | 0.108 | 50.7 | 0.73 | 821.6 | 8.1 | −0.18 | 0 | 1.47 |
+| tt_rc_low | 62.1 | 47.6 | 0.077 | 0.091 | 55.0 | 0.64 | 821.6 | 7.9 | −0.18 | 0 | 1.95 |
+| ss_rc_low_cold | 57.4 | 77.3 | 0.101 | 0.117 | 54.8 | 0.31 | 852.1 | 22.2 | −0.61 | 0 | 1.69 |
+| ss_rc_low_hot | 66.7 | 60.0 | 0.079 | 0.089 | 54.4 | 0.24 | 852.1 | 14.1 | −0.38 | 0 | **2.24** |
+| ff_rc_high_hot | 73.0 | 137.4 | 0.065 | 0.080 | 49.2 | 1.06 | 821.6 | 14.7 | +0.29 | 0 | **2.03** |
+| ff_rc_high_cold | 68.0 | 121.1 | 0.116 | 0.138 | 50.7 | 1.12 | 821.6 | 6.6 | −0.12 | 0 | 1.17 |
 
 The limits are 45 deg, 150 µs, 1 %, 40 dB, 5 %, 1000 µs, 400 µV and, at
-tt with typical passives only, 2 µA. Every calibration ended on code 31, the
-code of every start-up case was the en-step code, ready never fell with en
-high, and the closed-loop step from code 31 to 32 lay between 32.5 and
-48.1 µV. The supply rejection at 10 kHz (22.2 to 26.9 dB) missed its 30 dB
-stretch goal at every corner. These runs were made before the static
-testbenches' code steering was mended (Design failures, entry 56), so their
-supply rejection and compliance were simulated with every steering switch
-open; at slow_cold the mended testbench moved the supply rejection by 0.2 dB
-at 1 kHz and left compliance unchanged.
+tt with typical passives only, 2 µA. Every calibration ended on code 31 or
+32 (32 at ss and 85 °C), the code of every start-up case was the en-step
+code, ready never fell with en high, and the closed-loop step from code 31
+to 32 lay between 36.6 and 54.0 µV. The supply rejection at 10 kHz (22.0 to
+27.1 dB) missed its 30 dB stretch goal at every corner. Nothing that binds
+failed.
 
-## 4. Misses
+## 4. Misses and observations
 
-### 4.1 Start-up at ff_1v7_cold
-
-In the recorded run the startup bench printed no start time at ff_1v7_cold,
-because none of its three cases met its own definition. A start time was the
-first moment after which vptat stays within 1 % of its value just before the
-loop opens for the first TEST, up to that opening. At this corner the entry
-into TEST pulls vptat down by about 5 % for 0.2 µs, and the simulator's time
-points inside that edge fell outside the band. The bench's window and its
-settled value now end 1 µs before the loop opens (Design failures, entry
-51). Run again alone with that bench (`signoff sim tests/crossed/crossed.toml
-startup --corner ff_1v7_cold`), the core settles 99.5 µs after the en step,
-97.0 µs after the 10 µs ramp and 33.0 µs after the 1 ms ramp, all within
-150 µs, with the en-step code in every case. The figure in the table is from
-that run, and the other corners' start-up figures were read with the earlier
-window. The dip itself, which reaches vptat through the drawing's
-coupling, is not yet understood.
-
-### 4.2 Supply current away from typical
+### 4.1 Supply current away from typical
 
 Every branch is a copy of ΔVBE/R, so the supply current follows temperature
-and the resistor corner. The 2 µA row holds at tt, 1.8 V and 27 °C, where
-the sign-off run gives 1.63 µA. It reaches 2.06 µA at ff_1v7_hot, 2.01 µA at
-ff_rc_high_hot and 2.23 µA at ss_rc_low_hot. These figures bind nothing.
+and the resistor corner. The 2 µA row holds at tt, 1.8 V and 27 °C. It
+reaches 2.09 µA at ff_1v7_hot, 2.03 µA at ff_rc_high_hot and 2.24 µA at
+ss_rc_low_hot. These figures bind nothing.
+
+### 4.2 Start-up with high passives at ff
+
+The slowest start-ups are at ff, 1.9 V, with high resistors and capacitors:
+137.4 µs at 85 °C and 121.1 µs at −40 °C, both after the en step, within the
+row's 150 µs but above the 110 µs that the locked corners keep (86.4 µs worst
+in the CI run). Their cause was not looked into further.
 
 ### 4.3 Other observations
 
 The lowest phase margin was 57.4 deg (ss_rc_low_cold) and the lowest
-supply rejection at 1 kHz 48.1 dB (ff_rc_high_hot). The largest offset
-left by the calibration was −0.80 of a step (ss_rc_low_cold, 26.2 µV). At
-ss_1v7_hot the supply rejection deck's printed vptat (133.7 mV against
-129.5 mV in the other benches) came from an operating point that had fallen
-back to a transient one. The AC analysis computes its own operating point,
-and at fast_hot, where the same fallback was seen, a rerun with a node set
-gave the same figures; at ss_1v7_hot that has not been checked.
+supply rejection at 1 kHz 49.2 dB (ff_rc_high_hot). The largest offset
+left by the calibration was −0.61 of a step (ss_rc_low_cold, 22.2 µV). The
+supply rejection bench takes its operating point from a settled transient
+and refuses one that fell back to a transient operating point, so no
+corner's figure rests on such a fallback (Design failures, entry 65).
+
+## 5. Earlier runs
+
+The first run of the crossings, on the 3x3 core, found the start-up at
+ff_1v7_cold unprinted (the TEST entry's dip fell inside the bench's window,
+mended by Design failures, entry 51) and the start-up at tt with high
+passives at 152 µs, both since mended. A run on the first drawing of the
+4:32 core (commit affa86f) met every binding row as well, with start-up up
+to 105.9 µs (ff_1v7_hot).

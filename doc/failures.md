@@ -660,3 +660,98 @@ kick ends sooner. On the drawn core this read 87.6 µs at slow_cold after an
 en step (0.5/8 read 114.1 µs, 0.5/11 128.1 µs). vptat still rings to about
 twice its final value after the en step at slow_cold, because the kick and
 the o1 tie end on the same signal.
+
+## 63. The ready comparator's bias held ready back
+
+With the headroom comparator and the shorter kick on the drawn core, ready
+rose 123 µs after en at slow_cold (wake, no mismatch), although vptat was
+within 1 % of final from about 100 µs, and enable to done read 943.7 µs. The
+comparators' reference cref carried 3 nA into about 1 pF of long pfet gates
+(the references of both comparators and their pull-ups) and drifted from
+0.9 to 0.65 V over 100 µs, so the headroom comparator's tail stayed starved
+until then, and regulating then rose on its 3 nA pull-up. Fix: the reference
+nfet is W/L 2/20 instead of 0.5/20, four times the current. On the same
+corner ready then rose at 44.5 µs and done at 852.1 µs (821.6 µs at tt),
+and the supply current at tt rose by 31 nA. W/L 1/20 gave 86.1 µs.
+
+## 64. The TEST entry kicked vptat and the first stage through vstr
+
+In the clean CI run of the drawn 4:32 core the V_PTAT ratio read 0.359 %
+at slow_cold sample 6, recalibrated, with the 27 °C code two steps off the
+codes found at the other temperatures (33 against 30 and 31). The
+TEST-entry transient was run at tt sample 1 with the core's nodes saved
+(design run of the ratio bench's 27 °C deck, without the noise source):
+loop_en and cc_en fall within 0.5 ns, cal rises over 3 ns and cal_b follows
+1.3 ns later. vstr, the core-current sense node, fell 81 mV within 0.44 ns
+and was still 62 mV low 200 ns later, because a cc_en track ran beside it
+(12.3 fF in the extraction); vstr took vptat down through 13.4 fF, and
+vptat fell 5.6 mV (5.2 %) in 2.4 ns, with ota_out still 5.4 mV off 1 µs
+into the TEST. Fix: vstr and vptat are quiet nets in the drawing, so the
+channel router keeps 10 µm between them and every switching line. On the
+re-extracted core the same deck showed vstr move by 0.2 mV, vptat dip by
+1.6 mV (through nb, which the input switches move) and recover within
+200 ns, and ota_out 0.3 mV off at 1 µs. The redrawn core numbers its
+devices differently, so each sample is now another mismatch draw, and the
+failing draw could not be run again on it.
+
+## 65. The supply rejection's operating point fell back on the new core
+
+The same CI run read 0 dB of supply rejection at fast_hot: the deck's
+operating point from fixed starting values failed and fell back to a
+transient one with vptat at 86.6 mV, 33 % low, which the deck refuses.
+Starting values for the ready latch (set, as after start-up) mended it on
+the first 4:32 extraction but not on the redrawn one. Fix: the supply
+rejection bench takes its operating point from the state of a settled
+transient of the same circuit, as the noise figures already did, and
+refuses a point more than 1 % from it or one reached by the transient
+fallback. At tt and slow_cold it gave the old deck's figures to the last
+printed digit.
+
+## 66. The crossed-corner summary passed runs that had not run
+
+`make crossed` did not build the Verilog-A model that the configuration
+loads, so every run stopped on the missing file, and the summary, which
+read only lines with a figure, printed a table of dashes under "Every row
+that was judged is met" and exited 0. Fix: the target builds the model,
+and the summary lists a row without a figure as a miss with signoff's
+reason and exits 1 when a corner has no log, no judged row or a row
+without a figure; unit tests plant each case.
+
+## 67. The calibration comparator's latch flipped inside one time step
+
+The clean CI run on the redrawn core read the V_PTAT ratio at 0.471 % at
+fast_hot sample 4, recalibrated, with the −10 °C code at 39 against 35 and
+36 at the other temperatures. Run again from its run folder with the
+comparator's nodes saved, the third TEST (code 40) saw ota_out 275 mV above
+pg at the strobe, and the latch split the right way (outb high) within
+25 ns; 40 ns later, in a single step of 15 ns, outa rose to 1.2 V and outb
+fell to 0, and the output latch followed, so the controller read "low" for
+a code 4.5 steps above the boundary. The latch's nodes carried only the few
+fF of minimum devices, so the flip moved less charge than ngspice's charge
+tolerance and the truncation check let the step stand, as with the ready
+latch (entry 61). The failing case of the run before (slow_cold sample 6 at
+27 °C, code 33 against 30 and 31) had the same sign: two tests of code 34
+disagreed. Fix: a W/L 2/2 nfet gate capacitor, about 35 fF, on each node of
+the comparator's latch and of its output latch. On the same two decks the
+codes became 35 (fast_hot sample 4, −10 °C) and 30 (slow_cold sample 6,
+27 °C, first 4:32 drawing), the latch split within 30 ns of each strobe and
+did not flip again, and the run took 1 % more time points.
+
+## 68. A trial code four steps from the boundary decided the wrong way
+
+In the clean CI run with entry 67's fix, the wake at slow_cold sample 5
+ended on code 16 with a residue of 3.96 steps, while the ratio bench's
+recalibration of the same sample at the same temperature found 20. Run
+again from its run folder with the comparator's nodes saved, the second
+TEST (code 16, about four steps below the boundary) began with ota_out
+rising 29 mV above pg over 5 µs before the input's true sign turned it
+down; it crossed pg 0.3 µs before the mid-cycle strobe, which read +1.2 mV,
+and ota_out ended the TEST 113 mV below pg. The comparator decided on what
+it was given. The first TEST had moved the code from 32 to 16 one closed
+cycle earlier, and the core had not settled from that step when the second
+TEST opened the loop: over that cycle the amplifier's input difference swung
+from −2.35 mV to +0.81 mV and was still +503 µV when TEST began, and vptat
+rang between 77.4 and 85.3 mV. Not yet mended: the offset after calibration (about
+210 µV here) stays within its 400 µV row, and the V_PTAT ratio bench, whose
+decisions see the simulated noise as well, found 20 at every temperature
+of that sample.

@@ -3,7 +3,8 @@
 The project's row slow_ramp_code holds the code found while the supply
 creeps up over 20 ms with en high to within 1 LSB of the code found after an
 en step, at slow_cold. It fails when ready rises before the loop amplifier
-regulates, so that the search runs on a starved amplifier. The row is open.
+regulates, so that the search runs on a starved amplifier. It was open until
+attempt 4, which meets it.
 
 ## Why it fails
 
@@ -60,3 +61,23 @@ The detector had been built on the 4:32 pnp array (attempt 1 of the record
 V_PTAT ratio over temperature), and it was taken out together with that
 array. The next step is to put it on the 3x3 core, draw it, and run the
 slow ramp and the wake on the extraction.
+
+## Attempt 4: the headroom comparator on the drawn 4:32 core
+
+The comparator of attempt 3 is in ready's set path of the 4:32 core (the
+V_PTAT ratio record's second attempt) and drawn in the ready row. Its output
+pulls regulating low through a second nfet beside the pg comparator's, so
+ready's set condition needs pg above vptat and d1 about 0.1 V above tail.
+
+Results, extracted core:
+
+- slow_ramp at slow_cold (`signoff sim` on the sign-off configuration),
+  before the kick was resized: code 30 against 31, 1 LSB, met; after the
+  first resizing (pull-down on pg of W/L 0.5/8): code 30 against 31 again.
+- The bias of the comparators was later raised fourfold so that ready is
+  not held back at slow_cold (Design failures, entry 63).
+- Clean CI run of commit 8e04888 (`signoff run`, recorded in the README),
+  with the final kick, the comparators' bias and the latch capacitors:
+  code 30 under the 20 ms ramp against 30 for the en step, 0 LSB. The row is
+  met.
+

@@ -3,7 +3,8 @@
 The locked row holds V_PTAT/V_PTAT(27 C) within 0.3 % of T/300.15 K from
 -40 to 85 C, after calibration and with mismatch, judged on the worse of a
 recalibration at each temperature and the 27 C code held. On the drawn 3x3
-core it reads 0.128 to 0.357 % over 18 samples, and the row is open.
+core it read 0.128 to 0.357 % over 18 samples. On the drawn 4:32 core of
+attempt 2 it reads 0.066 to 0.254 %, and the row is met.
 
 ## Where the error comes from
 
@@ -60,3 +61,43 @@ under the row's limit with the larger array's capacitance (for example with
 a start-up kick retuned for it, or 2:16, which cuts the spread of dXTI by
 0.71), and make the wake's simulation of the ready latch proof against a
 single time point's jump to its other state.
+
+## Attempt 2: 4:32 in a ring of dummies, with its start-up mended
+
+The array of attempt 1 was drawn again inside a ring of 34 dummy units,
+five rows of fourteen, each dummy's emitter, base and collector tied by a
+met1 strap at the top of the unit. The base resistors stay at 1.07 R1/ln 8.
+What had slowed attempt 1 was mended in the same core:
+
+- the kick: five source segments on the sense copy and a pull-down on pg of
+  W/L 0.5/4 (Design failures, entry 62);
+- ready: the first-stage headroom comparator in its set path (slow-ramp
+  record, attempt 4), with a fourfold comparator bias (entry 63), and gate
+  capacitors on the latch's nodes against the single-point flip (entry 61);
+- the controller's SYNC state removed, which moves done two periods earlier.
+
+Results, extracted core:
+
+- Clean CI run of commit affa86f: 0.359 % at slow_cold sample 6, the
+  27 C code two steps off the others, and the supply rejection's operating
+  point failed at fast_hot (Design failures, entries 64 and 65). vstr and
+  vptat were then kept clear of the TEST lines, and the supply rejection
+  bench took its operating point from a settled transient.
+- Clean CI run of commit 5d60fe5, stopped after the ratio bench: 0.471 % at
+  fast_hot sample 4, the -10 C code four steps off, from the calibration
+  comparator's latch flipping inside one time step (entry 67). Its latch
+  nodes were given gate capacitors.
+- Clean CI run of commit 8e04888 (`signoff run`, recorded in the README):
+  0.066 to 0.254 % over the 18 samples, worst at slow_cold sample 5 with
+  the 27 C code held (0.189 % recalibrated); recalibrated at most 0.235 %
+  (tt sample 5), held at most 0.254 %. The row is met; the worst figure is
+  above the 0.24 % that leaves a fifth of margin. Start-up 86.4 us worst,
+  ready 13.1 to 50.9 us after en over the 21 wake-ups, enable to done 821.6
+  to 852.1 us, no fall of ready, slow_ramp code 30 against 30.
+- ptat_core.toml in the same run: DRC, LVS, core_phase_margin 66.2 to
+  69.6 deg, the layout fault caught; area 266,140 um2.
+
+The mismatch draws of a sample depend on the order of the devices in the
+netlist, so each redrawing gives each sample another draw; the 18 samples
+are six draws, shared by the three corners.
+
