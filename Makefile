@@ -7,7 +7,7 @@ BUILD       := build
 COSIM_DIR   := $(BUILD)/cosim
 COSIM_LIB   := $(COSIM_DIR)/gamutbias_ctrl_cosim.so
 RTL         := rtl/gamutbias_ctrl.sv rtl/gamutbias_ctrl_cosim.sv
-CONFIGS     := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CROSSED_CONFIG  := tests/crossed/crossed.toml
 CROSSED_DIR     := $(BUILD)/crossed
@@ -17,7 +17,7 @@ CROSSED_CORNERS := $(shell awk '/^\[/ { in_corner = ($$1 == "[[corner]]") } \
 
 MODEL_OSDI  := $(BUILD)/model/gamutbias_vref.osdi
 
-.PHONY: all cosim model wake layout test unit signoff pending crossed clean
+.PHONY: all cosim model wake layout test unit signoff pending crossed spread clean
 
 # -----------------------------------------------------------------------------
 # Main job: wake-up at typical
@@ -118,6 +118,22 @@ $(CROSSED_DIR)/%/sim.log:
 	-/usr/bin/time -f '%U %S' -o $(@D)/cpu.txt \
 	    signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $* --samples 0 -j 1 \
 	    --out $(@D)/runs > $@ 2>&1
+
+# -----------------------------------------------------------------------------
+# Spread of the V_PTAT ratio over 30 mismatch samples at tt, outside CI
+# -----------------------------------------------------------------------------
+
+SPREAD_DIR     := $(BUILD)/spread
+SPREAD_SAMPLES := 30
+
+spread: cosim layout model
+	rm -rf $(SPREAD_DIR) && mkdir -p $(SPREAD_DIR)
+	-/usr/bin/time -f '%e %U %S' -o $(SPREAD_DIR)/time.txt \
+	    signoff sim signoff/gamutbias.toml ptat_ratio --corner tt --samples $(SPREAD_SAMPLES) \
+	    --out $(SPREAD_DIR)/runs > $(SPREAD_DIR)/sim.log 2>&1
+	tclsh tests/spread/summary.tcl $(SPREAD_DIR)/runs/spec/ptat_ratio $(SPREAD_SAMPLES) > $(SPREAD_DIR)/summary.md
+	@cat $(SPREAD_DIR)/summary.md
+	@echo "wall, user and system seconds: $$(cat $(SPREAD_DIR)/time.txt)"
 
 clean:
 	rm -rf $(BUILD)

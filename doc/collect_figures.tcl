@@ -99,8 +99,8 @@ puts "## Loop, supply rejection, noise and compliance"
 puts ""
 table $spec loop_stability {phase_margin_deg crossover_hz loop_gain_dc_db}
 table $spec psrr {psrr_1k_db psrr_10k_db}
-puts "The noise bench has no row, so the sign-off does not run it; the V_PTAT"
-puts "ratio bench above takes its noise densities from .noise at every"
-puts "temperature."
+puts "The amplifier's noise densities are the V_PTAT ratio bench's, from"
+puts ".noise at every temperature (an estimate, because ngspice has no periodic"
+puts "noise analysis)."
 puts ""
 table $spec compliance {ccia_change_pct int_change_pct ccia_na int_na}

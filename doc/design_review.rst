@@ -230,8 +230,8 @@ Figures of the last sign-off run. Results of earlier netlists say so.
    * - D6
      - CI's cost sits in two benches: ptat_ratio took about 133 of 200 CPU-minutes, and the 20 ms ramp of slow_ramp ran 13.4 minutes alone as the run's last job.
      - moderate
-     - Not yet fixed. The held-code readings are to come from a forced code at a settled operating point, and the ramp bench is to be made cheaper without changing what it shows.
-     - The clean-clone CI run recorded in the README.
+     - The runs of ptat_ratio and slow_ramp read only vptat, the code and the supply, so the ADC's sampling switches are held closed in them (V_REF keeps its sampling capacitors), which removes two of the three edges of each half clock period; ptat_ratio's runs end 31 us after done, its held-code readings are short transients of the same deck (an operating point of that deck left the co-simulated controller's outputs at 0 V, Design failures, entry 69), and its settling transients for .noise start from the state settled at the previous temperature. slow_ramp still runs to its end, so that a restart after done would show. No device left the drawing.
+     - Each bench before and after at tt (ptat_ratio) and slow_cold (slow_ramp) on one netlist, with `signoff sim` and /usr/bin/time on the same machine; ptat_ratio once more with reltol, abstol, vntol and chgtol halved; the clean-clone CI run recorded in the README.
      - CI run of this tree: 64.1 minutes and 298 CPU-minutes on 8 cores beside `make crossed`. Its ptat_ratio runs spanned 254 run-minutes and its wake runs 45, and the single slow_ramp run took 13.3 minutes.
    * - M1
      - 2:16 is no fallback, and 4:32 needs its budget line: sigma of the ratio error from the pnp pair at -40 C is 0.139 % (1:8), 0.098 % (2:16) and 0.070 % (4:32), and 2:16 leaves 0.29 % by a root sum of squares.
@@ -260,6 +260,6 @@ Figures of the last sign-off run. Results of earlier netlists say so.
    * - M5
      - 150 CPU-minutes cannot hold with the model and a larger array: CI took 200 to 429 CPU-minutes by machine.
      - moderate
-     - The model's transistor side is 12 transients of 570 us, about 4.7 CPU-minutes a corner. The rest of the fix (ptat_ratio's held readings) is not yet made (see D6).
+     - The model's transistor side is 12 transients of 570 us, about 4.7 CPU-minutes a corner. ptat_ratio and slow_ramp were cut as in D6.
      - The clean-clone CI run recorded in the README.
      - CI run of this tree: 64.1 minutes and 298 CPU-minutes on 8 cores beside `make crossed`, against 150 CPU-minutes; the model's runs at the three corners spanned 11.4 run-minutes, and the planted faults, the model fault's three corners among them, took 7 minutes. The budget stays open.

@@ -31,7 +31,18 @@ set rows {
     ready_us      "enable to done, V_REF settled" us
     idd_ua        "supply current, less outputs"  uA
 }
-puts "\nWake-up at tt, 1.8 V, 27 C (schematic, no mismatch sample)"
+# signoff names the blocks that it simulated from their schematics; the
+# others ran from their extracted layouts.
+if {![regexp -line {^Not a sign-off\.(.*)$} $text -> note]} {
+    puts stderr "show_wake: signoff's closing note is missing in [lindex $argv 0]"
+    exit 1
+}
+if {[regexp {Schematic of ([^;]+);} $note -> schematic]} {
+    set source "schematic of [string trim $schematic]; the drawn blocks extracted"
+} else {
+    set source "every block from its extracted layout"
+}
+puts "\nWake-up at tt, 1.8 V, 27 C, no mismatch sample ($source)"
 set missing 0
 foreach {name label unit} $rows {
     if {![info exists figure($name)]} {

@@ -273,10 +273,11 @@ test wake-dead {a dead core fails every figure} {
 # -----------------------------------------------------------------------------
 
 # vptat rises linearly from 0 at 20 us to its settled value at 70 us; the loop
-# opens at t_open; en rises at 10 us. A dip of 5 % can be put at one time.
+# opens at t_open; en rises at 10 us; ready rises at 60 us; the supply ramps
+# from 0 to 1.8 V over the first 100 us. A dip of 5 % can be put at one time.
 proc synthetic_start {t_open {dip_at -1}} {
     set settled [measure::vptat_expected 27]
-    set names {time v(en) v(done) v(x1.ready) v(x1.loop_en) v(vptat)
+    set names {time v(en) v(done) v(x1.ready) v(x1.loop_en) v(vptat) v(vdd)
         v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
     foreach name $names {
         set column($name) {}
@@ -291,6 +292,7 @@ proc synthetic_start {t_open {dip_at -1}} {
         set ramp [expr {min(1.0, max(0.0, ($t - 20e-6) / 50e-6))}]
         set dip [expr {abs($t - $dip_at) < 1e-9 ? 0.95 : 1.0}]
         lappend column(v(vptat)) [expr {$settled * $ramp * $dip}]
+        lappend column(v(vdd)) [expr {1.8 * min(1.0, $t / 100e-6)}]
         foreach bit {5 4 3 2 1 0} level {0 1 1 1 1 1} {
             lappend column(v(trim$bit)) [expr {1.8 * $level}]
         }
@@ -306,6 +308,23 @@ test start-case {1 % band entered at 70 us, about 60 us after en} {
     set case [startup::case_figures [synthetic_start 300e-6] 27 1.8 en]
     list [expr {abs(1e6 * [dict get $case start] - 60.0) <= 1.0}] [dict get $case order_ok] [dict get $case code]
 } {1 1 31}
+test start-ready-vdd {the supply is read where ready rises, not where done does} {
+    # ready steps between samples 1 us apart at about 60 us, where the
+    # supply is 1.08 V; done, at 900 us, would read 1.8 V
+    set case [startup::case_figures [synthetic_start 300e-6] 27 1.8 en]
+    set vdd [dict get $case ready_vdd]
+    expr {$vdd > 1.06 && $vdd < 1.10}
+} 1
+test start-ready-vdd-none {a record in which ready never rises has no supply} {
+    set table [synthetic_start 300e-6]
+    dict set table v(x1.ready) [lrepeat 1001 0.0]
+    dict get [startup::case_figures $table 27 1.8 en] ready_vdd
+} {}
+test start-ready-vdd-missing {a record without the supply fails} {
+    set table [synthetic_start 300e-6]
+    dict unset table v(vdd)
+    catch {startup::case_figures $table 27 1.8 en}
+} 1
 test start-case-reference {a later reference shortens the start time} {
     set case [startup::case_figures [synthetic_start 300e-6] 27 1.8 40e-6]
     expr {round(1e6 * [dict get $case start])}

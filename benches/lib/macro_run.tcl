@@ -150,9 +150,11 @@ proc macro::with_input_noise {netlist sigma step delay} {
 
 # Writes and runs one deck in folder. params is a dict of .param overrides,
 # temp_c replaces the header's temperature when given, and noise, when given,
-# is {sigma step delay} for with_input_noise. Returns the path of the recorded
+# is {sigma step delay} for with_input_noise. after_done, when given, ends the
+# run that many seconds after done rises instead of at stop; a run in which
+# done never rises still goes on to stop. Returns the path of the recorded
 # table; any simulator failure is an error.
-proc macro::run {folder name params stop {temp_c ""} {noise ""}} {
+proc macro::run {folder name params stop {temp_c ""} {noise ""} {after_done ""}} {
     variable root
     variable saved
     variable max_step
@@ -174,7 +176,20 @@ proc macro::run {folder name params stop {temp_c ""} {noise ""}} {
     append deck ".save [join $saved { }]\n"
     append deck ".control\n"
     append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-    append deck "tran 0.5u $stop 0 $max_step\n"
+    if {$after_done eq ""} {
+        append deck "tran 0.5u $stop 0 $max_step\n"
+    } else {
+        # The first stop pauses the run where done crosses half the supply;
+        # it is deleted, and the run resumes to its new end.
+        set half [expr {[measure::env SIGNOFF_VDD] / 2.0}]
+        append deck "stop when v(done) > $half\n"
+        append deck "tran 0.5u $stop 0 $max_step\n"
+        append deck "let t_paused = time\[length(time) - 1\]\n"
+        append deck "if t_paused < $stop\n"
+        append deck "let t_end = t_paused + $after_done\n"
+        append deck "delete all\nstop when time > \$&t_end\nresume\n"
+        append deck "end\n"
+    }
     append deck "wrdata $name.dat [join $saved { }]\n"
     append deck ".endc\n.end\n"
 
@@ -198,8 +213,8 @@ proc macro::run {folder name params stop {temp_c ""} {noise ""}} {
 # vptat by R2/R1 = 2 inside the loop, give the density in V/sqrt(Hz). The
 # 1 kHz density includes some flicker noise and is taken as flat over the
 # decisions' bandwidth.
-proc macro::noise_density {folder name temp_c} {
-    return [dict get [noise_figures $folder $name $temp_c] input]
+proc macro::noise_density {folder name temp_c {start ""}} {
+    return [dict get [noise_figures $folder $name $temp_c $start] input]
 }
 
 # .nodeset lines from a state file that ngspice's wrnodev wrote (.ic lines).
@@ -245,8 +260,15 @@ proc macro::static_circuit {header netlist enable} {
 # core failed at some samples and fell back to a transient one with the core
 # half dead. Returns the .nodeset lines of the settled state and vptat at the
 # end of the transient; a dead core or a missing state is an error.
-proc macro::settled_state {folder name circuit temp_c} {
+#
+# start, when given, is the state file of a settled run of the same circuit
+# at another temperature: the transient then starts from that state (.ic)
+# instead of from power-up, and settles in a fraction of the time points.
+proc macro::settled_state {folder name circuit temp_c {start ""}} {
     set settle "* ${name}_settle\n$circuit"
+    if {$start ne ""} {
+        append settle "[string map {.nodeset .ic} [nodeset_from_state [read_text $start]]]\n"
+    }
     append settle ".control\ntran 0.5u 400u 0 5u\nlet vptat_end = v(vptat)\[length(v(vptat)) - 1\]\n"
     append settle "echo \"vptat_settled = \$&vptat_end\"\nwrnodev ${name}_state.txt\n.endc\n.end\n"
     file delete -force [file join $folder ${name}_state.txt]
@@ -258,12 +280,13 @@ proc macro::settled_state {folder name circuit temp_c} {
     if {![measure::core_alive $settled $temp_c]} {
         error "macro: the core is not alive after ${name}_settle, see [file join $folder ${name}_settle.log]"
     }
-    return [list [nodeset_from_state [read_text [file join $folder ${name}_state.txt]]] $settled]
+    return [list [nodeset_from_state [read_text [file join $folder ${name}_state.txt]]] $settled \
+        [file join $folder ${name}_state.txt]]
 }
 
 # Both densities at 1 kHz in V/sqrt(Hz): input, the amplifier's referred to
 # its input as above, and vptat, the whole noise at vptat.
-proc macro::noise_figures {folder name temp_c} {
+proc macro::noise_figures {folder name temp_c {start ""}} {
     set header [header_at $temp_c]
     set netlist [read_text [measure::env SIGNOFF_NETLIST]]
     set stage [first_stage $netlist]
@@ -279,7 +302,7 @@ proc macro::noise_figures {folder name temp_c} {
 
     file mkdir $folder
     spiceinit $folder
-    lassign [settled_state $folder $name $circuit $temp_c] nodeset settled
+    lassign [settled_state $folder $name $circuit $temp_c $start] nodeset settled state
 
     set deck "* $name\n$circuit$nodeset\n"
     append deck ".control\nop\nlet vptat_op = v(vptat)\necho \"vptat_op = \$&vptat_op\"\n"

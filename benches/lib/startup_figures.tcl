@@ -28,7 +28,8 @@ proc startup::run_cases {folder prefix cases temp_c vdd} {
 }
 
 # One case: a dict with start (seconds from the reference to vptat within 1 %
-# of its settled value, or "" for a dead core), order_ok, and code. The
+# of its settled value, or "" for a dead core), order_ok, code, and
+# ready_vdd (the supply when ready rose). The
 # settled value is taken over 5 us that end 1 us before the first TEST opens
 # the loop, because from then on the SAR's trial codes move the core current
 # on purpose. The guard keeps the switching edge of the TEST entry, which
@@ -69,7 +70,12 @@ proc startup::case_figures {table temp_c vdd reference} {
     }
     set order_ok [expr {$t_done ne "" && $t_ready ne "" && $t_ready < $t_done}]
     set code [expr {$t_done eq "" ? -1 : [trim_code $times $table $t_end]}]
-    return [dict create start $start order_ok $order_ok code $code]
+    # The supply at which ready rose, "" when it never rose.
+    set ready_vdd ""
+    if {$t_ready ne ""} {
+        set ready_vdd [measure::value_at $times [measure::column $table v(vdd)] $t_ready]
+    }
+    return [dict create start $start order_ok $order_ok code $code ready_vdd $ready_vdd]
 }
 
 # Time from reference to the first sample from which values stay within

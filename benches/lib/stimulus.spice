@@ -13,6 +13,8 @@
 .param lam_mag1   = 1
 .param lam_mag0   = 1
 .param vg_tail    = 0.5
+.param en_start   = 0                 $ {vdd}: en high from the start, for an operating point
+.param adc_held   = 0
 
 * -----------------------------------------------------------------------------
 * Supply
@@ -26,7 +28,7 @@ vclock   clk_ideal 0 pulse(0 {vdd} {period/4} 20n 20n {period/2 - 20n} {period})
 bclock   clk_src   0 v = min(v(clk_ideal), v(vdd))
 xclk     clk clk_src drive
 
-venable  en_ideal 0 pwl(0 0 {t_en} 0 {t_en + 20n} {vdd})
+venable  en_ideal 0 pwl(0 {en_start} {t_en} {en_start} {t_en + 20n} {vdd})
 benable  en_src   0 v = min(v(en_ideal), v(vdd))
 xen      en en_src drive
 
@@ -50,9 +52,16 @@ x1 vdd 0 en clk lam_sign lam_mag2 lam_mag1 lam_mag0
 * ADC loads
 * -----------------------------------------------------------------------------
 * Sampling phase phs in the first half of each clock period, discharge phd in
-* the second, 200 ns apart.
-vphs   phs_src 0 pulse(0 {vdd} {period/4 + 0.1u} 20n 20n {period/2 - 0.24u} {period})
-vphd   phd_src 0 pulse(0 {vdd} {3*period/4 + 0.1u} 20n 20n {period/2 - 0.24u} {period})
+* the second, 200 ns apart. With adc_held = 1 the sampling switch closes at
+* the start and stays closed, as in the static testbenches: V_REF carries the
+* sampling capacitors without their switching edges, for the testbenches that
+* read only vptat and the code.
+.param phs_delay  = {adc_held ? 0 : period/4 + 0.1u}
+.param phs_width  = {adc_held ? 1 : period/2 - 0.24u}
+.param phd_delay  = {adc_held ? 1 : 3*period/4 + 0.1u}
+.param adc_period = {adc_held ? 2 : period}
+vphs   phs_src 0 pulse(0 {vdd} {phs_delay} 20n 20n {phs_width} {adc_period})
+vphd   phd_src 0 pulse(0 {vdd} {phd_delay} 20n 20n {phs_width} {adc_period})
 xphs   phs phs_src drive
 xphd   phd phd_src drive
 xsampp 0 vrefp phs phd capp adc_sample

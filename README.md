@@ -160,6 +160,7 @@ sign-off tool this project needs.
 | `make` | draws the PTAT core, builds the controller's co-simulation library and the Verilog-A model, and runs the wake-up at tt on the extracted core, printing V_REF, the bias currents, the trim code, the time to done and the offset left by the calibration |
 | `make test` | runs the unit tests of the project's measurements, then `signoff run` on every configuration in `signoff/`, and prints the open items of `signoff/pending` |
 | `make crossed` | runs the start-up, loop, compliance, supply rejection and wake-up benches once at nine crossed corners of the supply, temperature, process and passive ranges, outside CI, and writes `build/crossed/summary.md` |
+| `make spread` | runs the V_PTAT ratio bench at tt with 30 mismatch samples on the extracted core, outside CI, and writes the mean, sigma and worst of its figures to `build/spread/summary.md` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. A last
 line of `SIGNOFF OPEN` means that every failing item is listed in

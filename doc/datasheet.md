@@ -307,6 +307,27 @@ temperature moves. Recalibration is worth its 0.9 ms only after an event
 that can move the amplifier's offset itself, such as a long stop of the
 clock inside TEST (section 3.1).
 
+### 6.1 Spread over 30 mismatch draws
+
+The sign-off judges the V_PTAT ratio row on six mismatch draws, which the
+three corners share. `make spread` runs the same testbench at tt with 30
+draws on the extracted core, outside CI. In its run on this revision
+(`signoff sim signoff/gamutbias.toml ptat_ratio --corner tt --samples 30`,
+21.3 minutes on 8 cores, build/spread/summary.md) the figures were:
+
+| Figure | Mean (%) | σ (%) | Worst (%) |
+|---|---|---|---|
+| error_pct, worse of the two cases | 0.141 | 0.044 | 0.235 |
+| error_recal_pct, recalibrated at each temperature | 0.127 | 0.048 | 0.235 |
+| error_held_pct, 27 °C code held | 0.129 | 0.047 | 0.235 |
+
+The worst draw is sample 5, the sign-off's tt sample 5, and the first six
+draws read as in the sign-off run. The plan's budget gives the pnp pair
+0.070 % at 1σ on the ratio for 4:32, to which the budget's other lines
+add. The mean and σ above describe the magnitude of the worst error
+over the range in each draw, not a signed error, so they are not a 1σ of
+the ratio; mean plus three σ of error_pct is 0.27 %.
+
 ## 7. Verilog-A model
 
 The model `model/gamutbias_vref.va` gives V_REF of one λ code over

@@ -755,3 +755,16 @@ rang between 77.4 and 85.3 mV. Not yet mended: the offset after calibration (abo
 210 µV here) stays within its 400 µV row, and the V_PTAT ratio bench, whose
 decisions see the simulated noise as well, found 20 at every temperature
 of that sample.
+
+## 69. The held code's operating point could not come from the macro's deck
+
+The held-code readings of the V_PTAT ratio bench were first to be taken from
+an operating point of the whole macro's deck with the code forced, started
+from a settled state at the same temperature, since another deck would give
+each device another mismatch draw (the draws follow the order of the
+devices in the netlist). In that operating point every output of the
+co-simulated controller read 0 V (trim code 0, loop_en low): d_cosim gives
+its outputs only once the transient runs. Fix: each held reading is a short
+transient of the same deck, with the ADC's sampling switches held closed,
+that ends 31 µs after done (about 0.28 ms instead of 0.5 ms); at tt it read
+vptat within 0.6 ppm of the 0.5 ms run, in 73 % fewer time points.

@@ -90,9 +90,9 @@ The Verilog-A model, fitted at each corner; TCs in %/C from the model.
 | slow_cold | 51.25 | 22.89 |
 | fast_hot | 53.49 | 25.38 |
 
-The noise bench has no row, so the sign-off does not run it; the V_PTAT
-ratio bench above takes its noise densities from .noise at every
-temperature.
+The amplifier's noise densities are the V_PTAT ratio bench's, from
+.noise at every temperature (an estimate, because ngspice has no periodic
+noise analysis).
 
 | Run | ccia_change_pct | int_change_pct | ccia_na | int_na |
 |---|---|---|---|---|
