@@ -94,7 +94,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - ptat_ratio reads vptat 30 us after done and stops at 1 ms, and its held-code runs skip the search and stop at 0.5 ms. CI's time and CPU are recorded in the README.
      - The CI run's time.
-     - The clean-clone CI run recorded in the README took 64.1 minutes on 8 cores and 298 CPU-minutes while `make crossed` shared the machine, against a budget of 150 CPU-minutes (listed as open); earlier runs of the 3x3 core took 69.8 to 84.1 minutes and 404 to 469 CPU-minutes.
+     - The clean-clone CI run recorded in the README took 31.4 minutes on 8 cores and 176 CPU-minutes alone on the machine, against a budget of 150 CPU-minutes and the 30-minute aim (listed as open); earlier runs of the 3x3 core took 69.8 to 84.1 minutes and 404 to 469 CPU-minutes.
    * - R11
      - V_REF's nominal and V_CT depend on open choices (DTMOST length, R_P).
      - moderate
@@ -232,7 +232,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - The runs of ptat_ratio and slow_ramp read only vptat, the code and the supply, so the ADC's sampling switches are held closed in them (V_REF keeps its sampling capacitors), which removes two of the three edges of each half clock period; ptat_ratio's runs end 31 us after done, its held-code readings are short transients of the same deck (an operating point of that deck left the co-simulated controller's outputs at 0 V, Design failures, entry 69), and its settling transients for .noise start from the state settled at the previous temperature. slow_ramp still runs to its end, so that a restart after done would show. No device left the drawing.
      - Each bench before and after at tt (ptat_ratio) and slow_cold (slow_ramp) on one netlist, with `signoff sim` and /usr/bin/time on the same machine; ptat_ratio once more with reltol, abstol, vntol and chgtol halved; the clean-clone CI run recorded in the README.
-     - CI run of this tree: 64.1 minutes and 298 CPU-minutes on 8 cores beside `make crossed`. Its ptat_ratio runs spanned 254 run-minutes and its wake runs 45, and the single slow_ramp run took 13.3 minutes.
+     - Clean-clone CI run of this tree alone on the machine: 31.4 minutes and 176 CPU-minutes (64.1 minutes and 298 CPU-minutes for the same circuits with the earlier testbenches, beside `make crossed`); ptat_ratio's runs spanned 88 run-minutes (254 before) and the 20 ms ramp took 6.3 minutes (13.3). Bench by bench on one netlist: ptat_ratio 325 against 581 CPU-s (0.56, so the aim of half is not met), slow_ramp 420 against 958 (0.44). Figures: error_pct 0.10812 against 0.10813 % with every code the same and vptat within 0.6 ppm (held readings against the 0.5 ms runs: 0.46 and 0.64 ppm, against the 0.01 % asked); with tolerances halved the old bench moved vptat by up to 0.3 ppm and turned one decision; slow_ramp codes 31 and 30 both times, ready at 1.5982 and 1.5981 V. The 30-minute aim and the 150 CPU-minute budget stay open.
    * - M1
      - 2:16 is no fallback, and 4:32 needs its budget line: sigma of the ratio error from the pnp pair at -40 C is 0.139 % (1:8), 0.098 % (2:16) and 0.070 % (4:32), and 2:16 leaves 0.29 % by a root sum of squares.
      - serious
@@ -262,4 +262,4 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - The model's transistor side is 12 transients of 570 us, about 4.7 CPU-minutes a corner. ptat_ratio and slow_ramp were cut as in D6.
      - The clean-clone CI run recorded in the README.
-     - CI run of this tree: 64.1 minutes and 298 CPU-minutes on 8 cores beside `make crossed`, against 150 CPU-minutes; the model's runs at the three corners spanned 11.4 run-minutes, and the planted faults, the model fault's three corners among them, took 7 minutes. The budget stays open.
+     - CI run of this tree: 31.4 minutes and 176 CPU-minutes alone on 8 cores, against 150 CPU-minutes; the model's runs at the three corners spanned 10 run-minutes and the planted faults took 6.5 minutes. The budget stays open.

@@ -515,7 +515,7 @@ and stand in `signoff/pending`.
 | Item | State |
 |---|---|
 | Supply rejection at 10 kHz | 22.9 dB (slow_cold) against the 30 dB stretch goal |
-| CI time | 64.1 minutes on 8 cores and 298 CPU-minutes in a clean-clone run of this tree that shared the machine, against a budget of 150 CPU-minutes |
+| CI time | 31.4 minutes on 8 cores and 176 CPU-minutes in a clean-clone run of this tree alone on the machine, against the 30-minute aim and a budget of 150 CPU-minutes |
 
 The V_PTAT ratio reads 0.254 % worst, under its 0.3 % row but above the
 0.24 % aim that would leave a fifth of margin. The design carries the 4:32
