@@ -89,7 +89,8 @@ ss_rc_low_hot. These figures bind nothing.
 The slowest start-ups are at ff, 1.9 V, with high resistors and capacitors:
 137.4 µs at 85 °C and 121.1 µs at −40 °C, both after the en step, within the
 row's 150 µs but above the 110 µs that the locked corners keep (86.4 µs worst
-in the CI run). Their cause was not looked into further.
+in the clean CI run recorded in the README). Their cause was not looked
+into further.
 
 ### 4.3 Other observations
 

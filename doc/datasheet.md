@@ -516,6 +516,9 @@ and stand in `signoff/pending`.
 |---|---|
 | Supply rejection at 10 kHz | 22.9 dB (slow_cold) against the 30 dB stretch goal |
 | CI time | 31.4 minutes on 8 cores and 176 CPU-minutes in a clean-clone run of this tree alone on the machine, against the 30-minute aim and a budget of 150 CPU-minutes |
+| Settling between trial codes | one wake-up in 21 (slow_cold sample 5) ended 3.96 steps from its boundary (Design failures, entry 68) |
+| Start-up overshoot | vptat rises to about twice its final value during the kick's release at slow_cold (design runs), against the review's aim of 1.2 times |
+| V_PTAT ratio margin | 0.254 % against the 0.24 % aim that leaves a fifth of the row's margin |
 
 The V_PTAT ratio reads 0.254 % worst, under its 0.3 % row but above the
 0.24 % aim that would leave a fifth of margin. The design carries the 4:32

@@ -766,5 +766,23 @@ devices in the netlist). In that operating point every output of the
 co-simulated controller read 0 V (trim code 0, loop_en low): d_cosim gives
 its outputs only once the transient runs. Fix: each held reading is a short
 transient of the same deck, with the ADC's sampling switches held closed,
-that ends 31 µs after done (about 0.28 ms instead of 0.5 ms); at tt it read
-vptat within 0.6 ppm of the 0.5 ms run, in 73 % fewer time points.
+that ends 31 µs after done (about 0.28 ms instead of 0.5 ms). In the
+testbench's runs before and after at tt without mismatch (`signoff sim` of
+ptat_ratio on the first 4:32 drawing, README, Run time) it read vptat within
+0.6 ppm of the 0.5 ms run, in 73 % fewer time points.
+
+## 70. Shorter settling transients saved nothing
+
+The V_PTAT ratio testbench settles the closed loop in a 400 µs transient
+from power-up before each .noise operating point, and those transients were
+a third of its cost once its whole-macro runs had been cut. Cut to 200 µs
+and 150 µs (the slow_cold sample 1, −40 °C deck of the clean CI run of
+commit affa86f, run again from its folder), they took 9.5 and 9.1 s of CPU
+against 8.5 s and gave the same noise density to six digits: the cost lies
+in the start-up at the beginning of the transient, not in its settled end.
+Fix: at every temperature after the first, the transient starts from the
+state settled at the temperature before (.ic). In the testbench's run at tt
+without mismatch this took 2 to 3 s of wall time a transient instead of 22
+to 30 s from power-up, with other runs beside it, and gave the same densities and operating points to
+six digits.
+
