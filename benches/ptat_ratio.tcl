@@ -28,39 +28,59 @@ set noise_step 5e-6
 # from the clocked sampler's run, in 44 % fewer time points.
 set params {adc_held 1}
 set after_done [expr {$ratio::read_delay + 1e-6}]
-set recalibrated {}
-set index 0
+
 # The closed loop for .noise settles from power-up at the first temperature,
-# and from the state settled at the one before at each other, which took a
-# tenth of the CPU time of a start from power-up and gave the same densities
-# to six digits (tt, no mismatch).
+# and from the state settled at the one before at each other, which gave the
+# same densities to six digits (tt, no mismatch) in a third of the CPU time.
+# Operating points started straight from the state of the temperature before,
+# with no transient, found another point at -10 C, 0.08 % lower in vptat.
 set start ""
+set noise {}
+set index 0
 foreach temp_c $temperatures {
     set tag [string map {- m} $temp_c]
     set density [macro::noise_density $folder noise_$tag $temp_c $start]
     set start [file join $folder noise_${tag}_state.txt]
     set sigma [expr {$density / sqrt(2.0 * $noise_step)}]
     measure::figure noise_nv_rthz_$tag [expr {1e9 * $density}]
-    set noise [list $sigma $noise_step [expr {$noise_step / 2.0 + $index * 37e-6}]]
-    set table [measure::read_table [macro::run $folder ratio_$tag $params 1.0m $temp_c $noise $after_done]]
-    lappend recalibrated $temp_c [ratio::reading $table $vdd $temp_c]
+    dict set noise $temp_c [list $sigma $noise_step [expr {$noise_step / 2.0 + $index * 37e-6}]]
     incr index
 }
 
 # Held: the code found at 27 C is forced at both ends of the range, where the
-# drift of a held code is largest. With no search to run, done rises eight
-# cycles after ready, and the run ends 30 us later (0.5 ms at the latest).
-set code [dict get [dict get $recalibrated 27] code]
+# drift of a held code is largest. The runs at -40 and 85 C hold it from the
+# second clock edge after done (61 us) and read it over the 10 us that end
+# three periods later, so each of them gives its recalibrated and its held
+# reading. Against runs that held the code from power-up, the held vptat
+# read 0.5 ppm apart at tt without mismatch, and up to 21 ppm apart in the
+# slow_cold samples whose code found at -40 or 85 C lay one to three steps
+# from the held one, from which the loop was still settling.
+set held_delay 153e-6
 set held_folder [file join $folder held]
 file mkdir $held_folder
-macro::write_text [file join $held_folder hold_trim] "$code\n"
-set held [list 27 [dict get $recalibrated 27]]
-foreach temp_c {-40 85} {
-    set name held_[string map {- m} $temp_c]
-    set table [measure::read_table [macro::run $held_folder $name $params 0.5m $temp_c "" $after_done]]
-    lappend held $temp_c [ratio::reading $table $vdd $temp_c]
+
+foreach temp_c {27 -10 55 -40 85} {
+    set tag [string map {- m} $temp_c]
+    if {$temp_c in {-40 85}} {
+        lassign [list $held_folder 1.2m [expr {$held_delay + 1e-6}]] run_folder stop end
+    } else {
+        lassign [list $folder 1.0m $after_done] run_folder stop end
+    }
+    set table [measure::read_table \
+        [macro::run $run_folder ratio_$tag $params $stop $temp_c [dict get $noise $temp_c] $end]]
+    set found($temp_c) [ratio::reading $table $vdd $temp_c]
+    if {$temp_c == 27} {
+        macro::write_text [file join $held_folder hold_after_done] "[dict get $found(27) code]\n"
+    } elseif {$temp_c in {-40 85}} {
+        set kept($temp_c) [ratio::reading $table $vdd $temp_c $held_delay]
+    }
 }
 
+set recalibrated {}
+foreach temp_c $temperatures {
+    lappend recalibrated $temp_c $found($temp_c)
+}
+set held [list 27 $found(27) -40 $kept(-40) 85 $kept(85)]
 foreach {name value} [ratio::figures $recalibrated $held] {
     measure::figure $name $value
 }

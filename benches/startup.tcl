@@ -22,7 +22,12 @@ set cases {
     ramp1m   {vdd_start 0 t_en 0 t_ramp 1m}              2.4m  1.001e-3
 }
 
-set runs [startup::run_cases $folder startup_ $cases $temp_c $vdd]
+# Each run ends one clock period after done, where the code is read. The
+# closed loop after done, and any fall of ready in it, is the wake
+# testbench's to show, which runs on for some 0.6 ms at the same corners.
+set after_done 31e-6
+
+set runs [startup::run_cases $folder startup_ $cases $temp_c $vdd $after_done]
 foreach {name value} [startup::figures $runs] {
     measure::figure $name $value
 }

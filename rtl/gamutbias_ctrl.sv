@@ -86,15 +86,19 @@ module gamutbias_ctrl (
                 end
 
                 TRY: begin
-                    state   <= TEST;
-                    testing <= 1'b1;
-                    // the two last decisions get a second TEST cycle
-                    if (bit_index < 3'd2) begin
-                        count  <= 2'd1;
-                        strobe <= 1'b0;
+                    if (count != 2'd0) begin
+                        count <= count - 2'd1;
                     end else begin
-                        count  <= 2'd0;
-                        strobe <= 1'b1;
+                        state   <= TEST;
+                        testing <= 1'b1;
+                        // the two last decisions get a second TEST cycle
+                        if (bit_index < 3'd2) begin
+                            count  <= 2'd1;
+                            strobe <= 1'b0;
+                        end else begin
+                            count  <= 2'd0;
+                            strobe <= 1'b1;
+                        end
                     end
                 end
 
@@ -107,6 +111,12 @@ module gamutbias_ctrl (
                             state                  <= TRY;
                             bit_index              <= bit_index - 3'd1;
                             code[bit_index - 3'd1] <= 1'b1;
+                            // The first TEST can end with ota_out some
+                            // 600 mV from pg, so the loop closes with a kick
+                            // on a code 16 steps away. Its TRY gets a second
+                            // cycle, because one left the core ringing into
+                            // the next TEST at slow_cold.
+                            count                  <= bit_index == 3'd5 ? 2'd1 : 2'd0;
                         end else begin
                             // A boundary of the found code was decided by the
                             // short TEST of a higher bit. It is tried again

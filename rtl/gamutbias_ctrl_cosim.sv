@@ -37,32 +37,33 @@ module gamutbias_ctrl_cosim (
     // Held code for temperature runs
     // -------------------------------------------------------------------------
 
-    // A file named hold_trim in the working folder replaces the SAR result
-    // with its decimal code for the whole run, and the search's other outputs
-    // are not used. The shell reads the file and
-    // ends the simulator on a file that does not hold a code from 0 to 63,
-    // because the d_cosim shim frees the Verilator context that $fopen and
-    // $fatal need. Exit status 254 means no file.
-    localparam string READ_HOLD =
-        {"test -f hold_trim || exit 254; ",
-         "v=$(tr -d ' \\n\\r' < hold_trim); ",
+    // A file named hold_after_done in the working folder, holding a decimal
+    // code from 0 to 63, forces that code from the second cycle after done
+    // to the end of the run, so that one run reads the found code and then
+    // a held one. The shell reads the file and ends the simulator on a file
+    // that does not hold such a code, because the d_cosim shim frees the
+    // context of the model that $fopen and $fatal need. Exit status 254
+    // means no file.
+    localparam string READ_LATE_HOLD =
+        {"test -f hold_after_done || exit 254; ",
+         "v=$(tr -d ' \\n\\r' < hold_after_done); ",
          "case \"$v\" in ''|*[!0-9]*) v=64;; esac; ",
          "[ \"$v\" -le 63 ] && exit \"$v\"; ",
-         "echo 'hold_trim does not hold a code from 0 to 63' >&2; ",
+         "echo 'hold_after_done does not hold a code from 0 to 63' >&2; ",
          "kill -TERM $PPID; exit 255"};
 
-    logic       hold;
-    logic [5:0] hold_code;
+    logic       late_hold;
+    logic [5:0] late_code;
 
     initial begin
         integer status;
-        hold      = 1'b0;
-        hold_code = 6'd0;
-        status    = $system(READ_HOLD);
+        late_hold = 1'b0;
+        late_code = 6'd0;
+        status    = $system(READ_LATE_HOLD);
         if (status >= 0 && status <= 63) begin
-            hold      = 1'b1;
-            hold_code = status[5:0];
-            $display("gamutbias_ctrl_cosim: trim held at %0d", status);
+            late_hold = 1'b1;
+            late_code = status[5:0];
+            $display("gamutbias_ctrl_cosim: trim held at %0d after done", status);
         end
     end
 
@@ -107,28 +108,18 @@ module gamutbias_ctrl_cosim (
     assign probe_low  = probe && after_done >= 5'd8  && after_done < 5'd12;
     assign probe_high = probe && after_done >= 5'd12 && after_done < 5'd16;
 
-    assign trim = hold       ? hold_code :
+    logic late_held;
+    assign late_held = late_hold && after_done >= 5'd2;
+
+    assign trim = late_held  ? late_code :
                   probe_low  ? probe_code :
                   probe_high ? probe_code + 6'd1 :
                   sar_trim;
-
-    // A held code needs no search: the loop stays closed, and done rises
-    // eight cycles after en and ready, when the loop has long settled.
-    logic [3:0] after_ready;
-
-    always_ff @(posedge clk or negedge en) begin
-        if (!en)                                    after_ready <= 4'd0;
-        else if (ready && after_ready != 4'd15)     after_ready <= after_ready + 4'd1;
-    end
-
-    logic held_done;
-    assign held_done = after_ready >= 4'd8;
 
     // -------------------------------------------------------------------------
     // Output vector
     // -------------------------------------------------------------------------
 
-    assign outs = hold ? {1'b1, 1'b0, 1'b1, 1'b0, trim, steer, held_done}
-                       : {loop_en, cal, cc_en, cmp_clk, trim, steer, done};
+    assign outs = {loop_en, cal, cc_en, cmp_clk, trim, steer, done};
 
 endmodule

@@ -143,6 +143,42 @@ test ratio-reading-dead {a dead core has no reading} {
     dict get [ratio::reading [synthetic_ratio_run 800e-6 0.002 0.002] 1.8 27] code
 } -1
 
+# A record at 1 us whose code steps from 41 to 22 and vptat from found to held
+# 61 us after done, as with a code held after done.
+proc synthetic_held_run {done_at found held {last 1000}} {
+    set names {time v(done) v(vptat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
+    foreach name $names {
+        set column($name) {}
+    }
+    for {set step 0} {$step <= $last} {incr step} {
+        set t [expr {$step * 1e-6}]
+        set late [expr {$t >= $done_at + 61e-6}]
+        lappend column(time) $t
+        lappend column(v(done)) [expr {$t >= $done_at ? 1.8 : 0.0}]
+        lappend column(v(vptat)) [expr {$late ? $held : $found}]
+        foreach bit {5 4 3 2 1 0} found_level {1 0 1 0 0 1} held_level {0 1 0 1 1 0} {
+            lappend column(v(trim$bit)) [expr {1.8 * ($late ? $held_level : $found_level)}]
+        }
+    }
+    set table {}
+    foreach name $names {
+        dict set table $name $column($name)
+    }
+    return $table
+}
+
+test ratio-reading-found {the default delay reads the found code, before the held one} {
+    set reading [ratio::reading [synthetic_held_run 700e-6 0.1085 0.1095] 1.8 27]
+    list [near [dict get $reading vptat] 0.1085 1e-9] [dict get $reading code]
+} {1 41}
+test ratio-reading-held {a longer delay reads the held code and its vptat alone} {
+    set reading [ratio::reading [synthetic_held_run 700e-6 0.1085 0.1095] 1.8 27 153e-6]
+    list [near [dict get $reading vptat] 0.1095 1e-9] [dict get $reading code]
+} {1 22}
+test ratio-reading-held-short {a record that ends before the held reading has none} {
+    dict get [ratio::reading [synthetic_held_run 700e-6 0.1085 0.1095 850] 1.8 27 153e-6] code
+} -1
+
 # -----------------------------------------------------------------------------
 # Wake-up figures from a synthetic record
 # -----------------------------------------------------------------------------

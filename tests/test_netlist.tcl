@@ -65,4 +65,14 @@ test nodeset-garbled {a garbled line is an error, not skipped} {
     catch {macro::nodeset_from_state ".ic v(vptat) = \n.ic v(xa.pg) = 0.42\n"}
 } 1
 
+# power-up settle
+test ramp-supply {the static supply rises from 0 V and keeps its AC stimulus} {
+    set ramped [macro::supply_ramp "xa vdd 0 a\nvsupply vdd 0 dc {vdd} ac 1\nvtail t 0 0.5\n"]
+    list [regexp -line {^vsupply vdd 0 dc \{vdd\} ac 1 pwl\(0 0 1u 0 11u \{vdd\}\)$} $ramped] \
+        [regexp -line {^vtail t 0 0.5$} $ramped]
+} {1 1}
+test ramp-no-supply {a circuit without the static supply line is an error} {
+    catch {macro::supply_ramp "xa vdd 0 a\nvsupply vdd 0 {vdd}\n"}
+} 1
+
 cleanupTests

@@ -258,16 +258,19 @@ proc macro::static_circuit {header netlist enable} {
 # The operating point starts from the state that the closed loop reaches in
 # a transient from power-up. The static operating point of the extracted
 # core failed at some samples and fell back to a transient one with the core
-# half dead. Returns the .nodeset lines of the settled state and vptat at the
-# end of the transient; a dead core or a missing state is an error.
+# half dead. Returns the .nodeset lines of the settled state, vptat at the
+# end of the transient and the state file; a dead core or a missing state is
+# an error.
 #
 # start, when given, is the state file of a settled run of the same circuit
 # at another temperature: the transient then starts from that state (.ic)
 # instead of from power-up, and settles in a fraction of the time points.
 proc macro::settled_state {folder name circuit temp_c {start ""}} {
-    set settle "* ${name}_settle\n$circuit"
     if {$start ne ""} {
+        set settle "* ${name}_settle\n$circuit"
         append settle "[string map {.nodeset .ic} [nodeset_from_state [read_text $start]]]\n"
+    } else {
+        set settle "* ${name}_settle\n[supply_ramp $circuit]"
     }
     append settle ".control\ntran 0.5u 400u 0 5u\nlet vptat_end = v(vptat)\[length(v(vptat)) - 1\]\n"
     append settle "echo \"vptat_settled = \$&vptat_end\"\nwrnodev ${name}_state.txt\n.endc\n.end\n"
@@ -282,6 +285,18 @@ proc macro::settled_state {folder name circuit temp_c {start ""}} {
     }
     return [list [nodeset_from_state [read_text [file join $folder ${name}_state.txt]]] $settled \
         [file join $folder ${name}_state.txt]]
+}
+
+# The circuit with its supply rising from 0 V over 10 us, for a transient
+# from power-up. With the supply at its full value from the start, the
+# operating point at t = 0 failed gmin and source stepping and took
+# 12 s of CPU in a transient operating point, nine tenths of the settle.
+proc macro::supply_ramp {circuit} {
+    set ramp "vsupply vdd 0 dc {vdd} ac 1 pwl(0 0 1u 0 11u {vdd})"
+    if {[regsub -line {^vsupply vdd 0 dc \{vdd\} ac 1$} $circuit $ramp circuit] != 1} {
+        error "macro: the static circuit has no supply line to ramp"
+    }
+    return $circuit
 }
 
 # Both densities at 1 kHz in V/sqrt(Hz): input, the amplifier's referred to

@@ -6,17 +6,21 @@ namespace eval ratio {
     variable read_delay 30e-6
 }
 
-# vptat averaged over the 10 us before done + 30 us, with the trim code. The
-# loop has settled through the four FINAL cycles before done rises.
-# vptat is "" when done never rose or the record ends too early.
-proc ratio::reading {table vdd temp_c} {
+# vptat averaged over the 10 us before done + 30 us (or done + delay), with
+# the trim code at that time. The loop has settled through the four FINAL
+# cycles before done rises. vptat is "" when done never rose or the record
+# ends too early.
+proc ratio::reading {table vdd temp_c {delay ""}} {
     variable read_delay
+    if {$delay eq ""} {
+        set delay $read_delay
+    }
     set times [measure::column $table time]
     set t_done [measure::crossing $times [measure::column $table v(done)] [expr {$vdd / 2.0}] rise]
-    if {$t_done eq "" || $t_done + $read_delay > [lindex $times end]} {
+    if {$t_done eq "" || $t_done + $delay > [lindex $times end]} {
         return [dict create vptat "" code -1]
     }
-    set at [expr {$t_done + $read_delay}]
+    set at [expr {$t_done + $delay}]
     set vptat [measure::mean_between $times [measure::column $table v(vptat)] [expr {$at - 10e-6}] $at]
     if {![measure::core_alive $vptat $temp_c]} {
         return [dict create vptat "" code -1]

@@ -17,11 +17,12 @@ proc startup::trim_code {times table at} {
 }
 
 # Runs each case (name, .param overrides, stop time, reference time or "en")
-# of the whole macro and returns a dict of name -> case figures.
-proc startup::run_cases {folder prefix cases temp_c vdd} {
+# of the whole macro and returns a dict of name -> case figures. after_done,
+# when given, ends each run that long after done rises.
+proc startup::run_cases {folder prefix cases temp_c vdd {after_done ""}} {
     set runs {}
     foreach {name params stop reference} $cases {
-        set table [measure::read_table [macro::run $folder $prefix$name $params $stop]]
+        set table [measure::read_table [macro::run $folder $prefix$name $params $stop "" "" $after_done]]
         lappend runs $name [case_figures $table $temp_c $vdd $reference]
     }
     return $runs

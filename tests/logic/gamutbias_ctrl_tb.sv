@@ -11,12 +11,12 @@ module gamutbias_ctrl_tb;
     // cycles from the first clock edge after release, by the edge that starts them
     localparam int FIRST_SETTLE = 2;
     localparam int FIRST_TRY    = 5;
-    localparam int FIRST_DONE   = 23;
+    localparam int FIRST_DONE   = 24;
     localparam int RETEST_ADD   = 4;
 
     // rising edges from the first one with en and ready high to the one that
     // raises done, in a wake-up with the re-test
-    localparam int WAKE_EDGES   = 26;
+    localparam int WAKE_EDGES   = 27;
 
     logic        clk = 1'b0;
     logic        en = 1'b0;
@@ -209,10 +209,14 @@ module gamutbias_ctrl_tb;
                 SETTLE: if (cycle == FIRST_TRY) begin
                     step    = TRY;
                     code[k] = 1'b1;
+                    left    = 1;
                 end
                 TRY: begin
-                    step = TEST;
-                    left = k < 2 ? 2 : 1;
+                    left--;
+                    if (left == 0) begin
+                        step = TEST;
+                        left = k < 2 ? 2 : 1;
+                    end
                 end
                 TEST: begin
                     left--;
@@ -223,6 +227,7 @@ module gamutbias_ctrl_tb;
                         if (k >= 0) begin
                             step    = TRY;
                             code[k] = 1'b1;
+                            left    = k == 4 ? 2 : 1;
                         end else if (code[0] && code != 6'd63) begin
                             step   = RETRY;
                             found  = code;

@@ -48,7 +48,10 @@ array, the headroom comparator in ready's set path, vstr and vptat kept clear
 of the TEST lines, and the calibration comparator's latch capacitors). It
 shared the 8-core machine with a clean-clone CI run, so its CPU time (5,379 s
 over the nine corners, 57.5 minutes of wall time with two corners at once) is
-not a measure of the target's cost alone.
+not a measure of the target's cost alone. The crossings were not run again
+after the controller's TRY(4) gained its second cycle (datasheet, section 3),
+which adds one clock period (30.5 µs) to enable to done and changes no other
+state.
 
 ## 3. Results
 

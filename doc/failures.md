@@ -751,10 +751,15 @@ it was given. The first TEST had moved the code from 32 to 16 one closed
 cycle earlier, and the core had not settled from that step when the second
 TEST opened the loop: over that cycle the amplifier's input difference swung
 from −2.35 mV to +0.81 mV and was still +503 µV when TEST began, and vptat
-rang between 77.4 and 85.3 mV. Not yet mended: the offset after calibration (about
-210 µV here) stays within its 400 µV row, and the V_PTAT ratio bench, whose
-decisions see the simulated noise as well, found 20 at every temperature
-of that sample.
+rang between 77.4 and 85.3 mV. The kick came from the first TEST itself:
+at code 32, twelve steps above the null, ota_out had integrated from 0.352 V
+to 0.969 V by the end of the cycle, and closing the loop shared that charge
+into pg, which jumped 21 mV. Fix: the TRY after the first decision lasts two
+cycles (the controller's TRY(4)), which adds one clock period to enable to
+done. Run again from the same folder, the wake ended on code 20 with a
+residue of −0.012 step (0.46 µV) and done at 882.6 µs, and `signoff sim` of
+the wake at slow_cold with its six samples gave the other six runs the
+same codes and residues as before to five digits.
 
 ## 69. The held code's operating point could not come from the macro's deck
 
@@ -786,3 +791,20 @@ without mismatch this took 2 to 3 s of wall time a transient instead of 22
 to 30 s from power-up, with other runs beside it, and gave the same densities and operating points to
 six digits.
 
+
+## 71. The power-up settle spent its time in the operating point
+
+The V_PTAT ratio and supply-rejection testbenches settle the closed loop in
+a 400 µs transient from power-up before their operating points, and entry 70
+put the cost of that transient in the start-up. It lay in the operating
+point at t = 0: with the supply at its full value and en tied to it, dynamic
+gmin, true gmin and source stepping all failed, and the transient operating
+point that followed took 6079 iterations and 12 s of CPU before the 400 µs
+of time steps, which took 0.7 s (tt, 27 °C, no mismatch). Fix: the settle
+ramps the supply from 0 V over 10 µs, so its operating point is that of a
+circuit without supply. The −40 °C settle of the ratio testbench then took
+3.8 s instead of 12.4 s, and its .noise operating point and noise density
+were the same to six digits. Operating points that started from the state of
+the temperature before, with no settling transient, were tried as well; at
+−10 °C one converged 0.08 % low in vptat, so each temperature still settles
+a transient from the state before it.
