@@ -52,7 +52,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - nfet_01v8 input pair, two devices of W/L 20/20 in series a side, with lifted pnp bases; a trim step of about 38 to 51 uV; three cycles for the last two decisions.
      - offset_before_cal and offset_after_cal with mismatch at every corner, trim code printed.
-     - wake, nominal and 6 samples a corner: offset before calibration 4.0 to 880 uV, after 0.009 to 153.7 uV against 400 uV; codes 8 to 36; trim step 37.7 uV (slow_cold) to 50.9 uV (fast_hot) in the nominal runs.
+     - wake, nominal and 6 samples a corner: offset before calibration 4.0 to 880 uV, after 0.009 to 55.6 uV against 400 uV; codes 8 to 36; trim step 37.7 uV (slow_cold) to 50.9 uV (fast_hot) in the nominal runs.
    * - R4
      - A code held from 27 C leaves a residue at other temperatures, because the trim step scales with T and the offset does not.
      - serious
@@ -94,7 +94,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - ptat_ratio reads vptat 30 us after done and stops at 1 ms, and its held-code runs skip the search and stop at 0.5 ms. CI's time and CPU are recorded in the README.
      - The CI run's time.
-     - The clean-clone CI run recorded in the README took 31.4 minutes on 8 cores and 176 CPU-minutes alone on the machine, against a budget of 150 CPU-minutes and the 30-minute aim (listed as open); earlier runs of the 3x3 core took 69.8 to 84.1 minutes and 404 to 469 CPU-minutes.
+     - The clean-clone CI run recorded in the README took 17.2 minutes on 8 cores and 89 CPU-minutes alone on the machine, on a day when unchanged benches ran in 0.55 to 0.6 of their time in the run before (31.4 minutes, 176 CPU-minutes); at that speed about 155 CPU-minutes against the budget of 150 (listed as open). Earlier runs of the 3x3 core took 69.8 to 84.1 minutes and 404 to 469 CPU-minutes.
    * - R11
      - V_REF's nominal and V_CT depend on open choices (DTMOST length, R_P).
      - moderate
@@ -118,7 +118,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - error_pct is the worse of the recalibrated case and the 27 C code held at -40 and 85 C, so the locked row judges both, and the trim DAC's root is flat in temperature (L3).
      - ptat_ratio at every corner with 6 samples.
-     - Met: error_pct 0.066 to 0.254 % over 18 samples, worst at slow_cold sample 5 with the 27 C code held (recalibrated at most 0.235 %, tt sample 5), above the 0.24 % aim that would leave a fifth of margin. The mismatch term is the kit's XTI mismatch of the pnps (Design failures, entry 52), halved by the 4:32 array (D1). The 3x3 core read up to 0.357 %.
+     - Met: error_pct 0.070 to 0.254 % over 18 samples, worst at slow_cold sample 5 with the 27 C code held (recalibrated at most 0.235 %, tt sample 5), above the 0.24 % aim that would leave a fifth of margin. The mismatch term is the kit's XTI mismatch of the pnps (Design failures, entry 52), halved by the 4:32 array (D1). The 3x3 core read up to 0.357 %.
    * - S3
      - Calibration decision noise is missing from the budget.
      - moderate
@@ -130,7 +130,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - Two causes were found: the M-2M carry (C1), and the search itself, which keeps the highest code that tests low and so leaves the residue between zero and one step. Half a step is steered from o1 to d1 during TEST, so the search ends on the nearest code. On the drawn core, the charge of the TEST switches and of switching lines coupled into d1 first put the codes 3 to 15 steps low (Design failures, entries 43 and 45); minimum switches and spacing in the drawing removed it. The wake bench prints the residue and the closed-loop 31 to 32 step of every run.
      - wake at every corner with 6 samples (residue_uv, residue_lsb, step_31_32_uv).
-     - Residue -26.6 to +153.7 uV over 21 runs, -0.48 to +3.96 of the local step; the +3.96 (slow_cold sample 5) is a wrong decision on a core not yet settled from the previous trial code (Design failures, entry 68), not yet mended. First cut +7 to +82 uV, up to 1.75 steps.
+     - Residue -26.6 to +55.6 uV over 21 runs, -0.48 to +1.44 of the local step, mean +0.12; the 3.96 steps of slow_cold sample 5 (a wrong decision on a core not yet settled from the first TEST's kick, Design failures, entry 68) are mended by the second cycle of TRY(4). First cut +7 to +82 uV, up to 1.75 steps.
    * - L2
      - Decision noise of 19.7 uV rms a one-cycle decision (0.43 LSB) eats the V_PTAT margin.
      - serious
@@ -178,7 +178,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - The re-test costs four cycles. The comparator is strobed once, in the last cycle of each test.
      - wake at every corner.
-     - Enable to done 821.6 us (tt, fast_hot) and 852.1 us (slow_cold) against 1000 us.
+     - Enable to done 852.1 us (tt, fast_hot) and 882.6 us (slow_cold) against 1000 us.
    * - C4
      - Both ways of counting the noise were wrong.
      - serious
@@ -202,7 +202,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - The pair is 4:32, four 3x3 blocks in a row with a unit of A at each centre, inside a ring of 34 dummy units, with the base resistors retuned to 1.07 R1/ln 8 for the quarter current density (V_PTAT ratio record, second attempt).
      - ptat_ratio at every corner with 6 samples.
-     - Met in the CI run of this tree: 0.066 to 0.254 % over the 18 samples (six draws), worst at slow_cold sample 5 with the code held (see S2). The first CI run of the 4:32 drawing read 0.359 % at slow_cold sample 6 and the second 0.471 % at fast_hot sample 4, both from wrong decisions of the search (Design failures, entries 64 and 67), mended before this run.
+     - Met in the CI run of this tree: 0.070 to 0.254 % over the 18 samples (six draws), worst at slow_cold sample 5 with the code held (see S2). The first CI run of the 4:32 drawing read 0.359 % at slow_cold sample 6 and the second 0.471 % at fast_hot sample 4, both from wrong decisions of the search (Design failures, entries 64 and 67), mended before this run.
    * - D2
      - The 4:32 array's start-up overshoots: vptat rang to 2.4 times its final value after the kick and reached 1 % of final at 150.6 us at slow_cold on the extraction.
      - serious
@@ -218,9 +218,9 @@ Figures of the last sign-off run. Results of earlier netlists say so.
    * - D4
      - TEST entry dips vptat by about 5 % for 0.2 us at ff, 1.7 V, -40 C, and the residues at cold corners lean negative (-0.77 to -0.81 of the 31 to 32 step).
      - moderate
-     - The coupling was found in the extraction (Design failures, entry 64): a cc_en track beside vstr (12.3 fF) pulled the core-current sense node 81 mV down on entering TEST, and vstr took vptat down through 13.4 fF (5.2 % in 2.4 ns at tt sample 1, design run of the ratio deck). vstr and vptat are now quiet nets, kept 10 um from every switching line; on the same deck vptat then dipped by 1.6 mV through nb, which the input switches move, and recovered within 200 ns, and ota_out was 0.3 mV off 1 us into TEST (5.4 mV before).
+     - The coupling was found in the extraction (Design failures, entry 64): a cc_en track beside vstr (12.3 fF) pulled the core-current sense node 81 mV down on entering TEST, and vstr took vptat down through 13.4 fF (5.2 % in 2.4 ns at tt sample 1, design run of the ratio deck). vstr and vptat are now quiet nets, kept 10 um from every switching line; on the same deck vptat then dipped by 1.6 mV through nb, which the input switches move, and recovered within 200 ns, and ota_out was 0.3 mV off 1 us into TEST (5.4 mV before). The one wake that still ended far from its boundary (slow_cold sample 5, 3.96 steps) had decided its second bit on a core still ringing from the first TEST's kick (entry 68); the TRY after the first decision now lasts two cycles.
      - wake at every corner with 6 samples (residues); the crossed corners.
-     - Residues over the 21 wake runs of the sign-off run: -0.48 to +3.96 of the local step, mean +0.31; without slow_cold sample 5 (a wrong decision on an unsettled core, entry 68, not yet mended) the other 20 lie within -0.48 to +1.44, mean +0.13. The aim of a mean within 0.2 of a step over all 21 is not met.
+     - Residues over the 21 wake runs of the clean CI run at commit ad86eee: -0.48 to +1.44 of the local step, mean +0.12, within the aim of 0.2; slow_cold sample 5 now ends on code 20, -0.012 step from its boundary (3.96 steps before), and the other 20 runs kept their codes and residues. Enable to done grew by one clock period, to 852.1 to 882.6 us.
    * - D5
      - The slow supply ramp starts the calibration on a starved amplifier: slow_ramp at slow_cold ends on code 0 against 31, because ready rises at 1.41 V.
      - serious
@@ -230,9 +230,9 @@ Figures of the last sign-off run. Results of earlier netlists say so.
    * - D6
      - CI's cost sits in two benches: ptat_ratio took about 133 of 200 CPU-minutes, and the 20 ms ramp of slow_ramp ran 13.4 minutes alone as the run's last job.
      - moderate
-     - The runs of ptat_ratio and slow_ramp read only vptat, the code and the supply, so the ADC's sampling switches are held closed in them (V_REF keeps its sampling capacitors), which removes two of the three edges of each half clock period; ptat_ratio's runs end 31 us after done, its held-code readings are short transients of the same deck (an operating point of that deck left the co-simulated controller's outputs at 0 V, Design failures, entry 69), and its settling transients for .noise start from the state settled at the previous temperature. slow_ramp still runs to its end, so that a restart after done would show. No device left the drawing.
-     - Each bench before and after at tt (ptat_ratio) and slow_cold (slow_ramp) on one netlist, with `signoff sim` and /usr/bin/time on the same machine; ptat_ratio once more with reltol, abstol, vntol and chgtol halved; the clean-clone CI run recorded in the README.
-     - Clean-clone CI run of this tree alone on the machine: 31.4 minutes and 176 CPU-minutes (64.1 minutes and 298 CPU-minutes for the same circuits with the earlier testbenches, beside `make crossed`); ptat_ratio's runs spanned 88 run-minutes (254 before) and the 20 ms ramp took 6.3 minutes (13.3). Bench by bench on one netlist: ptat_ratio 325 against 581 CPU-s (0.56, so the aim of half is not met), slow_ramp 420 against 958 (0.44). Figures: error_pct 0.10812 against 0.10813 % with every code the same and vptat within 0.6 ppm (held readings against the 0.5 ms runs: 0.46 and 0.64 ppm, against the 0.01 % asked); with tolerances halved the old bench moved vptat by up to 0.3 ppm and turned one decision; slow_ramp codes 31 and 30 both times, ready at 1.5982 and 1.5981 V. The 30-minute aim and the 150 CPU-minute budget stay open.
+     - The runs of ptat_ratio and slow_ramp read only vptat, the code and the supply, so the ADC's sampling switches are held closed in them (V_REF keeps its sampling capacitors), which removes two of the three edges of each half clock period. ptat_ratio's recalibrations end 31 us after done, except those at -40 and 85 C, which then hold the 27 C code and read it three periods later, in place of two held-code runs of their own (an operating point of the macro's deck left the co-simulated controller's outputs at 0 V, Design failures, entry 69); its settling transients for .noise start from the state settled at the previous temperature, and the first ramps the supply, because an operating point at the full supply had spent 12 s of CPU (entry 71). The start-up cases end one period after done. slow_ramp still runs to its end, so that a restart after done would show. No device left the drawing.
+     - Each bench before and after on one netlist and controller with `signoff sim` and /usr/bin/time on the same machine: ptat_ratio at tt as two pairs of the old and new bench side by side, slow_ramp at slow_cold, startup at tt; ptat_ratio once more with reltol, abstol, vntol and chgtol halved; the clean-clone CI runs recorded in the README.
+     - Clean-clone CI run at commit ad86eee alone on the machine: 17.2 minutes and 89 CPU-minutes, on a day when unchanged benches ran in 0.55 to 0.6 of their former time, which puts it near 30 minutes and 155 CPU-minutes at the speed of the run before (31.4 minutes, 176 CPU-minutes). Bench by bench: ptat_ratio 149.0 against 293.7 and 164.8 against 324.5 CPU-s (0.51, against the aim of half), slow_ramp 420 against 958 (0.44), startup 148.6 against 198.0 (0.75). Figures: recalibrated error_pct and every code the same; held vptat within 0.5 ppm at tt and up to 21 ppm where the found code differs from the held one (0.01 % asked), which moved the worst V_PTAT ratio from 0.25376 to 0.25439 %. The 150 CPU-minute budget stays open.
    * - M1
      - 2:16 is no fallback, and 4:32 needs its budget line: sigma of the ratio error from the pnp pair at -40 C is 0.139 % (1:8), 0.098 % (2:16) and 0.070 % (4:32), and 2:16 leaves 0.29 % by a root sum of squares.
      - serious
@@ -244,13 +244,13 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - The SYNC state is gone, so done rises 26 periods after the first clock edge that sees en and ready (22 for codes 0 and 63); the logic bench checks that count in 64 wake-ups. Without it the loop had settled at the first TEST within 0.021 of a step (wake at slow_cold, no mismatch, extracted core, design run: the amplifier's input difference 0.8 uV from its settled value at the same code after done, against a 37.6 uV step).
      - wake at every corner with 6 samples (ready_us, core_ready_us); logic_bench; the crossed corners.
-     - Enable to done 821.6 to 852.1 us over the 21 wake-ups and at every crossing, against the 950 us target; ready 13.1 to 50.9 us after en; logic_bench 12433 checks, no failure.
+     - Enable to done 852.1 to 882.6 us over the 21 wake-ups against the 950 us target, and 821.6 to 852.1 us at the crossed corners, which ran before TRY(4) gained its second cycle; ready 13.1 to 50.9 us after en; logic_bench 12838 checks, no failure.
    * - M3
      - The model can fit and compare a false operating point: a DC sweep over temperature at tt on the extracted core, started near the closed loop at -40 C, left the loop from -20 C on (vptat 51 to 62 mV against about 100 mV, inputs up to 18 mV apart).
      - serious
      - The model testbench solves no operating point from scratch. Each of its 12 temperatures is one transient from en rising that settles the loop at code 3 and then holds every code in turn; a reading is refused when the amplifier's inputs are more than 0.1 mV apart, the kick is on, vptat is more than 0.5 % off the settled value, or V_REF is still moving. A seeded operating point did converge to a false point once (fast_hot, -40 C, code 15, design failure 58), which led to this method. The unit tests plant the review's false point in a run's table and show that it is refused.
      - model at every corner; unit tests (test_model.tcl, doubts-false and doubts-false-planted).
-     - model in the CI run of this tree: no reading refused at any corner, and the model agreed with the transistors within 0.018 % (tt), 0.024 % (slow_cold) and 0.021 % (fast_hot); the model fault (code 3 wired to the N ladder) read 6.6 to 7.6 % and failed the row. The unit tests pass.
+     - model in the CI run of this tree: no reading refused at any corner, and the model agreed with the transistors within 0.028 % (tt), 0.039 % (slow_cold) and 0.031 % (fast_hot); the model fault (code 3 wired to the N ladder) read 6.6 to 7.7 % and failed the row. The unit tests pass.
    * - M4
      - The lambda fit's grid and the code table's low end: a 5 C grid from -40 C has no 27 C point, and the two lowest P codes are 0.0175 %/C apart, so a 0.259 %/C shunt reads 0.71 % at -40 C.
      - moderate
@@ -260,6 +260,6 @@ Figures of the last sign-off run. Results of earlier netlists say so.
    * - M5
      - 150 CPU-minutes cannot hold with the model and a larger array: CI took 200 to 429 CPU-minutes by machine.
      - moderate
-     - The model's transistor side is 12 transients of 570 us, about 4.7 CPU-minutes a corner. ptat_ratio and slow_ramp were cut as in D6.
+     - The model's transistor side is 12 transients of 570 us, about 4.7 CPU-minutes a corner. ptat_ratio, slow_ramp and startup were cut as in D6.
      - The clean-clone CI run recorded in the README.
-     - CI run of this tree: 31.4 minutes and 176 CPU-minutes alone on 8 cores, against 150 CPU-minutes; the model's runs at the three corners spanned 10 run-minutes and the planted faults took 6.5 minutes. The budget stays open.
+     - Clean-clone CI run at commit ad86eee: 17.2 minutes and 89 CPU-minutes alone on 8 cores, against 150 CPU-minutes, on a faster day than the run before (D6; about 155 CPU-minutes at its speed); the model's runs at the three corners spanned 5.5 run-minutes and the planted faults took 3.8 minutes. The budget stays open.

@@ -213,17 +213,17 @@ figures.
 | V_REF error against 112 mV (1 + 0.003 (T − 27)) | every corner and sample | | | 1.26 | % |
 | Shunt ratio error, 0.30 %/°C shunt, best code (model) | −40 to 85 °C, one 27 °C gain trim, every corner | | | 0.111 | % |
 | V_REF of the model against the transistors | 16 codes, 12 temperatures from −40 to 85 °C, every corner | | | 0.039 | % |
-| Controller power at 32.768 kHz, after done (wake-up average) | tt Liberty, routed netlist, flow's power report | | 103.7 (134.0) | | nW |
+| Controller power at 32.768 kHz, after done (wake-up average) | tt Liberty, routed netlist, flow's power report | | 115.4 (143.9) | | nW |
 | V_PTAT ratio error against T/300.15 K, −40 to 85 °C | worse of recalibrated and 27 °C code held, decision noise counted, 6 samples a corner | | | 0.254 | % |
 | V_PTAT ratio error, recalibrated at each temperature | 6 samples a corner | | | 0.235 | % |
 | V_PTAT ratio error, code held from 27 °C | at −40 and 85 °C, 6 samples a corner | | | 0.254 | % |
 | Loop offset before calibration | 6 samples a corner | | | 880 | µV |
-| Loop offset after calibration | 6 samples a corner | | | 153.7 | µV |
-| Offset left by the calibration, in the local trim step | 6 samples a corner | −0.48 | | 3.96 | steps |
+| Loop offset after calibration | 6 samples a corner | | | 55.6 | µV |
+| Offset left by the calibration, in the local trim step | 6 samples a corner | −0.48 | | 1.44 | steps |
 | Closed-loop trim step from code 31 to 32 | 6 samples a corner | 30.6 | | 65.2 | µV |
 | Trim step, input-referred | nominal, tt (slow_cold, fast_hot) | | 43.2 (37.7, 50.9) | | µV |
 | Amplifier input noise density at 1 kHz, estimate from .noise | −40 to 85 °C, every corner and sample | 90.0 | | 130.2 | nV/√Hz |
-| Enable to done, V_REF within 0.1 % | every corner and sample | 821.6 | | 852.1 | µs |
+| Enable to done, V_REF within 0.1 % | every corner and sample | 852.1 | | 882.6 | µs |
 | Core start-up to 1 % | en step, 10 µs and 1 ms ramps | | | 86.4 | µs |
 | ibias_ccia | 27 °C, tt | | 401.9 | | nA |
 | ibias_int | 27 °C, tt | | 201.0 | | nA |
@@ -233,7 +233,7 @@ figures.
 | Supply rejection of V_REF | 10 kHz, every corner | 22.9 | | | dB |
 | Loop phase margin | every corner | 64.4 | | | deg |
 | Loop crossover | every corner | 11.1 | | 12.9 | kHz |
-| Trim code under a 20 ms supply ramp, against the en step | slow_cold | | | 0 | LSB |
+| Trim code under a 20 ms supply ramp, against the en step | slow_cold | | | 1 | LSB |
 
 The offsets are the closed-loop difference between the amplifier's inputs.
 Before calibration the trim is at mid-scale; after calibration it holds the
@@ -243,10 +243,11 @@ codes 31 and 32, which the wake testbench forces for four cycles each after
 done. The step from 31 to 32 is the DAC's major carry, positive in every run.
 Every binding row is met. The V_PTAT ratio reads 0.254 % worst (slow_cold
 sample 5, with the 27 °C code held), under the row's 0.3 % but above the
-0.24 % that leaves a fifth of margin. The largest offset after calibration,
-153.7 µV (3.96 steps) at slow_cold sample 5, is a wrong decision of the
-search on an unsettled core (Design failures, entry 68); the row's limit is
-400 µV. The supply rejection at 10 kHz misses its 30 dB stretch goal. The
+0.24 % that leaves a fifth of margin. The largest offset after calibration
+is 55.6 µV (1.44 steps, slow_cold sample 1) against the row's 400 µV, and
+the 21 wake-ups leave a mean of +0.12 step. Under the 20 ms supply ramp the
+code found is 30 against 31 for the en step at slow_cold, one code apart,
+which the row allows. The supply rejection at 10 kHz misses its 30 dB stretch goal. The
 noise density is an estimate from .noise of the closed loop, because ngspice
 has no periodic noise analysis (section 6).
 
@@ -257,7 +258,7 @@ sized in the netlist. The budget below gives the design currents of the
 branches. The analog total was measured in the wake testbench after done,
 and the controller's share comes from the flow's power report with the
 activity of a gate-level simulation of the routed controller after done
-(flow testbench, idle_power_nw, 103.7 nW at 1.8 V).
+(flow testbench, idle_power_nw, 115.4 nW at 1.8 V).
 
 | Branch | Budget (nA) |
 |---|---|
@@ -270,8 +271,8 @@ activity of a gate-level simulation of the routed controller after done
 | trim DAC, the ready comparators and start-up after start | 70 |
 | sum of the analog budget | 1870 |
 | analog, measured (wake at tt, idd_ua) | 1667 |
-| controller, from the flow's power report | 58 |
-| measured total, against 2000 | 1725 |
+| controller, from the flow's power report | 64 |
+| measured total, against 2000 | 1731 |
 
 The measured analog current is 203 nA below the sum of the budget. The
 branches were not measured one by one.
@@ -289,7 +290,12 @@ V_PTAT ratio row is judged on the worse of two cases: the macro recalibrated
 at each of −40, −10, 27, 55 and 85 °C, and the 27 °C code held at −40 and
 85 °C. Over the six mismatch samples of each corner the recalibrated case
 reached 0.235 % and the held case 0.254 % (`ptat_ratio`, error_pct,
-error_recal_pct and error_held_pct). Toggling en recalibrates, but it
+error_recal_pct and error_held_pct). The held case is read in the
+recalibrations at −40 and 85 °C themselves, which force the 27 °C code from
+the second clock edge after done and read vptat three periods later. Where
+the code found there differs from the 27 °C one, the loop is then still
+settling from the step, by up to 21 ppm of vptat in the slow_cold samples
+against runs that held the code from power-up. Toggling en recalibrates, but it
 removes V_REF and both bias currents for about 0.9 ms, so a converting ADC
 must pause.
 
@@ -501,7 +507,7 @@ The summary below is that of the record Gamutbias at crossed corners.
 | Bias current change, 0.3 to 1.3 V | 0.138 % (ff, 1.9 V, passives high, −40 °C) | at most 1 % |
 | Supply rejection at 1 kHz | 49.2 dB (ff, 1.9 V, passives high, 85 °C) | at least 40 dB |
 | Function error | 1.12 % (ff, −40 °C: 1.7 V, and 1.9 V with passives high) | at most 5 % |
-| Enable to done | 852.1 µs | at most 1000 µs |
+| Enable to done, before the second TRY(4) cycle | 852.1 µs | at most 1000 µs |
 | Offset after calibration, nominal | 22.2 µV (ss, passives low, −40 °C) | at most 400 µV |
 | Supply current (binds at tt with typical passives alone) | 2.24 µA (ss, passives low, 85 °C) | 2 µA |
 
@@ -521,8 +527,7 @@ and stand in `signoff/pending`.
 | Item | State |
 |---|---|
 | Supply rejection at 10 kHz | 22.9 dB (slow_cold) against the 30 dB stretch goal |
-| CI time | 31.4 minutes on 8 cores and 176 CPU-minutes in a clean-clone run of this tree alone on the machine, against the 30-minute aim and a budget of 150 CPU-minutes |
-| Settling between trial codes | one wake-up in 21 (slow_cold sample 5) ended 3.96 steps from its boundary (Design failures, entry 68) |
+| CI time | 17.2 minutes on 8 cores and 89 CPU-minutes in a clean-clone run of this tree alone on the machine, on a day when unchanged testbenches ran in 0.55 to 0.6 of their former time, so about 155 CPU-minutes at the speed of the run before, against a budget of 150 CPU-minutes |
 | Start-up overshoot | vptat rises to about twice its final value during the kick's release at slow_cold (design runs), against the review's aim of 1.2 times |
 | V_PTAT ratio margin | 0.254 % against the 0.24 % aim that leaves a fifth of the row's margin |
 
@@ -533,16 +538,15 @@ stage's headroom comparator in the set path of ready (slow-ramp record,
 attempt 4), the kick resized for the array (Design failures, entry 62), the
 comparators' bias raised fourfold (63), gate capacitors on the ready latch
 (61) and on the calibration comparator's latches (67), and vstr and vptat
-kept clear of the TEST lines in the drawing (64). One wake-up in 21 (slow_cold
-sample 5) still ended four steps from its boundary, because the core had not
-settled from the previous trial code when the next TEST began (68); that
-mend is not yet made.
+kept clear of the TEST lines in the drawing (64), and a second closed cycle
+after the first decision, so that the core settles from the first test's
+kick before the next test (68).
 
 The drawn core passes its own configuration (DRC, LVS, extraction and the
 core's loop at three corners), and its planted layout fault, a base resistor
 joined to the wrong base net, fails LVS. The model's planted fault, the
 steering switch of code 3 wired to the N ladder, fails the model agreement
-row (6.6 to 7.6 % against 0.2 % at the three corners). The controller passes its self-checking testbench (12433
+row (6.6 to 7.7 % against 0.2 % at the three corners). The controller passes its self-checking testbench (12838
 checks, with a wrong first decision and the mode changes of section 3.1
 among them), the reset test in Icarus and the stock OpenROAD flow on
 sky130hd with no violation and positive setup and hold slack at the slow and

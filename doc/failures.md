@@ -759,7 +759,9 @@ cycles (the controller's TRY(4)), which adds one clock period to enable to
 done. Run again from the same folder, the wake ended on code 20 with a
 residue of −0.012 step (0.46 µV) and done at 882.6 µs, and `signoff sim` of
 the wake at slow_cold with its six samples gave the other six runs the
-same codes and residues as before to five digits.
+same codes and residues as before to five digits. In the clean CI run at
+commit ad86eee the residues of the 21 wake-ups lay within −0.48 and +1.44
+steps, with a mean of +0.12.
 
 ## 69. The held code's operating point could not come from the macro's deck
 
@@ -808,3 +810,23 @@ were the same to six digits. Operating points that started from the state of
 the temperature before, with no settling transient, were tried as well; at
 −10 °C one converged 0.08 % low in vptat, so each temperature still settles
 a transient from the state before it.
+
+## 72. The calibration comparator flipped during its hold
+
+`make spread` on the tree with the second TRY(4) cycle found one draw in 30
+(tt sample 21) whose recalibration at −40 °C ended on code 47 where the
+other temperatures found 34, an error of 1.46 % against the 0.3 % row. Run
+again from its run folder with the comparator's nodes saved, the TEST of
+bit 4 at code 48, fourteen steps above the null, was decided the right way:
+ota_out stood 357 mV above pg at the strobe and cmp rose within 30 ns. The
+amplifier kept integrating, and 2 µs later, with ota_out near 0.9 V, the
+latch flipped to the other state between two time points 0.6 µs apart; the
+output latch followed, and the clock edge that ends TEST read the wrong
+sign. With the step capped at 1 µs, or with reltol at 1e-4, the latch held,
+so the flip was the solver's, but it came from a latch that stayed fed
+through its input pair for the whole 15 µs hold while one input ran on
+towards 1.4 V. Fix: the comparator's tail is fed through two pfets whose
+gates are the latch outputs, so the tail is cut once either output rises,
+and the decided latch holds with its inputs out of the loop. Run again from
+the same folder with the new cal_hold, the latch decided within 27 ns, cmp
+held through the TEST, and the search went on to code 40.

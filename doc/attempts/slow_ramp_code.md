@@ -81,3 +81,10 @@ Results, extracted core:
   code 30 under the 20 ms ramp against 30 for the en step, 0 LSB. The row is
   met.
 
+- Clean CI run of commit ad86eee, whose controller gives TRY(4) a second
+  cycle: code 30 under the 20 ms ramp against 31 for the en step, 1 LSB, met.
+  ready rose at 1.5975 V of the ramp, as before. The en-step case of this
+  testbench holds the ADC's sampler closed; the wake testbench's en step at
+  slow_cold, with the sampler switching, found 30 with a residue of +0.46
+  step, so the nominal part's null lies near the middle of codes 30 and 31
+  and either is a correct result of the search.
