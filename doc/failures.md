@@ -825,8 +825,16 @@ output latch followed, and the clock edge that ends TEST read the wrong
 sign. With the step capped at 1 µs, or with reltol at 1e-4, the latch held,
 so the flip was the solver's, but it came from a latch that stayed fed
 through its input pair for the whole 15 µs hold while one input ran on
-towards 1.4 V. Fix: the comparator's tail is fed through two pfets whose
-gates are the latch outputs, so the tail is cut once either output rises,
-and the decided latch holds with its inputs out of the loop. Run again from
-the same folder with the new cal_hold, the latch decided within 27 ns, cmp
-held through the TEST, and the search went on to code 40.
+towards 1.4 V. A first fix fed the tail through two pfets whose gates were
+the latch outputs, so that it was cut once either output rose. It held the
+decision, but it starved the latch while both outputs rose together in a
+small decision: in the clean CI run of that tree (commit add15d7) tt sample 2
+decided a test with ota_out 25 mV below pg the wrong way after 95 ns and
+ended on code 28 instead of 29 (residue +0.86 step, 39.5 µV); latch node
+capacitors of 100 fF instead of 35 fF, tried on the same deck, made the same
+wrong decision. Fix: the tail's feed pfet has its gate on cmp_clk through
+2 MΩ and 250 fF, so the latch has its full tail for the first few hundred
+nanoseconds after the strobe and none from about 0.6 µs on. On the same
+decks the small decision went the right way (94 ns) and tt sample 2 went on
+as before, and at tt sample 21, −40 °C, cmp held through the TEST of bit 4
+and the recalibration ended on code 34, the code of the other temperatures.
