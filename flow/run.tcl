@@ -107,8 +107,8 @@ set power $work/power
 set models $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 set typical $lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set target 37
-# two synchroniser cycles and 26 with the re-test, counted from ready
-set wake_cycles 28
+# two synchroniser cycles and 27 with the re-test, counted from ready
+set wake_cycles 29
 
 foreach file [list $models/primitives.v $models/sky130_fd_sc_hd.v $results/6_final.v $typical] {
     if {![file readable $file]} { fail "missing $file" }

@@ -111,12 +111,12 @@ module gamutbias_ctrl (
                             state                  <= TRY;
                             bit_index              <= bit_index - 3'd1;
                             code[bit_index - 3'd1] <= 1'b1;
-                            // The first TEST can end with ota_out some
+                            // The first two TESTs can end with ota_out some
                             // 600 mV from pg, so the loop closes with a kick
-                            // on a code 16 steps away. Its TRY gets a second
-                            // cycle, because one left the core ringing into
-                            // the next TEST at slow_cold.
-                            count                  <= bit_index == 3'd5 ? 2'd1 : 2'd0;
+                            // on a code 16 or 8 steps away. Their TRYs get a
+                            // second cycle, because one left the core ringing
+                            // into the next TEST at slow_cold.
+                            count                  <= bit_index >= 3'd4 ? 2'd1 : 2'd0;
                         end else begin
                             // A boundary of the found code was decided by the
                             // short TEST of a higher bit. It is tried again

@@ -11,12 +11,12 @@ module gamutbias_ctrl_tb;
     // cycles from the first clock edge after release, by the edge that starts them
     localparam int FIRST_SETTLE = 2;
     localparam int FIRST_TRY    = 5;
-    localparam int FIRST_DONE   = 24;
+    localparam int FIRST_DONE   = 25;
     localparam int RETEST_ADD   = 4;
 
     // rising edges from the first one with en and ready high to the one that
     // raises done, in a wake-up with the re-test
-    localparam int WAKE_EDGES   = 27;
+    localparam int WAKE_EDGES   = 28;
 
     logic        clk = 1'b0;
     logic        en = 1'b0;
@@ -227,7 +227,7 @@ module gamutbias_ctrl_tb;
                         if (k >= 0) begin
                             step    = TRY;
                             code[k] = 1'b1;
-                            left    = k == 4 ? 2 : 1;
+                            left    = k >= 3 ? 2 : 1;
                         end else if (code[0] && code != 6'd63) begin
                             step   = RETRY;
                             found  = code;

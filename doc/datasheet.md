@@ -54,7 +54,7 @@ states follow, one clock cycle each unless counted.
 | State | Cycles | Loop | Amplifier inputs | Miller capacitor | Action |
 |---|---|---|---|---|---|
 | SETTLE | 3 | closed | A, B | in | trim = 100000, loop settles |
-| TRY(k) | 1, 2 for k = 4 | closed | A, B | in | bit k of the trial code set |
+| TRY(k) | 1, 2 for k = 4 and 3 | closed | A, B | in | bit k of the trial code set |
 | TEST(k) | 1, 2 for k = 1, 0 | open, gate held | both at A | out | bit k kept when ota_out is below pg at the strobe |
 | RETRY | 1 | closed | A, B | in | the found code's other boundary set: code + 1 for an odd code, the code itself for an even one |
 | RETEST | 3 | open, gate held | both at A | out | one code moved where the long test disagrees |
@@ -68,15 +68,16 @@ rather than the highest code below it. The re-test covers the boundary of
 the found code that a one-cycle test of a higher bit decided (31 to 32 is
 decided by bit 5). Codes 0 and 63 skip it.
 
-The first test runs far from the null for most parts, so ota_out can end
-it some 600 mV from pg, and closing the loop then kicks the core while the
-code moves by 16 steps. TRY(4) therefore lasts two cycles, because with one
-the core was still ringing when the next test began at slow_cold and that
-test decided the wrong way (Design failures, entry 68).
+The first two tests run far from the null for most parts, so ota_out can
+end them some 600 mV from pg, and closing the loop then kicks the core while
+the code moves by 16 or 8 steps. TRY(4) and TRY(3) therefore last two
+cycles, because with one the core was still ringing when the next test began
+at slow_cold and that test decided the wrong way (Design failures, entries
+68 and 73).
 
-done rises 27 clock periods after the first rising edge that sees en and
-ready both high (23 for codes 0 and 63, which skip the re-test), so enable
-to done is the time to ready, the wait for that edge and about 0.82 ms at
+done rises 28 clock periods after the first rising edge that sees en and
+ready both high (24 for codes 0 and 63, which skip the re-test), so enable
+to done is the time to ready, the wait for that edge and about 0.85 ms at
 32.768 kHz. The figure
 below shows a wake-up at tt from the wake testbench (extracted core, no
 mismatch): the loop opens for each test, the trial codes move vptat, and

@@ -756,7 +756,7 @@ at code 32, twelve steps above the null, ota_out had integrated from 0.352 V
 to 0.969 V by the end of the cycle, and closing the loop shared that charge
 into pg, which jumped 21 mV. Fix: the TRY after the first decision lasts two
 cycles (the controller's TRY(4)), which adds one clock period to enable to
-done. Run again from the same folder, the wake ended on code 20 with a
+done (entry 73 gives TRY(3) the same). Run again from the same folder, the wake ended on code 20 with a
 residue of −0.012 step (0.46 µV) and done at 882.6 µs, and `signoff sim` of
 the wake at slow_cold with its six samples gave the other six runs the
 same codes and residues as before to five digits. In the clean CI run at
@@ -838,3 +838,21 @@ nanoseconds after the strobe and none from about 0.6 µs on. On the same
 decks the small decision went the right way (94 ns) and tt sample 2 went on
 as before, and at tt sample 21, −40 °C, cmp held through the TEST of bit 4
 and the recalibration ended on code 34, the code of the other temperatures.
+
+## 73. The third test decided on a ringing core under the slow ramp
+
+The clean CI run of commit 84c9a53 failed slow_ramp_code at slow_cold: under
+the 20 ms supply ramp the search ended on code 20 against 30 for the en
+step. Its recorded codes show the first test (code 32) and the second (16)
+decided the right way, and the third, at code 24, six steps below the null,
+decided that 24 was too high. The second test had run fourteen steps from
+the null and ended with ota_out far from pg, so it kicked the core on
+closing the loop, as the first test did in entry 68, and the one-cycle TRY(3)
+that followed left the core ringing into the third test. The comparator's new
+tail (entry 72) had changed only how the ringing met the strobe: the runs
+before it found 30 and 31. Fix: TRY(3) lasts two cycles as well, which adds
+another clock period to enable to done. `signoff sim` of slow_ramp at
+slow_cold then found 30 under the ramp and 30 for the step, and of the wake
+at slow_cold with its six samples the same codes as before except sample 1,
+which moved from 8 (residue +1.44 steps) to 9 (+0.47); enable to done was
+913.2 µs.
