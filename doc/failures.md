@@ -825,19 +825,23 @@ output latch followed, and the clock edge that ends TEST read the wrong
 sign. With the step capped at 1 µs, or with reltol at 1e-4, the latch held,
 so the flip was the solver's, but it came from a latch that stayed fed
 through its input pair for the whole 15 µs hold while one input ran on
-towards 1.4 V. A first fix fed the tail through two pfets whose gates were
-the latch outputs, so that it was cut once either output rose. It held the
-decision, but it starved the latch while both outputs rose together in a
-small decision: in the clean CI run of that tree (commit add15d7) tt sample 2
-decided a test with ota_out 25 mV below pg the wrong way after 95 ns and
-ended on code 28 instead of 29 (residue +0.86 step, 39.5 µV); latch node
-capacitors of 100 fF instead of 35 fF, tried on the same deck, made the same
-wrong decision. Fix: the tail's feed pfet has its gate on cmp_clk through
-2 MΩ and 250 fF, so the latch has its full tail for the first few hundred
-nanoseconds after the strobe and none from about 0.6 µs on. On the same
-decks the small decision went the right way (94 ns) and tt sample 2 went on
-as before, and at tt sample 21, −40 °C, cmp held through the TEST of bit 4
-and the recalibration ended on code 34, the code of the other temperatures.
+towards 1.4 V. Fix: the comparator's tail is fed through two pfets whose
+gates are the latch outputs, so the tail is cut once either output rises,
+and the decided latch holds with its inputs out of the loop. Run again from
+the same folder, the latch decided within 27 ns, cmp held through the TEST,
+and the search went on to code 40. The cut starves the latch while both
+outputs rise together in a small decision, so such decisions take longer and
+their threshold moves: in the clean CI run of the fix (commit add15d7),
+tt sample 2 decided a test with ota_out 25 mV below pg the wrong way after
+95 ns and ended on code 28 instead of 29 (residue +0.86 step, 39.5 µV, within
+the 400 µV row). Two other mends were tried on the same decks and not kept.
+Latch node capacitors of 100 fF instead of 35 fF held the decision at
+sample 21 and made the same wrong decision at sample 2. A feed cut through an
+RC on cmp_clk, 0.6 µs after the strobe, decided sample 2 the right way, but
+in the clean CI run of commit e00807f the latch flipped as its feed died, at
+fast_hot sample 1, −40 °C, with ota_out 155 mV below pg, and that
+recalibration ended on code 14 where the gated tail ends on 16; the V_PTAT
+ratio read 0.307 % against the 0.3 % row.
 
 ## 73. The third test decided on a ringing core under the slow ramp
 
@@ -848,11 +852,11 @@ decided the right way, and the third, at code 24, six steps below the null,
 decided that 24 was too high. The second test had run fourteen steps from
 the null and ended with ota_out far from pg, so it kicked the core on
 closing the loop, as the first test did in entry 68, and the one-cycle TRY(3)
-that followed left the core ringing into the third test. The comparator's new
-tail (entry 72) had changed only how the ringing met the strobe: the runs
-before it found 30 and 31. Fix: TRY(3) lasts two cycles as well, which adds
-another clock period to enable to done. `signoff sim` of slow_ramp at
-slow_cold then found 30 under the ramp and 30 for the step, and of the wake
-at slow_cold with its six samples the same codes as before except sample 1,
-which moved from 8 (residue +1.44 steps) to 9 (+0.47); enable to done was
-913.2 µs.
+that followed left the core ringing into the third test. That commit fed
+the comparator's tail through an RC (entry 72), which changed only how the
+ringing met the strobe: the runs before it found 30 and 31. Fix: TRY(3) lasts
+two cycles as well, which adds another clock period to enable to done. On
+that tree `signoff sim` of slow_ramp at slow_cold then found 30 under the
+ramp and 30 for the step, and of the wake at slow_cold with its six samples
+the same codes as before except sample 1, which moved from 8 (residue +1.44
+steps) to 9 (+0.47); enable to done was 913.2 µs.
