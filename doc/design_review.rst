@@ -52,7 +52,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - nfet_01v8 input pair, two devices of W/L 20/20 in series a side, with lifted pnp bases; a trim step of about 38 to 51 uV; three cycles for the last two decisions.
      - offset_before_cal and offset_after_cal with mismatch at every corner, trim code printed.
-     - wake, nominal and 6 samples a corner: offset before calibration 4.0 to 880 uV, after 0.009 to 55.6 uV against 400 uV; codes 8 to 36; trim step 37.7 uV (slow_cold) to 50.9 uV (fast_hot) in the nominal runs.
+     - wake, nominal and 6 samples a corner: offset before calibration 3.9 to 880 uV, after 0.009 to 26.6 uV against 400 uV; codes 9 to 36; trim step 37.7 uV (slow_cold) to 50.9 uV (fast_hot) in the nominal runs.
    * - R4
      - A code held from 27 C leaves a residue at other temperatures, because the trim step scales with T and the offset does not.
      - serious
@@ -94,7 +94,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - ptat_ratio reads vptat 30 us after done and stops at 1 ms, and its held-code runs skip the search and stop at 0.5 ms. CI's time and CPU are recorded in the README.
      - The CI run's time.
-     - The clean-clone CI run recorded in the README took 17.2 minutes on 8 cores and 89 CPU-minutes alone on the machine, on a day when unchanged benches ran in 0.55 to 0.6 of their time in the run before (31.4 minutes, 176 CPU-minutes); at that speed about 155 CPU-minutes against the budget of 150 (listed as open). Earlier runs of the 3x3 core took 69.8 to 84.1 minutes and 404 to 469 CPU-minutes.
+     - The clean-clone CI run recorded in the README took 17.6 minutes on 8 cores and 97 CPU-minutes alone on the machine, on a day when unchanged benches ran in 0.55 to 0.6 of their time in the run before (31.4 minutes, 176 CPU-minutes); at that speed about 31 minutes and 170 CPU-minutes, against the 30-minute aim and the budget of 150 (the budget is listed as open). Earlier runs of the 3x3 core took 69.8 to 84.1 minutes and 404 to 469 CPU-minutes.
    * - R11
      - V_REF's nominal and V_CT depend on open choices (DTMOST length, R_P).
      - moderate
@@ -118,7 +118,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - error_pct is the worse of the recalibrated case and the 27 C code held at -40 and 85 C, so the locked row judges both, and the trim DAC's root is flat in temperature (L3).
      - ptat_ratio at every corner with 6 samples.
-     - Met: error_pct 0.070 to 0.254 % over 18 samples, worst at slow_cold sample 5 with the 27 C code held (recalibrated at most 0.235 %, tt sample 5), above the 0.24 % aim that would leave a fifth of margin. The mismatch term is the kit's XTI mismatch of the pnps (Design failures, entry 52), halved by the 4:32 array (D1). The 3x3 core read up to 0.357 %.
+     - Met: error_pct 0.076 to 0.254 % over 18 samples, worst at slow_cold sample 5 with the 27 C code held (recalibrated at most 0.189 %, slow_cold sample 5), above the 0.24 % aim that would leave a fifth of margin. The mismatch term is the kit's XTI mismatch of the pnps (Design failures, entry 52), halved by the 4:32 array (D1). The 3x3 core read up to 0.357 %.
    * - S3
      - Calibration decision noise is missing from the budget.
      - moderate
@@ -130,7 +130,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - Two causes were found: the M-2M carry (C1), and the search itself, which keeps the highest code that tests low and so leaves the residue between zero and one step. Half a step is steered from o1 to d1 during TEST, so the search ends on the nearest code. On the drawn core, the charge of the TEST switches and of switching lines coupled into d1 first put the codes 3 to 15 steps low (Design failures, entries 43 and 45); minimum switches and spacing in the drawing removed it. The wake bench prints the residue and the closed-loop 31 to 32 step of every run.
      - wake at every corner with 6 samples (residue_uv, residue_lsb, step_31_32_uv).
-     - Residue -26.6 to +55.6 uV over 21 runs, -0.48 to +1.44 of the local step, mean +0.12; the 3.96 steps of slow_cold sample 5 (a wrong decision on a core not yet settled from the first TEST's kick, Design failures, entry 68) are mended by the second cycle of TRY(4). First cut +7 to +82 uV, up to 1.75 steps.
+     - Residue -26.6 to +21.3 uV over 21 runs, -0.48 to +0.54 of the local step, mean +0.07. Two wrong decisions on a core still ringing from a test's kick are mended by second cycles of TRY(4) and TRY(3) (Design failures, entries 68 and 73): slow_cold sample 5 moved from 3.96 steps to -0.01, sample 1 from 1.44 to 0.47. First cut +7 to +82 uV, up to 1.75 steps.
    * - L2
      - Decision noise of 19.7 uV rms a one-cycle decision (0.43 LSB) eats the V_PTAT margin.
      - serious
@@ -178,7 +178,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - The re-test costs four cycles. The comparator is strobed once, in the last cycle of each test.
      - wake at every corner.
-     - Enable to done 852.1 us (tt, fast_hot) and 882.6 us (slow_cold) against 1000 us.
+     - Enable to done 882.7 us (tt, fast_hot) and 913.2 us (slow_cold) against 1000 us.
    * - C4
      - Both ways of counting the noise were wrong.
      - serious
@@ -202,7 +202,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - The pair is 4:32, four 3x3 blocks in a row with a unit of A at each centre, inside a ring of 34 dummy units, with the base resistors retuned to 1.07 R1/ln 8 for the quarter current density (V_PTAT ratio record, second attempt).
      - ptat_ratio at every corner with 6 samples.
-     - Met in the CI run of this tree: 0.070 to 0.254 % over the 18 samples (six draws), worst at slow_cold sample 5 with the code held (see S2). The first CI run of the 4:32 drawing read 0.359 % at slow_cold sample 6 and the second 0.471 % at fast_hot sample 4, both from wrong decisions of the search (Design failures, entries 64 and 67), mended before this run.
+     - Met in the CI run of this tree: 0.076 to 0.254 % over the 18 samples (six draws), worst at slow_cold sample 5 with the code held (see S2). The first CI run of the 4:32 drawing read 0.359 % at slow_cold sample 6 and the second 0.471 % at fast_hot sample 4, both from wrong decisions of the search (Design failures, entries 64 and 67), and a later one 0.307 % at fast_hot sample 1 from a comparator tail that was not kept (entry 72); all were mended before this run.
    * - D2
      - The 4:32 array's start-up overshoots: vptat rang to 2.4 times its final value after the kick and reached 1 % of final at 150.6 us at slow_cold on the extraction.
      - serious
@@ -214,13 +214,13 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - The same wake at tt sample 3 on the same extraction, run with the latch's nodes saved, showed the latch in its other stable state at the one point (held 0 V, held_b 1.8 V, set_b high, clear low), after a 2.4 us step, and the rising regulating set it again at the next. The flip moved a few fC on nodes of 2 to 5 fF, below ngspice's charge tolerance of 10 fC, so the truncation check let the point stand (design failure 61). A W/L 2/2 gate capacitor of about 35 fF now sits on each latch node; on that deck it removed the fall at 0.3 % more time points. The wake still fails a run on any fall of ready.
      - wake at every corner with 6 samples (ready_falls); the crossed corners.
-     - No fall of ready in the 21 wake-ups of the sign-off run nor in the nine of the crossed corners. The calibration comparator's latch showed the same kind of flip (Design failures, entry 67) and got the same mend.
+     - No fall of ready in the 21 wake-ups of the sign-off run nor in the nine of the crossed corners. The calibration comparator's latch showed the same kind of flip (Design failures, entry 67) and got the same mend; a later flip during its 15 us hold, with ota_out running on to 1.4 V (tt sample 21 of the 30-draw spread, -40 C, entry 72), is mended by cutting the comparator's tail once its latch has decided.
    * - D4
      - TEST entry dips vptat by about 5 % for 0.2 us at ff, 1.7 V, -40 C, and the residues at cold corners lean negative (-0.77 to -0.81 of the 31 to 32 step).
      - moderate
-     - The coupling was found in the extraction (Design failures, entry 64): a cc_en track beside vstr (12.3 fF) pulled the core-current sense node 81 mV down on entering TEST, and vstr took vptat down through 13.4 fF (5.2 % in 2.4 ns at tt sample 1, design run of the ratio deck). vstr and vptat are now quiet nets, kept 10 um from every switching line; on the same deck vptat then dipped by 1.6 mV through nb, which the input switches move, and recovered within 200 ns, and ota_out was 0.3 mV off 1 us into TEST (5.4 mV before). The one wake that still ended far from its boundary (slow_cold sample 5, 3.96 steps) had decided its second bit on a core still ringing from the first TEST's kick (entry 68); the TRY after the first decision now lasts two cycles.
+     - The coupling was found in the extraction (Design failures, entry 64): a cc_en track beside vstr (12.3 fF) pulled the core-current sense node 81 mV down on entering TEST, and vstr took vptat down through 13.4 fF (5.2 % in 2.4 ns at tt sample 1, design run of the ratio deck). vstr and vptat are now quiet nets, kept 10 um from every switching line; on the same deck vptat then dipped by 1.6 mV through nb, which the input switches move, and recovered within 200 ns, and ota_out was 0.3 mV off 1 us into TEST (5.4 mV before). The wakes that still ended far from their boundary (slow_cold samples 5 and 1) had decided on a core still ringing from the kick of a test far from the null (entries 68 and 73); TRY(4) and TRY(3) now last two cycles.
      - wake at every corner with 6 samples (residues); the crossed corners.
-     - Residues over the 21 wake runs of the clean CI run at commit ad86eee: -0.48 to +1.44 of the local step, mean +0.12, within the aim of 0.2; slow_cold sample 5 now ends on code 20, -0.012 step from its boundary (3.96 steps before), and the other 20 runs kept their codes and residues. Enable to done grew by one clock period, to 852.1 to 882.6 us.
+     - Residues over the 21 wake runs of the clean CI run at commit 47cba3c: -0.48 to +0.54 of the local step, mean +0.07, within the aim of 0.2; slow_cold sample 5 now ends on code 20, -0.012 step from its boundary (3.96 steps before), and sample 1 on code 9 (+0.47, 1.44 before); the other 19 runs kept their codes and residues. Enable to done grew by two clock periods, to 882.7 to 913.2 us.
    * - D5
      - The slow supply ramp starts the calibration on a starved amplifier: slow_ramp at slow_cold ends on code 0 against 31, because ready rises at 1.41 V.
      - serious
@@ -232,7 +232,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - The runs of ptat_ratio and slow_ramp read only vptat, the code and the supply, so the ADC's sampling switches are held closed in them (V_REF keeps its sampling capacitors), which removes two of the three edges of each half clock period. ptat_ratio's recalibrations end 31 us after done, except those at -40 and 85 C, which then hold the 27 C code and read it three periods later, in place of two held-code runs of their own (an operating point of the macro's deck left the co-simulated controller's outputs at 0 V, Design failures, entry 69); its settling transients for .noise start from the state settled at the previous temperature, and the first ramps the supply, because an operating point at the full supply had spent 12 s of CPU (entry 71). The start-up cases end one period after done. slow_ramp still runs to its end, so that a restart after done would show. No device left the drawing.
      - Each bench before and after on one netlist and controller with `signoff sim` and /usr/bin/time on the same machine: ptat_ratio at tt as two pairs of the old and new bench side by side, slow_ramp at slow_cold, startup at tt; ptat_ratio once more with reltol, abstol, vntol and chgtol halved; the clean-clone CI runs recorded in the README.
-     - Clean-clone CI run at commit ad86eee alone on the machine: 17.2 minutes and 89 CPU-minutes, on a day when unchanged benches ran in 0.55 to 0.6 of their former time, which puts it near 30 minutes and 155 CPU-minutes at the speed of the run before (31.4 minutes, 176 CPU-minutes). Bench by bench: ptat_ratio 149.0 against 293.7 and 164.8 against 324.5 CPU-s (0.51, against the aim of half), slow_ramp 420 against 958 (0.44), startup 148.6 against 198.0 (0.75). Figures: recalibrated error_pct and every code the same; held vptat within 0.5 ppm at tt and up to 21 ppm where the found code differs from the held one (0.01 % asked), which moved the worst V_PTAT ratio from 0.25376 to 0.25439 %. The 150 CPU-minute budget stays open.
+     - Clean-clone CI run at commit 47cba3c alone on the machine: 17.6 minutes and 97 CPU-minutes, on a day when unchanged benches ran in 0.55 to 0.6 of their former time, which puts it near 31 minutes and 170 CPU-minutes at the speed of the run before (31.4 minutes, 176 CPU-minutes, with two clock periods less in every calibration). Bench by bench: ptat_ratio 149.0 against 293.7 and 164.8 against 324.5 CPU-s (0.51, against the aim of half), slow_ramp 420 against 958 (0.44), startup 148.6 against 198.0 (0.75). Figures: recalibrated error_pct and every code the same; held vptat within 0.5 ppm at tt and up to 21 ppm where the found code differs from the held one (0.01 % asked). The 150 CPU-minute budget stays open.
    * - M1
      - 2:16 is no fallback, and 4:32 needs its budget line: sigma of the ratio error from the pnp pair at -40 C is 0.139 % (1:8), 0.098 % (2:16) and 0.070 % (4:32), and 2:16 leaves 0.29 % by a root sum of squares.
      - serious
@@ -244,7 +244,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - serious
      - The SYNC state is gone, so done rises 26 periods after the first clock edge that sees en and ready (22 for codes 0 and 63); the logic bench checks that count in 64 wake-ups. Without it the loop had settled at the first TEST within 0.021 of a step (wake at slow_cold, no mismatch, extracted core, design run: the amplifier's input difference 0.8 uV from its settled value at the same code after done, against a 37.6 uV step).
      - wake at every corner with 6 samples (ready_us, core_ready_us); logic_bench; the crossed corners.
-     - Enable to done 852.1 to 882.6 us over the 21 wake-ups against the 950 us target, and 821.6 to 852.1 us at the crossed corners, which ran before TRY(4) gained its second cycle; ready 13.1 to 50.9 us after en; logic_bench 12838 checks, no failure.
+     - Enable to done 882.7 to 913.2 us over the 21 wake-ups against the 950 us target; ready 10.7 to 50.2 us after en; logic_bench 13008 checks, no failure.
    * - M3
      - The model can fit and compare a false operating point: a DC sweep over temperature at tt on the extracted core, started near the closed loop at -40 C, left the loop from -20 C on (vptat 51 to 62 mV against about 100 mV, inputs up to 18 mV apart).
      - serious
@@ -262,4 +262,4 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - The model's transistor side is 12 transients of 570 us, about 4.7 CPU-minutes a corner. ptat_ratio, slow_ramp and startup were cut as in D6.
      - The clean-clone CI run recorded in the README.
-     - Clean-clone CI run at commit ad86eee: 17.2 minutes and 89 CPU-minutes alone on 8 cores, against 150 CPU-minutes, on a faster day than the run before (D6; about 155 CPU-minutes at its speed); the model's runs at the three corners spanned 5.5 run-minutes and the planted faults took 3.8 minutes. The budget stays open.
+     - Clean-clone CI run at commit 47cba3c: 17.6 minutes and 97 CPU-minutes alone on 8 cores, against 150 CPU-minutes, on a faster day than the run before (D6; about 170 CPU-minutes at its speed); the model's runs at the three corners spanned 6 run-minutes and the planted faults took 3.7 minutes. The budget stays open.

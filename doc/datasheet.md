@@ -133,7 +133,7 @@ sign-off run (section 7). The TC is the least-squares slope of V_REF from
 | 1 | 3 | N | 91.5 | 0.3672 | 0.3683 | 0.3659 | 102.28 | 101.81 | 102.78 |
 | 1 | 4 | N | 118.4 | 0.3773 | 0.3787 | 0.3756 | 101.09 | 100.51 | 101.72 |
 | 1 | 5 | N | 144.9 | 0.3874 | 0.3891 | 0.3853 | 99.94 | 99.25 | 100.70 |
-| 1 | 6 | N | 171.0 | 0.3975 | 0.3996 | 0.3949 | 98.84 | 98.03 | 99.71 |
+| 1 | 6 | N | 171.0 | 0.3976 | 0.3996 | 0.3949 | 98.84 | 98.03 | 99.71 |
 | 1 | 7 | N | 196.7 | 0.4077 | 0.4102 | 0.4046 | 97.77 | 96.85 | 98.76 |
 <!-- model codes end -->
 
@@ -175,10 +175,10 @@ neighbouring codes' TCs at tt, from the model at each corner.
 | 8 (0.3369) and 9 (0.3470) | 0.3420 | 0.327 | 0.365 | 0.289 |
 | 9 (0.3470) and 10 (0.3571) | 0.3521 | 0.319 | 0.379 | 0.263 |
 | 10 (0.3571) and 11 (0.3672) | 0.3621 | 0.318 | 0.396 | 0.248 |
-| 11 (0.3672) and 12 (0.3773) | 0.3722 | 0.322 | 0.416 | 0.232 |
+| 11 (0.3672) and 12 (0.3773) | 0.3722 | 0.323 | 0.416 | 0.232 |
 | 12 (0.3773) and 13 (0.3874) | 0.3824 | 0.326 | 0.438 | 0.215 |
-| 13 (0.3874) and 14 (0.3975) | 0.3925 | 0.330 | 0.464 | 0.196 |
-| 14 (0.3975) and 15 (0.4077) | 0.4026 | 0.334 | 0.461 | 0.176 |
+| 13 (0.3874) and 14 (0.3976) | 0.3925 | 0.330 | 0.464 | 0.196 |
+| 14 (0.3976) and 15 (0.4077) | 0.4026 | 0.334 | 0.461 | 0.176 |
 <!-- model steps end -->
 
 Where neighbouring codes are at most 0.0102 %/°C apart (codes 5 to 0 on the P
@@ -214,17 +214,17 @@ figures.
 | V_REF error against 112 mV (1 + 0.003 (T − 27)) | every corner and sample | | | 1.26 | % |
 | Shunt ratio error, 0.30 %/°C shunt, best code (model) | −40 to 85 °C, one 27 °C gain trim, every corner | | | 0.111 | % |
 | V_REF of the model against the transistors | 16 codes, 12 temperatures from −40 to 85 °C, every corner | | | 0.039 | % |
-| Controller power at 32.768 kHz, after done (wake-up average) | tt Liberty, routed netlist, flow's power report | | 115.4 (143.9) | | nW |
+| Controller power at 32.768 kHz, after done (wake-up average) | tt Liberty, routed netlist, flow's power report | | 113.5 (142.8) | | nW |
 | V_PTAT ratio error against T/300.15 K, −40 to 85 °C | worse of recalibrated and 27 °C code held, decision noise counted, 6 samples a corner | | | 0.254 | % |
-| V_PTAT ratio error, recalibrated at each temperature | 6 samples a corner | | | 0.235 | % |
+| V_PTAT ratio error, recalibrated at each temperature | 6 samples a corner | | | 0.189 | % |
 | V_PTAT ratio error, code held from 27 °C | at −40 and 85 °C, 6 samples a corner | | | 0.254 | % |
 | Loop offset before calibration | 6 samples a corner | | | 880 | µV |
-| Loop offset after calibration | 6 samples a corner | | | 55.6 | µV |
-| Offset left by the calibration, in the local trim step | 6 samples a corner | −0.48 | | 1.44 | steps |
+| Loop offset after calibration | 6 samples a corner | | | 26.6 | µV |
+| Offset left by the calibration, in the local trim step | 6 samples a corner | −0.48 | | 0.54 | steps |
 | Closed-loop trim step from code 31 to 32 | 6 samples a corner | 30.6 | | 65.2 | µV |
 | Trim step, input-referred | nominal, tt (slow_cold, fast_hot) | | 43.2 (37.7, 50.9) | | µV |
 | Amplifier input noise density at 1 kHz, estimate from .noise | −40 to 85 °C, every corner and sample | 90.0 | | 130.2 | nV/√Hz |
-| Enable to done, V_REF within 0.1 % | every corner and sample | 852.1 | | 882.6 | µs |
+| Enable to done, V_REF within 0.1 % | every corner and sample | 882.7 | | 913.2 | µs |
 | Core start-up to 1 % | en step, 10 µs and 1 ms ramps | | | 86.4 | µs |
 | ibias_ccia | 27 °C, tt | | 401.9 | | nA |
 | ibias_int | 27 °C, tt | | 201.0 | | nA |
@@ -234,7 +234,7 @@ figures.
 | Supply rejection of V_REF | 10 kHz, every corner | 22.9 | | | dB |
 | Loop phase margin | every corner | 64.4 | | | deg |
 | Loop crossover | every corner | 11.1 | | 12.9 | kHz |
-| Trim code under a 20 ms supply ramp, against the en step | slow_cold | | | 1 | LSB |
+| Trim code under a 20 ms supply ramp, against the en step | slow_cold | | | 0 | LSB |
 
 The offsets are the closed-loop difference between the amplifier's inputs.
 Before calibration the trim is at mid-scale; after calibration it holds the
@@ -245,10 +245,9 @@ done. The step from 31 to 32 is the DAC's major carry, positive in every run.
 Every binding row is met. The V_PTAT ratio reads 0.254 % worst (slow_cold
 sample 5, with the 27 °C code held), under the row's 0.3 % but above the
 0.24 % that leaves a fifth of margin. The largest offset after calibration
-is 55.6 µV (1.44 steps, slow_cold sample 1) against the row's 400 µV, and
-the 21 wake-ups leave a mean of +0.12 step. Under the 20 ms supply ramp the
-code found is 30 against 31 for the en step at slow_cold, one code apart,
-which the row allows. The supply rejection at 10 kHz misses its 30 dB stretch goal. The
+is 26.6 µV (fast_hot sample 4) against the row's 400 µV, and the 21
+wake-ups leave between −0.48 and +0.54 of the local step, with a mean of
++0.07. The supply rejection at 10 kHz misses its 30 dB stretch goal. The
 noise density is an estimate from .noise of the closed loop, because ngspice
 has no periodic noise analysis (section 6).
 
@@ -259,7 +258,7 @@ sized in the netlist. The budget below gives the design currents of the
 branches. The analog total was measured in the wake testbench after done,
 and the controller's share comes from the flow's power report with the
 activity of a gate-level simulation of the routed controller after done
-(flow testbench, idle_power_nw, 115.4 nW at 1.8 V).
+(flow testbench, idle_power_nw, 113.5 nW at 1.8 V).
 
 | Branch | Budget (nA) |
 |---|---|
@@ -272,8 +271,8 @@ activity of a gate-level simulation of the routed controller after done
 | trim DAC, the ready comparators and start-up after start | 70 |
 | sum of the analog budget | 1870 |
 | analog, measured (wake at tt, idd_ua) | 1667 |
-| controller, from the flow's power report | 64 |
-| measured total, against 2000 | 1731 |
+| controller, from the flow's power report | 63 |
+| measured total, against 2000 | 1730 |
 
 The measured analog current is 203 nA below the sum of the budget. The
 branches were not measured one by one.
@@ -290,7 +289,7 @@ fast_hot and 4 % at slow_cold from −40 to 85 °C, and a code found at one temp
 V_PTAT ratio row is judged on the worse of two cases: the macro recalibrated
 at each of −40, −10, 27, 55 and 85 °C, and the 27 °C code held at −40 and
 85 °C. Over the six mismatch samples of each corner the recalibrated case
-reached 0.235 % and the held case 0.254 % (`ptat_ratio`, error_pct,
+reached 0.189 % and the held case 0.254 % (`ptat_ratio`, error_pct,
 error_recal_pct and error_held_pct). The held case is read in the
 recalibrations at −40 and 85 °C themselves, which force the 27 °C code from
 the second clock edge after done and read vptat three periods later. Where
@@ -402,7 +401,7 @@ terms of the pnp pair are absorbed in them.
 | Parameter | Value at tt | Unit |
 |---|---|---|
 | ln_ratio | 2.0311 |  |
-| xti_split | 0.070297 |  |
+| xti_split | 0.070299 |  |
 | v_offset | 1631.5 | µV |
 | i_p27 | 100.69 | nA |
 | i_n27 | 100.69 | nA |
@@ -528,7 +527,7 @@ and stand in `signoff/pending`.
 | Item | State |
 |---|---|
 | Supply rejection at 10 kHz | 22.9 dB (slow_cold) against the 30 dB stretch goal |
-| CI time | 17.2 minutes on 8 cores and 89 CPU-minutes in a clean-clone run of this tree alone on the machine, on a day when unchanged testbenches ran in 0.55 to 0.6 of their former time, so about 155 CPU-minutes at the speed of the run before, against a budget of 150 CPU-minutes |
+| CI time | 17.6 minutes on 8 cores and 97 CPU-minutes in a clean-clone run of this tree alone on the machine, on a day when unchanged testbenches ran in 0.55 to 0.6 of their former time, so about 170 CPU-minutes at the speed of the run before, against a budget of 150 CPU-minutes |
 | Start-up overshoot | vptat rises to about twice its final value during the kick's release at slow_cold (design runs), against the review's aim of 1.2 times |
 | V_PTAT ratio margin | 0.254 % against the 0.24 % aim that leaves a fifth of the row's margin |
 
@@ -538,16 +537,18 @@ pnp array in a ring of dummies (V_PTAT ratio record, attempt 2), the first
 stage's headroom comparator in the set path of ready (slow-ramp record,
 attempt 4), the kick resized for the array (Design failures, entry 62), the
 comparators' bias raised fourfold (63), gate capacitors on the ready latch
-(61) and on the calibration comparator's latches (67), and vstr and vptat
-kept clear of the TEST lines in the drawing (64), and a second closed cycle
-after the first decision, so that the core settles from the first test's
-kick before the next test (68).
+(61) and on the calibration comparator's latches (67), vstr and vptat kept
+clear of the TEST lines in the drawing (64), a second closed cycle after
+each of the first two decisions, so that the core settles from a test's
+kick before the next test (68 and 73), and a comparator tail that is cut
+once the latch has decided, so that the decision holds through the test
+(72).
 
 The drawn core passes its own configuration (DRC, LVS, extraction and the
 core's loop at three corners), and its planted layout fault, a base resistor
 joined to the wrong base net, fails LVS. The model's planted fault, the
 steering switch of code 3 wired to the N ladder, fails the model agreement
-row (6.6 to 7.7 % against 0.2 % at the three corners). The controller passes its self-checking testbench (12838
+row (6.6 to 7.7 % against 0.2 % at the three corners). The controller passes its self-checking testbench (13008
 checks, with a wrong first decision and the mode changes of section 3.1
 among them), the reset test in Icarus and the stock OpenROAD flow on
 sky130hd with no violation and positive setup and hold slack at the slow and

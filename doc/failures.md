@@ -825,7 +825,7 @@ output latch followed, and the clock edge that ends TEST read the wrong
 sign. With the step capped at 1 µs, or with reltol at 1e-4, the latch held,
 so the flip was the solver's, but it came from a latch that stayed fed
 through its input pair for the whole 15 µs hold while one input ran on
-towards 1.4 V. Fix: the comparator's tail is fed through two pfets whose
+towards 1.4 V. A first fix fed the comparator's tail through two pfets whose
 gates are the latch outputs, so the tail is cut once either output rises,
 and the decided latch holds with its inputs out of the loop. Run again from
 the same folder, the latch decided within 27 ns, cmp held through the TEST,
@@ -841,7 +841,21 @@ RC on cmp_clk, 0.6 µs after the strobe, decided sample 2 the right way, but
 in the clean CI run of commit e00807f the latch flipped as its feed died, at
 fast_hot sample 1, −40 °C, with ota_out 155 mV below pg, and that
 recalibration ended on code 14 where the gated tail ends on 16; the V_PTAT
-ratio read 0.307 % against the 0.3 % row.
+ratio read 0.307 % against the 0.3 % row. In the clean CI run of commit
+47cba3c (the gated tail with the second TRY(3) cycle of entry 73), tt sample 2
+ended on 29 again and fast_hot sample 1 read 0.107 %, and the largest
+offset after calibration over the 21 wake-ups was 26.6 µV. `make spread` on
+that tree then found tt sample 28 recalibrated at 27 °C on code 16 where the
+other temperatures found 28 (0.99 %): the gated tail had left the decided
+latch's high output floating at 1.35 V, and within one time step both
+outputs settled near 0.7 V, which set the output latch. Fix: the RC on
+cmp_clk (2 MΩ, 500 fF) now pulls both latch outputs to vss from about 0.3 µs
+after the strobe and cuts the tail's feed from about 1 µs, so the output
+latch holds cmp with both inputs driven low and no comparator node floats.
+Run again from their folders, tt sample 28 ended on 28 at 27 °C, sample 21
+on 34 at −40 °C and fast_hot sample 1 on 15 at −40 °C. The wake of tt
+sample 2 decided its test with ota_out 24 mV below pg after 47 ns the way the
+100 fF capacitors did, and so ends on code 28.
 
 ## 73. The third test decided on a ringing core under the slow ramp
 
@@ -859,4 +873,6 @@ two cycles as well, which adds another clock period to enable to done. On
 that tree `signoff sim` of slow_ramp at slow_cold then found 30 under the
 ramp and 30 for the step, and of the wake at slow_cold with its six samples
 the same codes as before except sample 1, which moved from 8 (residue +1.44
-steps) to 9 (+0.47); enable to done was 913.2 µs.
+steps) to 9 (+0.47); enable to done was 913.2 µs. The clean CI run of
+commit 47cba3c, with the comparator's tail gated by its latch outputs, gave
+the same: 30 under the ramp and for the step, and sample 1 on code 9.
