@@ -28,8 +28,8 @@ xic_n  clk_b cmp_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xic_p  clk_b cmp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ctail rests one threshold above pg between strobes and reaches vdd within
-* 10 ns of the strobe, the time the latch takes to decide. Its feed is cut
-* about 1 us after the strobe (below).
+* 10 ns of the strobe, the time the latch takes to decide. Its source is cut
+* off once the latch has decided (below).
 xct    ctail clk_b tfeed vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcin_o xo    cin_o ctail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcin_g xg    cin_g ctail vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -92,21 +92,16 @@ xc_q   vss cmp   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 xc_qb  vss cmp_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * -----------------------------------------------------------------------------
-* Comparator rest after the decision
+* Tail cut-off after the decision
 * -----------------------------------------------------------------------------
-* tdly follows cmp_clk through 2 Mohm and 500 fF. From about 0.3 us after the
-* strobe, long after the latch has decided (under 0.1 us at every decision of
-* the sign-off runs), it pulls both latch outputs to vss, and from about 1 us
-* it cuts the tail's feed. The output latch then holds cmp with both inputs
-* driven low, and no node of the comparator floats through the 15 us hold.
-* A latch left fed for the whole hold flipped within one 0.6 us time step
-* while ota_out ran on to 1.4 V, and one whose feed alone was cut settled
-* into a state with both outputs near 0.7 V (Design failures, entry 72).
-xtd    tfeed tdly  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrtd   cmp_clk tdly vss sky130_fd_pr__res_high_po w=0.35 l=2000
-xctd   tdly  vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16    $ 500 fF
-xtr_a  outa  tdly  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtr_b  outb  tdly  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The tail is fed only while both latch outputs are low. Fed for the whole
+* 15 us hold while ota_out ran on to 1.4 V, the latch flipped within one
+* 0.6 us time step at tt, -40 C (Design failures, entry 72); with no tail
+* the decided latch holds with its inputs out of the loop, and cmp with it.
+* A feed cut 0.6 us after the strobe through an RC kept the small decisions
+* faster, but the latch flipped as its feed died.
+xtd_a  tcut  outa  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtd_b  tfeed outb  tcut  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * -----------------------------------------------------------------------------
 * Wire loads

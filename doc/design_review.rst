@@ -196,7 +196,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - `make crossed` runs loop_stability, startup, compliance, psrr and wake once at nine crossings, outside CI (gamutbias at crossed corners).
      - make crossed.
-     - Extracted core of this tree: every binding row met at every crossing; the supply rejection at 10 kHz (stretch goal) reads 22.0 to 27.1 dB, and the supply current away from typical passives and temperature reaches 2.24 uA (binding nothing); start-up 137.4 us worst (ff, 1.9 V, passives high, 85 C) against 150 us; every code 31 or 32, residues -0.61 to +0.29 steps, no fall of ready (record Gamutbias at crossed corners).
+     - Extracted core at commit 8e04888, before the second TRY cycles and the comparator's tail cut (not run again since): every binding row met at every crossing; the supply rejection at 10 kHz (stretch goal) reads 22.0 to 27.1 dB, and the supply current away from typical passives and temperature reaches 2.24 uA (binding nothing); start-up 137.4 us worst (ff, 1.9 V, passives high, 85 C) against 150 us; every code 31 or 32, residues -0.61 to +0.29 steps, no fall of ready (record Gamutbias at crossed corners).
    * - D1
      - The 3x3 pnp pair cannot meet the V_PTAT row: tt sample 4 reads 0.357 %, and two more samples exceed 0.3 %, because the kit's pnp card ties XTI to the IS mismatch.
      - serious
@@ -214,7 +214,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - The same wake at tt sample 3 on the same extraction, run with the latch's nodes saved, showed the latch in its other stable state at the one point (held 0 V, held_b 1.8 V, set_b high, clear low), after a 2.4 us step, and the rising regulating set it again at the next. The flip moved a few fC on nodes of 2 to 5 fF, below ngspice's charge tolerance of 10 fC, so the truncation check let the point stand (design failure 61). A W/L 2/2 gate capacitor of about 35 fF now sits on each latch node; on that deck it removed the fall at 0.3 % more time points. The wake still fails a run on any fall of ready.
      - wake at every corner with 6 samples (ready_falls); the crossed corners.
-     - No fall of ready in the 21 wake-ups of the sign-off run nor in the nine of the crossed corners. The calibration comparator's latch showed the same kind of flip (Design failures, entry 67) and got the same mend; a later flip during its 15 us hold, with ota_out running on to 1.4 V (tt sample 21 of the 30-draw spread, -40 C, entry 72), is mended by cutting the comparator's tail once its latch has decided.
+     - No fall of ready in the 21 wake-ups of the sign-off run nor in the nine of the crossed corners. The calibration comparator's latch showed the same kind of flip (Design failures, entry 67) and got the same mend; a later flip during its 15 us hold, with ota_out running on to 1.4 V (tt sample 21 of the 30-draw spread, -40 C, entry 72), is mended by cutting the comparator's tail once its latch has decided. With the tail cut, the spread found one draw (tt sample 28) whose unfed latch settled with both outputs near 0.7 V and set cmp the wrong way, 0.99 % on the V_PTAT ratio; that is not yet mended and is listed as open.
    * - D4
      - TEST entry dips vptat by about 5 % for 0.2 us at ff, 1.7 V, -40 C, and the residues at cold corners lean negative (-0.77 to -0.81 of the 31 to 32 step).
      - moderate

@@ -88,8 +88,10 @@ from code 31 to 32 and the falls of ready (none in 21). The residues of the
 21 wake-ups lie within −0.48 and +0.54 of the local step, with a mean of
 +0.07, and the offset after calibration is 26.6 uV at most. The open items
 in `signoff/pending` are the 10 kHz supply rejection, which misses its
-stretch goal, the CI budget, and two aims of the design review (the start-up
-overshoot and the V_PTAT ratio's margin). The planted faults (a start-up pull-up on
+stretch goal, the CI budget, two aims of the design review (the start-up
+overshoot and the V_PTAT ratio's margin), and one draw of the 30-draw
+spread outside CI (tt sample 28, 0.99 %), whose calibration comparator
+decided one test the wrong way during its hold. The planted faults (a start-up pull-up on
 the wrong enable, a SAR that keeps every bit, and the steering switch of
 code 3 wired to the N ladder) each fail their row.
 

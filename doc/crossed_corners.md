@@ -49,9 +49,10 @@ of the TEST lines, and the calibration comparator's latch capacitors). It
 shared the 8-core machine with a clean-clone CI run, so its CPU time (5,379 s
 over the nine corners, 57.5 minutes of wall time with two corners at once) is
 not a measure of the target's cost alone. The crossings were not run again
-after the controller's TRY(4) gained its second cycle (datasheet, section 3),
-which adds one clock period (30.5 µs) to enable to done and changes no other
-state.
+after the controller's TRY(4) and TRY(3) gained their second cycles, which
+add two clock periods (61 µs) to enable to done, and the calibration
+comparator a tail that is cut once it has decided (datasheet, section 3;
+Design failures, entries 68, 72 and 73).
 
 ## 3. Results
 

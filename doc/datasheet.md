@@ -62,6 +62,9 @@ states follow, one clock cycle each unless counted.
 | DONE | | closed | A, B | in | done = 1 |
 
 The comparator is strobed once a test, in the second half of its last cycle.
+Its tail is cut once either latch output rises, so the decided latch holds
+with its inputs out of the loop until the clock edge that ends the test
+reads cmp.
 Half a trim step is steered from o1 to d1 while the loop is open, so a test
 reads half a step low and the search ends on the code nearest the null
 rather than the highest code below it. The re-test covers the boundary of
@@ -323,22 +326,30 @@ clock inside TEST (section 3.1).
 
 The sign-off judges the V_PTAT ratio row on six mismatch draws, which the
 three corners share. `make spread` runs the same testbench at tt with 30
-draws on the extracted core, outside CI. In its run on this revision
-(`signoff sim signoff/gamutbias.toml ptat_ratio --corner tt --samples 30`,
-21.3 minutes on 8 cores, build/spread/summary.md) the figures were:
+draws on the extracted core, outside CI. In its run on the circuits of this
+revision (commit 47cba3c, `signoff sim signoff/gamutbias.toml ptat_ratio
+--corner tt --samples 30`, 13.5 minutes on 8 cores beside `make crossed`,
+build/spread/summary.md) the figures were:
 
 | Figure | Mean (%) | σ (%) | Worst (%) |
 |---|---|---|---|
-| error_pct, worse of the two cases | 0.141 | 0.044 | 0.235 |
-| error_recal_pct, recalibrated at each temperature | 0.127 | 0.048 | 0.235 |
-| error_held_pct, 27 °C code held | 0.129 | 0.047 | 0.235 |
+| error_pct, worse of the two cases | 0.165 | 0.162 | 0.990 |
+| error_recal_pct, recalibrated at each temperature | 0.143 | 0.166 | 0.990 |
+| error_held_pct, 27 °C code held | 0.138 | 0.057 | 0.323 |
 
-The worst draw is sample 5, the sign-off's tt sample 5, and the first six
-draws read as in the sign-off run. The plan's budget gives the pnp pair
-0.070 % at 1σ on the ratio for 4:32, to which the budget's other lines
-add. The mean and σ above describe the magnitude of the worst error
-over the range in each draw, not a signed error, so they are not a 1σ of
-the ratio; mean plus three σ of error_pct is 0.27 %.
+One draw misses the 0.3 % row: sample 28, whose recalibration at 27 °C
+ended on code 16 where the other four temperatures found 28, because the
+calibration comparator's latch settled into a wrong state during its hold
+(Design failures, entry 72). That is not yet mended and stands in
+`signoff/pending`. The other 29 draws read error_pct with a mean of 0.137 %
+and a worst of 0.235 % (sample 5, the sign-off's tt sample 5), and the first
+six draws read as in the sign-off run. The plan's budget gives the pnp pair
+0.070 % at 1σ on the ratio for 4:32, to which the budget's other lines add.
+The mean and σ above describe the magnitude of the worst error over the
+range in each draw, not a signed error, so they are not a 1σ of the ratio.
+The run before the changes to the controller's TRY cycles and to the
+comparator (the circuits of commit 8e04888) read a mean of 0.141 %, a σ of 0.044 %
+and a worst of 0.235 % over the same draws, with no draw above the row.
 
 ## 7. Verilog-A model
 
@@ -497,8 +508,10 @@ passives, and fast process with high supply, hot and low passives. Nine
 crossings that the specification's ranges also allow (ss at 1.7 V and
 85 °C; ff at 1.7 V and −40 and 85 °C; passives high and low at tt, low at ss
 and high at ff, each cold and hot) were run once each outside CI with
-`make crossed`, on the extracted core of this revision without mismatch.
-The summary below is that of the record Gamutbias at crossed corners.
+`make crossed`, on the extracted core without mismatch, at commit 8e04888,
+before the changes to the controller's TRY cycles and to the calibration
+comparator. The summary below is that of the record Gamutbias at crossed
+corners.
 
 | Row | Worst over the nine crossings | Limit |
 |---|---|---|
@@ -507,7 +520,7 @@ The summary below is that of the record Gamutbias at crossed corners.
 | Bias current change, 0.3 to 1.3 V | 0.138 % (ff, 1.9 V, passives high, −40 °C) | at most 1 % |
 | Supply rejection at 1 kHz | 49.2 dB (ff, 1.9 V, passives high, 85 °C) | at least 40 dB |
 | Function error | 1.12 % (ff, −40 °C: 1.7 V, and 1.9 V with passives high) | at most 5 % |
-| Enable to done, before the second TRY(4) cycle | 852.1 µs | at most 1000 µs |
+| Enable to done, before the second TRY(4) and TRY(3) cycles | 852.1 µs | at most 1000 µs |
 | Offset after calibration, nominal | 22.2 µV (ss, passives low, −40 °C) | at most 400 µV |
 | Supply current (binds at tt with typical passives alone) | 2.24 µA (ss, passives low, 85 °C) | 2 µA |
 
@@ -530,6 +543,7 @@ and stand in `signoff/pending`.
 | CI time | 17.6 minutes on 8 cores and 97 CPU-minutes in a clean-clone run of this tree alone on the machine, on a day when unchanged testbenches ran in 0.55 to 0.6 of their former time, so about 170 CPU-minutes at the speed of the run before, against a budget of 150 CPU-minutes |
 | Start-up overshoot | vptat rises to about twice its final value during the kick's release at slow_cold (design runs), against the review's aim of 1.2 times |
 | V_PTAT ratio margin | 0.254 % against the 0.24 % aim that leaves a fifth of the row's margin |
+| V_PTAT ratio over 30 draws | tt sample 28 reads 0.99 % (`make spread`, outside CI), from a calibration comparator latch that settled into a wrong state during its hold (Design failures, entry 72) |
 
 The V_PTAT ratio reads 0.254 % worst, under its 0.3 % row but above the
 0.24 % aim that would leave a fifth of margin. The design carries the 4:32
@@ -542,7 +556,8 @@ clear of the TEST lines in the drawing (64), a second closed cycle after
 each of the first two decisions, so that the core settles from a test's
 kick before the next test (68 and 73), and a comparator tail that is cut
 once the latch has decided, so that the decision holds through the test
-(72).
+(72). In the 30-draw spread one draw in 30 still read 0.99 % (section 6.1),
+because the unfed latch left a floating node (72); that is not yet mended.
 
 The drawn core passes its own configuration (DRC, LVS, extraction and the
 core's loop at three corners), and its planted layout fault, a base resistor

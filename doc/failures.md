@@ -825,7 +825,7 @@ output latch followed, and the clock edge that ends TEST read the wrong
 sign. With the step capped at 1 µs, or with reltol at 1e-4, the latch held,
 so the flip was the solver's, but it came from a latch that stayed fed
 through its input pair for the whole 15 µs hold while one input ran on
-towards 1.4 V. A first fix fed the comparator's tail through two pfets whose
+towards 1.4 V. Fix: the comparator's tail is fed through two pfets whose
 gates are the latch outputs, so the tail is cut once either output rises,
 and the decided latch holds with its inputs out of the loop. Run again from
 the same folder, the latch decided within 27 ns, cmp held through the TEST,
@@ -846,16 +846,18 @@ ratio read 0.307 % against the 0.3 % row. In the clean CI run of commit
 ended on 29 again and fast_hot sample 1 read 0.107 %, and the largest
 offset after calibration over the 21 wake-ups was 26.6 µV. `make spread` on
 that tree then found tt sample 28 recalibrated at 27 °C on code 16 where the
-other temperatures found 28 (0.99 %): the gated tail had left the decided
-latch's high output floating at 1.35 V, and within one time step both
-outputs settled near 0.7 V, which set the output latch. Fix: the RC on
-cmp_clk (2 MΩ, 500 fF) now pulls both latch outputs to vss from about 0.3 µs
-after the strobe and cuts the tail's feed from about 1 µs, so the output
-latch holds cmp with both inputs driven low and no comparator node floats.
-Run again from their folders, tt sample 28 ended on 28 at 27 °C, sample 21
-on 34 at −40 °C and fast_hot sample 1 on 15 at −40 °C. The wake of tt
-sample 2 decided its test with ota_out 24 mV below pg after 47 ns the way the
-100 fF capacitors did, and so ends on code 28.
+other temperatures found 28 (0.99 %, 0.32 % with the code held): the gated
+tail had left the decided latch's high output floating at 1.35 V, and within
+one time step both outputs settled near 0.7 V, which set the output latch.
+Not yet mended. A rest after the decision was tried: an RC on cmp_clk
+(2 MΩ, 500 fF) pulled both latch outputs to vss from about 0.3 µs after the
+strobe and cut the tail's feed from about 1 µs. Run again from their
+folders, tt sample 28 then ended on 28 at 27 °C, sample 21 on 34 and
+fast_hot sample 1 on 15 at −40 °C, but the clean CI run of that tree
+(commit 8799488) read the V_PTAT ratio at up to 1.20 % (tt sample 4, codes
+47, 39, 36, 36 and 37 over the five temperatures) with six samples above
+0.3 %, and start-up cases two and three codes apart, so it was taken out
+before its wrong decisions were traced.
 
 ## 73. The third test decided on a ringing core under the slow ramp
 
