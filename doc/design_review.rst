@@ -94,7 +94,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - ptat_ratio reads vptat 30 us after done and stops at 1 ms, and its held-code runs skip the search and stop at 0.5 ms. CI's time and CPU are recorded in the README.
      - The CI run's time.
-     - The clean-clone CI run recorded in the README took 17.6 minutes on 8 cores and 97 CPU-minutes alone on the machine, on a day when unchanged benches ran in 0.55 to 0.6 of their time in the run before (31.4 minutes, 176 CPU-minutes); at that speed about 31 minutes and 170 CPU-minutes, against the 30-minute aim and the budget of 150 (the budget is listed as open). Earlier runs of the 3x3 core took 69.8 to 84.1 minutes and 404 to 469 CPU-minutes.
+     - The last clean-clone CI run recorded in the README (commit 9bb8024) took 22.0 minutes on 8 cores and 119 CPU-minutes alone on the machine, and one of the same circuits an hour before 17.6 minutes and 97 CPU-minutes; at the speed of the run of commit fdf2253 (31.4 minutes, 176 CPU-minutes) 150 to 175 CPU-minutes, against the budget of 150 (listed as open). Earlier runs of the 3x3 core took 69.8 to 84.1 minutes and 404 to 469 CPU-minutes.
    * - R11
      - V_REF's nominal and V_CT depend on open choices (DTMOST length, R_P).
      - moderate
@@ -232,7 +232,7 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - The runs of ptat_ratio and slow_ramp read only vptat, the code and the supply, so the ADC's sampling switches are held closed in them (V_REF keeps its sampling capacitors), which removes two of the three edges of each half clock period. ptat_ratio's recalibrations end 31 us after done, except those at -40 and 85 C, which then hold the 27 C code and read it three periods later, in place of two held-code runs of their own (an operating point of the macro's deck left the co-simulated controller's outputs at 0 V, Design failures, entry 69); its settling transients for .noise start from the state settled at the previous temperature, and the first ramps the supply, because an operating point at the full supply had spent 12 s of CPU (entry 71). The start-up cases end one period after done. slow_ramp still runs to its end, so that a restart after done would show. No device left the drawing.
      - Each bench before and after on one netlist and controller with `signoff sim` and /usr/bin/time on the same machine: ptat_ratio at tt as two pairs of the old and new bench side by side, slow_ramp at slow_cold, startup at tt; ptat_ratio once more with reltol, abstol, vntol and chgtol halved; the clean-clone CI runs recorded in the README.
-     - Clean-clone CI run at commit 47cba3c alone on the machine: 17.6 minutes and 97 CPU-minutes, on a day when unchanged benches ran in 0.55 to 0.6 of their former time, which puts it near 31 minutes and 170 CPU-minutes at the speed of the run before (31.4 minutes, 176 CPU-minutes, with two clock periods less in every calibration). Bench by bench: ptat_ratio 149.0 against 293.7 and 164.8 against 324.5 CPU-s (0.51, against the aim of half), slow_ramp 420 against 958 (0.44), startup 148.6 against 198.0 (0.75). Figures: recalibrated error_pct and every code the same; held vptat within 0.5 ppm at tt and up to 21 ppm where the found code differs from the held one (0.01 % asked). The 150 CPU-minute budget stays open.
+     - Clean-clone CI runs of this tree alone on the machine: 22.0 minutes and 119 CPU-minutes (commit 9bb8024), and 17.6 minutes and 97 CPU-minutes for the same circuits an hour before (47cba3c); the unchanged model testbench ran in 0.55 to 0.8 of its time in the run of commit fdf2253 (31.4 minutes, 176 CPU-minutes, with two clock periods less in every calibration), which puts the tree at 150 to 175 CPU-minutes at that speed. Bench by bench: ptat_ratio 149.0 against 293.7 and 164.8 against 324.5 CPU-s (0.51, against the aim of half), slow_ramp 420 against 958 (0.44), startup 148.6 against 198.0 (0.75). Figures: recalibrated error_pct and every code the same; held vptat within 0.5 ppm at tt and up to 21 ppm where the found code differs from the held one (0.01 % asked). The 150 CPU-minute budget stays open.
    * - M1
      - 2:16 is no fallback, and 4:32 needs its budget line: sigma of the ratio error from the pnp pair at -40 C is 0.139 % (1:8), 0.098 % (2:16) and 0.070 % (4:32), and 2:16 leaves 0.29 % by a root sum of squares.
      - serious
@@ -262,4 +262,4 @@ Figures of the last sign-off run. Results of earlier netlists say so.
      - moderate
      - The model's transistor side is 12 transients of 570 us, about 4.7 CPU-minutes a corner. ptat_ratio, slow_ramp and startup were cut as in D6.
      - The clean-clone CI run recorded in the README.
-     - Clean-clone CI run at commit 47cba3c: 17.6 minutes and 97 CPU-minutes alone on 8 cores, against 150 CPU-minutes, on a faster day than the run before (D6; about 170 CPU-minutes at its speed); the model's runs at the three corners spanned 6 run-minutes and the planted faults took 3.7 minutes. The budget stays open.
+     - Clean-clone CI run at commit 9bb8024: 22.0 minutes and 119 CPU-minutes alone on 8 cores, against 150 CPU-minutes (97 CPU-minutes an hour before for the same circuits, 150 to 175 at the speed of an earlier run, D6); the model's runs at the three corners spanned 8 run-minutes and the planted faults took 5.0 minutes. The budget stays open.

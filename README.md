@@ -101,25 +101,25 @@ the three corners, and a planted layout fault that LVS catches.
 
 ## Run time
 
-A run of `.ci/run` on a clean clone of this tree (at commit 47cba3c, whose
-circuits and testbenches are those of this tree) with an empty HOME, alone
-on the 8-core machine, took 17.6 minutes (1057 s in `make test`) and 97
-CPU-minutes (user and system time), against the specification's aim of 30
-minutes and a budget of 150 CPU-minutes that a 2-core machine would need to
-finish inside CI's limit. The results table above is from that run. By the
-spans of their runs, ptat_ratio took 48 run-minutes, wake 19, startup 8,
-the model testbench 6 and slow_ramp's single 20 ms ramp 3.6 minutes; the
-planted faults took 3.7 minutes after the rows.
+A run of `.ci/run` on a clean clone of this tree (at commit 9bb8024) with an
+empty HOME, alone on the 8-core machine, took 22.0 minutes (1323 s in `make
+test`) and 119 CPU-minutes (user and system time), against the
+specification's aim of 30 minutes and a budget of 150 CPU-minutes that a
+2-core machine would need to finish inside CI's limit. By the spans of
+their runs, ptat_ratio took 54 run-minutes, wake 26, startup 11, the model
+testbench 8 and slow_ramp's single 20 ms ramp 4.6 minutes; the planted
+faults took 5.0 minutes after the rows. The results table above is from the
+run of commit 47cba3c an hour earlier, whose circuits and testbenches are
+the same and whose table is identical to this one's.
 
-The machine ran faster that day than in the run recorded before (commit
-fdf2253, 31.4 minutes and 176 CPU-minutes alone): testbenches that did not
-change between the two runs took 0.55 to 0.6 of their former wall time (the
-model testbench about 110 against 200 s a corner, loop_stability 9 to 13
-against 16 to 22 s, compliance 10 against 17 s). At the former speed the
-same run would take about 31 minutes and 170 CPU-minutes, the more so as
-each calibration now runs two clock periods longer, so neither the budget
-nor the aim is shown to be met, and the budget stays in `signoff/pending`.
-An earlier run of the same circuits with the first testbenches (commit
+The machine's speed varied from run to run. The run of commit 47cba3c took
+17.6 minutes and 97 CPU-minutes, and the model testbench, which did not
+change, took about 110 s a corner in it, 154 to 160 s in the run above and
+200 s in the run of commit fdf2253 (31.4 minutes and 176 CPU-minutes
+alone), whose calibrations were two clock periods shorter. At the speed of
+that run the present tree would need 150 to 175 CPU-minutes by the two
+runs, so the budget is not shown to be met and stays in `signoff/pending`. An
+earlier run of the first 4:32 circuits with the first testbenches (commit
 8e04888) took 64.1 minutes and 298 CPU-minutes beside `make crossed`, and
 one of the 3x3 core 84.1 minutes and 469 CPU-minutes alone.
 

@@ -540,7 +540,7 @@ and stand in `signoff/pending`.
 | Item | State |
 |---|---|
 | Supply rejection at 10 kHz | 22.9 dB (slow_cold) against the 30 dB stretch goal |
-| CI time | 17.6 minutes on 8 cores and 97 CPU-minutes in a clean-clone run of this tree alone on the machine, on a day when unchanged testbenches ran in 0.55 to 0.6 of their former time, so about 170 CPU-minutes at the speed of the run before, against a budget of 150 CPU-minutes |
+| CI time | 22.0 minutes on 8 cores and 119 CPU-minutes in a clean-clone run of this tree alone on the machine (17.6 minutes and 97 CPU-minutes in a run of the same circuits an hour before), 150 to 175 CPU-minutes at the machine's speed of an earlier run, against a budget of 150 CPU-minutes |
 | Start-up overshoot | vptat rises to about twice its final value during the kick's release at slow_cold (design runs), against the review's aim of 1.2 times |
 | V_PTAT ratio margin | 0.254 % against the 0.24 % aim that leaves a fifth of the row's margin |
 | V_PTAT ratio over 30 draws | tt sample 28 reads 0.99 % (`make spread`, outside CI), from a calibration comparator latch that settled into a wrong state during its hold (Design failures, entry 72) |
