@@ -107,19 +107,26 @@ test ratio-missing {a missing reading fails at 100 %} {
 } 100
 
 # A record to 1 ms at 1 us with done at done_at (none when empty), vptat at
-# low until done_at + 50 us and at high after, and the trim at code 41.
-proc synthetic_ratio_run {done_at low high {last 1000}} {
+# low until done_at + step_after and at high after, and the trim at code 41.
+# late_levels, when given, are the trim bits (5 to 0) from that step on, as
+# with a code held after done.
+proc synthetic_ratio_run {done_at low high {last 1000} {step_after 50e-6} {late_levels ""}} {
     set names {time v(done) v(vptat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
     foreach name $names {
         set column($name) {}
     }
+    set early_levels {1 0 1 0 0 1}
+    if {$late_levels eq ""} {
+        set late_levels $early_levels
+    }
     for {set step 0} {$step <= $last} {incr step} {
         set t [expr {$step * 1e-6}]
+        set late [expr {$done_at ne "" && $t >= $done_at + $step_after}]
         lappend column(time) $t
         lappend column(v(done)) [expr {$done_at ne "" && $t >= $done_at ? 1.8 : 0.0}]
-        lappend column(v(vptat)) [expr {$done_at ne "" && $t >= $done_at + 50e-6 ? $high : $low}]
-        foreach bit {5 4 3 2 1 0} level {1 0 1 0 0 1} {
-            lappend column(v(trim$bit)) [expr {1.8 * $level}]
+        lappend column(v(vptat)) [expr {$late ? $high : $low}]
+        foreach bit {5 4 3 2 1 0} early $early_levels later $late_levels {
+            lappend column(v(trim$bit)) [expr {1.8 * ($late ? $later : $early)}]
         }
     }
     set table {}
@@ -146,25 +153,7 @@ test ratio-reading-dead {a dead core has no reading} {
 # A record at 1 us whose code steps from 41 to 22 and vptat from found to held
 # 61 us after done, as with a code held after done.
 proc synthetic_held_run {done_at found held {last 1000}} {
-    set names {time v(done) v(vptat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)}
-    foreach name $names {
-        set column($name) {}
-    }
-    for {set step 0} {$step <= $last} {incr step} {
-        set t [expr {$step * 1e-6}]
-        set late [expr {$t >= $done_at + 61e-6}]
-        lappend column(time) $t
-        lappend column(v(done)) [expr {$t >= $done_at ? 1.8 : 0.0}]
-        lappend column(v(vptat)) [expr {$late ? $held : $found}]
-        foreach bit {5 4 3 2 1 0} found_level {1 0 1 0 0 1} held_level {0 1 0 1 1 0} {
-            lappend column(v(trim$bit)) [expr {1.8 * ($late ? $held_level : $found_level)}]
-        }
-    }
-    set table {}
-    foreach name $names {
-        dict set table $name $column($name)
-    }
-    return $table
+    return [synthetic_ratio_run $done_at $found $held $last 61e-6 {0 1 0 1 1 0}]
 }
 
 test ratio-reading-found {the default delay reads the found code, before the held one} {

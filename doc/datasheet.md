@@ -202,8 +202,9 @@ in 1/°C²), which prints each code's worst error and the best code.
 
 ## 5. Electrical characteristics
 
-The figures below come from the sign-off run of `signoff run
-signoff/gamutbias.toml` recorded in the README, on the extracted PTAT core
+The figures below come from `signoff run signoff/gamutbias.toml` in the
+clean-clone CI run of commit 47cba3c (README, Run time; the run of commit
+9bb8024 printed the same table), on the extracted PTAT core
 (capacitance only) with the other blocks as schematics with estimated wire
 loads. The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.7 V, −40 °C,
 resistors and capacitors high) and fast_hot (ff, 1.9 V, 85 °C, low). Where a
@@ -298,7 +299,8 @@ recalibrations at −40 and 85 °C themselves, which force the 27 °C code from
 the second clock edge after done and read vptat three periods later. Where
 the code found there differs from the 27 °C one, the loop is then still
 settling from the step, by up to 21 ppm of vptat in the slow_cold samples
-against runs that held the code from power-up. Toggling en recalibrates, but it
+(`signoff sim` of ptat_ratio at slow_cold with six samples, against the
+held-code runs from power-up of the clean CI run of commit 60fcade). Toggling en recalibrates, but it
 removes V_REF and both bias currents for about 0.9 ms, so a converting ADC
 must pause.
 

@@ -802,7 +802,8 @@ put the cost of that transient in the start-up. It lay in the operating
 point at t = 0: with the supply at its full value and en tied to it, dynamic
 gmin, true gmin and source stepping all failed, and the transient operating
 point that followed took 6079 iterations and 12 s of CPU before the 400 µs
-of time steps, which took 0.7 s (tt, 27 °C, no mismatch). Fix: the settle
+of time steps, which took 0.7 s (the 27 °C settle deck of a `signoff sim`
+run of ptat_ratio at tt without mismatch, run again by hand). Fix: the settle
 ramps the supply from 0 V over 10 µs, so its operating point is that of a
 circuit without supply. The −40 °C settle of the ratio testbench then took
 3.8 s instead of 12.4 s, and its .noise operating point and noise density
@@ -878,3 +879,19 @@ the same codes as before except sample 1, which moved from 8 (residue +1.44
 steps) to 9 (+0.47); enable to done was 913.2 µs. The clean CI run of
 commit 47cba3c, with the comparator's tail gated by its latch outputs, gave
 the same: 30 under the ramp and for the step, and sample 1 on code 9.
+
+## 74. Device bypass moved vptat by a tenth of a percent
+
+To cut the V_PTAT ratio testbench's cost, the 27 °C recalibration deck of a
+`signoff sim` run at tt without mismatch was run again by hand with
+`.option bypass=1`. It saved about a third of the device load time (6.7 s
+against 10.1 s), but the vptat reading 30 µs after done moved by 26 µV
+(240 ppm) and the last point by 0.1 %, because bypassed devices keep stale
+currents while their nodes creep. Fix: none; bypass stays off in every deck.
+
+## 75. A comment stopped the co-simulation build
+
+After the held-after-done code was added to rtl/gamutbias_ctrl_cosim.sv,
+`make cosim` failed with Verilator's BADVLTPRAGMA: a wrapped comment line
+began with the word Verilator, which Verilator reads as a pragma. Fix: the
+comment was reworded so that no line starts with that word.
