@@ -246,14 +246,15 @@ code found. The offset left by the calibration is also given in the local
 step, the mean closed-loop step between the code found and the nearer of
 codes 31 and 32, which the wake testbench forces for four cycles each after
 done. The step from 31 to 32 is the DAC's major carry, positive in every run.
-Every binding row is met. The V_PTAT ratio reads 0.254 % worst (slow_cold
-sample 5, with the 27 °C code held), under the row's 0.3 % but above the
-0.24 % that leaves a fifth of margin. The largest offset after calibration
-is 26.6 µV (fast_hot sample 4) against the row's 400 µV, and the 21
-wake-ups leave between −0.48 and +0.54 of the local step, with a mean of
-+0.07. The supply rejection at 10 kHz misses its 30 dB stretch goal. The
-noise density is an estimate from .noise of the closed loop, because ngspice
-has no periodic noise analysis (section 6).
+Every binding row is met in the sign-off run. One draw of the 30-draw
+spread misses the V_PTAT ratio row (section 6.1). The V_PTAT ratio reads
+0.254 % worst (slow_cold sample 5, with the 27 °C code held), under the
+row's 0.3 % but above the 0.24 % that leaves a fifth of margin. The largest
+offset after calibration is 26.6 µV (fast_hot sample 4) against the row's
+400 µV, and the 21 wake-ups leave between −0.48 and +0.54 of the local
+step, with a mean of +0.07. The supply rejection at 10 kHz misses its 30 dB
+stretch goal. The noise density is an estimate from .noise of the closed
+loop, because ngspice has no periodic noise analysis (section 6).
 
 ### 5.1 Supply budget
 
